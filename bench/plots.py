@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Reuna plots"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff"
+
+
+def figures(log):
+    """Every 'name = value' line of a bench log."""
+    if not log.is_file():
+        sys.exit(f"plots.py: {log} is missing; run the bench first")
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log.read_text()):
+        found[name] = float(value)
+    return found
+
+
+def tuning(corner="tt"):
+    """Frequency of every bank code against vtune, from the oscillator bench."""
+    values = figures(RUNS / "reuna.sim.osc" / "spec" / "osc" / corner / "run.log")
+    curves = {}
+    for name, value in values.items():
+        match = re.fullmatch(r"f_code(\d+)_v([\d.p]+)_ghz", name)
+        if match:
+            curves.setdefault(int(match[1]), []).append((float(match[2].replace("p", ".")), value))
+    if len(curves) != 16:
+        sys.exit(f"plots.py: the oscillator bench gave {len(curves)} codes, not 16")
+    figure, axis = plot.subplots(figsize=(5, 3.6), dpi=90)
+    for code, points in sorted(curves.items()):
+        points.sort()
+        axis.plot([point[0] for point in points], [point[1] for point in points], marker=".", linewidth=1, label=str(code))
+    axis.axhspan(4.9, 5.1, color="0.9", zorder=0)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"Tuning curves, 16 bank codes, schematic, {corner}", fontsize=9)
+    axis.legend(fontsize=5, ncol=2, title="code", title_fontsize=6, loc="center left", bbox_to_anchor=(1, 0.5))
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"tuning_{corner}.png")
+    print(f"wrote doc/tuning_{corner}.png")
+
+
+def lock(corner="tt"):
+    """Edge error and vtune after the phase step, from the loop bench."""
+    path = RUNS / "reuna.sim.loop" / "spec" / "loop" / corner / "phase_error.txt"
+    if not path.is_file():
+        sys.exit(f"plots.py: {path} is missing; run the loop bench first")
+    table = np.loadtxt(path, ndmin=2)
+    figure, (upper, lower) = plot.subplots(2, 1, figsize=(5, 4), dpi=90, sharex=True)
+    upper.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, marker=".", linewidth=1)
+    upper.axhline(50, color="0.6", linewidth=0.8)
+    upper.axhline(-50, color="0.6", linewidth=0.8)
+    upper.set_ylabel("fb - ref edge (ps)")
+    upper.set_title(f"Closed loop on transistors after a 300 ps step, schematic, {corner}", fontsize=9)
+    lower.plot(table[:, 0] * 1e6, table[:, 2], linewidth=1)
+    lower.set_ylabel("vtune (V)")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"lock_{corner}.png")
+    print(f"wrote doc/lock_{corner}.png")
+
+
+if __name__ == "__main__":
+    tuning()
+    lock()

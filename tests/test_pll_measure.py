@@ -1,0 +1,120 @@
+"""Edge and phase measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import pll_measure as measure  # noqa: E402
+
+PERIOD = 6.4e-9
+
+
+def square(time, period, delay, high=0.5, rise=30e-12):
+    """A clock with finite edges, rising at delay + k * period."""
+    phase = np.mod(time - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - high * period) / rise, 0, 1)
+    return 1.8 * (up - down)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    value = np.sin(2 * np.pi * 1e9 * time - 0.3)
+    rises = measure.crossings(time, value, 0.0, True)
+    falls = measure.crossings(time, value, 0.0, False)
+    expected = (0.3 / (2 * np.pi) + np.arange(rises.size)) * 1e-9
+    assert np.allclose(rises, expected, atol=1e-14)
+    assert np.allclose(falls - rises[: falls.size], 0.5e-9, atol=1e-14)
+
+
+@pytest.mark.parametrize("lag", [123e-12, -123e-12, 246e-12])
+def test_edge_error_sign_and_size(lag):
+    time = np.arange(0, 40 * PERIOD, 1e-12)
+    reference = measure.crossings(time, square(time, PERIOD, 1e-9), 0.9)
+    feedback = measure.crossings(time, square(time, PERIOD, 1e-9 + lag), 0.9)
+    errors = measure.edge_errors(reference, feedback)
+    assert errors.size >= 38
+    assert np.allclose(errors, lag, atol=0.5e-12)
+
+
+def test_slipped_cycle_counts_whole():
+    reference = np.arange(10) * PERIOD
+    feedback = reference + 50e-12
+    feedback[6:] += PERIOD
+    errors = measure.edge_errors(reference, feedback)
+    assert errors[5] == pytest.approx(50e-12)
+    assert errors[6] == pytest.approx(PERIOD + 50e-12)
+
+
+def test_pairing_starts_at_the_nearest_edge():
+    reference = 1e-9 + np.arange(10) * PERIOD
+    feedback = np.concatenate([[1e-9 - 0.6 * PERIOD], reference - 80e-12])
+    errors = measure.edge_errors(reference, feedback)
+    assert np.allclose(errors, -80e-12)
+
+
+@pytest.mark.parametrize("errors, worst", [([10, -50, 20], -50), ([20, -50, 10], -50), ([-10, 60, 5], 60), ([5, 60, -10], 60)])
+def test_worst_picks_largest_magnitude_in_either_order(errors, worst):
+    assert measure.worst_of_last(errors, 3) == worst
+
+
+def test_worst_looks_only_at_the_tail():
+    assert measure.worst_of_last([300, 200, 40, -30], 2) == 40
+    with pytest.raises(measure.MeasureError):
+        measure.worst_of_last([1, 2], 3)
+
+
+@pytest.mark.parametrize("high", [0.3, 0.5, 0.53])
+def test_duty_cycle_known(high):
+    time = np.arange(0, 20e-9, 0.2e-12)
+    value = square(time, 200e-12, 13e-12, high, rise=5e-12) - 0.9
+    assert measure.duty_cycle(time, value) == pytest.approx(100 * high, abs=0.05)
+    assert measure.duty_cycle(time, -value) == pytest.approx(100 * (1 - high), abs=0.05)
+
+
+def test_frequency_known():
+    time = np.linspace(0, 20e-9, 100001)
+    value = np.sin(2 * np.pi * 5.0e9 * time)
+    assert measure.frequency(time, value) == pytest.approx(5.0e9, rel=1e-5)
+    assert measure.frequency(time, value, start=10e-9) == pytest.approx(5.0e9, rel=1e-5)
+
+
+def test_solve_linear():
+    vtune, slope = measure.solve_linear([(0.5, 4.9e9), (1.3, 5.1e9)], 5.0e9)
+    assert vtune == pytest.approx(0.9)
+    assert slope == pytest.approx(0.25e9)
+    vtune, slope = measure.solve_linear([(0.5, 5.1e9), (1.3, 4.9e9)], 5.0e9)
+    assert slope < 0
+    with pytest.raises(measure.MeasureError):
+        measure.solve_linear([(0.9, 5e9), (0.9, 5.1e9)], 5.0e9)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1 0 2\n 1e-9 1.5 1e-9 2.5\n")
+    columns = measure.read_wrdata(good, ["a", "b"])
+    assert list(columns["time"]) == [0, 1e-9]
+    assert list(columns["b"]) == [2, 2.5]
+
+
+@pytest.mark.parametrize("text", ["0 1 0 2\n1e-9 x 1e-9 2\n", "0 1 0\n1e-9 1 1e-9\n", "0 1 0 2\n", "1 1 1 2\n0 1 0 2\n", "0 nan 0 2\n1 1 1 1\n"])
+def test_read_wrdata_refuses_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_refuses_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_no_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors([], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(np.linspace(0, 1, 10), np.zeros(10))
