@@ -23,8 +23,8 @@ EDGE_RUN_STOP = 40e-9
 LAST_CYCLES = 32
 BAND_START = 8
 BAND_STEP = 0.012
-ICP_CODE = (0, 1)
-BIAS_CODE = (0, 0, 0, 1, 1)
+ICP_CODE = 2
+BIAS_CODE = 20
 
 
 def environment():
@@ -48,11 +48,10 @@ def environment():
 def deck(corner, name, band, vtune, stop, hold_until, reference_delay, saves):
     """One transient of the whole analog top, with every code preset and vtune started at a given value."""
     vdd = corner["vdd"]
-    level = lambda bit: f"{vdd * bit:g}"
-    bands = [(band >> bit) & 1 for bit in range(4)]
-    codes = [("band0", bands[0]), ("band1", bands[1]), ("band2", bands[2]), ("band3", bands[3]),
-             ("b0", BIAS_CODE[4]), ("b1", BIAS_CODE[3]), ("b2", BIAS_CODE[2]), ("b3", BIAS_CODE[1]),
-             ("b4", BIAS_CODE[0]), ("icp0", ICP_CODE[1]), ("icp1", ICP_CODE[0]), ("cal", 0), ("en", 1)]
+    codes = [(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    codes += [(f"b{bit}", (BIAS_CODE >> bit) & 1) for bit in range(5)]
+    codes += [(f"icp{bit}", (ICP_CODE >> bit) & 1) for bit in range(2)]
+    codes += [("cal", 0), ("en", 1)]
     lines = [
         f"Reuna {name} at {corner['corner']}",
         f".include {corner['header']}",
@@ -84,13 +83,15 @@ def deck(corner, name, band, vtune, stop, hold_until, reference_delay, saves):
         "xload clk_p clk_n vdd_ser 0 ser_load",
         "",
         "* preset vtune and a start-up kick",
-        f".ic v(xdut.vtune)={vtune:.5f} v(xdut.xlpf.vz)={vtune:.5f} v(xdut.s1)=0.85 v(xdut.s2)=0.65",
+        f".ic v(xdut.vtune)={vtune:.5f} v(xdut.xlpf.zero)={vtune:.5f} v(xdut.s1)=0.85 v(xdut.s2)=0.65",
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         f"save {' '.join(saves)}",
         f"tran {TIME_STEP:.0e} {stop:.6e} 0 {TIME_STEP:.0e}",
         f"wrdata {name}.txt {' '.join(saves)}",
+        "rusage time",
         "quit",
         ".endc",
         ".end",
@@ -116,32 +117,35 @@ def simulate(corner, name, text, names):
     return columns
 
 
-def probe(corner, band, vtune, stop=PROBE_STOP, name=None):
+def probe(corner, band, vtune, stop=PROBE_STOP, name=None, known={}):
     """Frequency of the tank and the feedback edges with the pump held and vtune parked."""
     name = name or f"probe_b{band}_v{vtune:.3f}"
+    if name in known:
+        return known[name]
     saves = ["v(xdut.s1)", "v(xdut.s2)", "v(fb)", "v(xdut.vt_hold)"]
     text = deck(corner, name, band, vtune, stop, stop + 1e-9, 0.0, saves)
     wave = simulate(corner, name, text, ["s1", "s2", "fb", "vt_hold"])
     hertz = measure.frequency(wave["time"], wave["s1"] - wave["s2"], 0.0, SETTLE)
     edges = measure.crossings(wave["time"], wave["fb"], corner["vdd"] / 2)
     print(f"  {name}: {hertz / 1e9:.4f} GHz, vt_hold {wave['vt_hold'][-1]:.3f} V", flush=True)
-    return hertz, edges, float(wave["vt_hold"][-1])
+    known[name] = hertz, edges, float(wave["vt_hold"][-1])
+    return known[name]
 
 
 def choose_band(corner):
-    """Band whose frequency at vt_hold lies nearest the target, by stepping from the middle code."""
-    hertz, _, vt_hold = probe(corner, BAND_START, 0.9)
+    """Band whose frequency at vt_hold lies nearest the target, stepping from the middle code."""
+    hertz, _, vt_hold = probe(corner, BAND_START, 0.8)
     tried = {}
     band = BAND_START
     for _ in range(6):
-        hertz, _, vt_hold = probe(corner, band, vt_hold)
-        tried[band] = hertz
         # higher codes add capacitance, so the frequency falls as the code rises
         move = round((hertz - TARGET_HZ) / (TARGET_HZ * BAND_STEP))
         following = min(15, max(0, band + move))
-        if following in tried or move == 0:
+        if following in tried or following == band and band in tried:
             break
         band = following
+        hertz, _, vt_hold = probe(corner, band, vt_hold)
+        tried[band] = hertz
     best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
     return best, vt_hold
 
@@ -165,7 +169,7 @@ def run_loop(corner):
 
     # find where the feedback edges fall with the loop open
     _, edges, _ = probe(corner, band, vtune, EDGE_RUN_STOP, "edges")
-    edges = edges[edges > 2 * SETTLE / 2 + 8e-9]
+    edges = edges[edges > 15e-9]
     if edges.size < 1:
         raise measure.MeasureError("the feedback divider gave no edge with the loop open")
     first_reference = edges[0] - PHASE_STEP

@@ -1,0 +1,210 @@
+* Charge pump static bench
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/cp.sp
+.param vdd=1.8
+.option method=trap
+
+* drive the inputs through kit inverters
+.subckt drvinv in out vdd vss
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends drvinv
+.subckt drvbuf in out vdd vss
+Xa in mid vdd vss drvinv
+Xb mid out vdd vss drvinv
+.ends drvbuf
+
+* source the reference from a pfet mirror, 20 uA at 1.8 V in proportion to the supply
+Iset pref 0 {20u*vdd/1.8}
+Xpref pref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpout iref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Vsup vdd 0 {vdd}
+* supply the drivers and the stand-in separately
+Vdrv vdrv 0 {vdd}
+
+* set the control levels
+Vup sup 0 0
+Vdn sdn 0 0
+Vhold shold 0 0
+Vicp0 sicp0 0 0
+Vicp1 sicp1 0 {vdd}
+Ven sen 0 {vdd}
+Xdup sup up vdrv 0 drvbuf
+Xdupb sup upb vdrv 0 drvinv
+Xddn sdn dn vdrv 0 drvbuf
+Xddnb sdn dnb vdrv 0 drvinv
+Xdhold shold hold vdrv 0 drvbuf
+Xdicp0 sicp0 icp0 vdrv 0 drvbuf
+Xdicp1 sicp1 icp1 vdrv 0 drvbuf
+Xden sen en vdrv 0 drvbuf
+
+* force vtune through a small kit resistor and read the current at the pin
+Vvt vsrc 0 dc 0.9 ac 1 pwl(0 0.2 1u 0.2 4u 1.7)
+Xrs vsrc vres 0 sky130_fd_pr__res_high_po w=1.41 l=1
+Vmeas vres vtune 0
+
+Xcp up upb dn dnb hold icp0 icp1 iref vtune vt_low vt_high en vdd 0 cp
+* load the flags with logic inputs
+Xlh vt_high nc1 vdrv 0 drvinv
+Xll vt_low nc2 vdrv 0 drvinv
+
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+set hi = "$&vddv"
+
+echo "progress: supply and power"
+alter vvt = 0.9
+op
+let isup_ua = -i(vsup)*1e6
+let power_mw = -i(vsup)*v(vdd)*1e3
+echo "supply_ua = $&isup_ua"
+echo "power_mw = $&power_mw"
+
+echo "progress: up and down currents over vtune"
+set worst = 0
+set tags = ( vt0v4 vt0v9 vt1v4 )
+set index = 1
+foreach vt 0.4 0.9 1.4
+  set tag = $tags[$index]
+  let index = $index + 1
+  set index = "$&index"
+  * source alone
+  alter vup = $hi
+  alter vdn = 0
+  set vset = $vt
+  repeat 3
+    alter vvt = $vset
+    op
+    let next = $vset + $vt - v(vtune)
+    set vset = "$&next"
+  end
+  let cur = -i(vmeas)*1e6
+  set iup = "$&cur"
+  * sink alone
+  alter vup = 0
+  alter vdn = $hi
+  set vset = $vt
+  repeat 3
+    alter vvt = $vset
+    op
+    let next = $vset + $vt - v(vtune)
+    set vset = "$&next"
+  end
+  let cur = i(vmeas)*1e6
+  set idn = "$&cur"
+  * both on together
+  alter vup = $hi
+  alter vvt = $vt
+  op
+  let cur = -i(vmeas)*1e6
+  set inet = "$&cur"
+  let mis = 200*($iup - $idn)/($iup + $idn)
+  echo "iup_ua_$tag = $iup"
+  echo "idn_ua_$tag = $idn"
+  echo "net_both_on_ua_$tag = $inet"
+  echo "mismatch_pct_$tag = $&mis"
+  let isnom = abs($vt - 0.9) lt 0.01
+  if isnom
+    set iup_nom = $iup
+    set idn_nom = $idn
+  end
+  let bigger = abs(mis) gt abs($worst)
+  if bigger
+    set worst = "$&mis"
+  end
+  alter vdn = 0
+  alter vup = 0
+end
+echo "mismatch_pct = $worst"
+echo "iup_ua = $iup_nom"
+echo "idn_ua = $idn_nom"
+
+echo "progress: current at each code, vtune 0.9 V"
+alter vup = $hi
+alter vvt = 0.9
+foreach code 00 01 10 11
+  if $code = 00
+    alter vicp1 = 0
+    alter vicp0 = 0
+  end
+  if $code = 01
+    alter vicp1 = 0
+    alter vicp0 = $hi
+  end
+  if $code = 10
+    alter vicp1 = $hi
+    alter vicp0 = 0
+  end
+  if $code = 11
+    alter vicp1 = $hi
+    alter vicp0 = $hi
+  end
+  alter vdn = 0
+  op
+  let cur = -i(vmeas)*1e6
+  echo "icp_ua_code$code = $&cur"
+  alter vdn = $hi
+  op
+end
+alter vicp1 = $hi
+alter vicp0 = 0
+alter vdn = 0
+alter vup = 0
+
+echo "progress: leakage in hold"
+alter vhold = $hi
+set leak = 0
+foreach vt 0.4 0.9 1.4
+  alter vvt = $vt
+  alter vup = $hi
+  alter vdn = 0
+  op
+  let cur = abs(i(vmeas))*1e9
+  let bigger = cur gt $leak
+  if bigger
+    set leak = "$&cur"
+  end
+  alter vup = 0
+  alter vdn = $hi
+  op
+  let cur = abs(i(vmeas))*1e9
+  let bigger = cur gt $leak
+  if bigger
+    set leak = "$&cur"
+  end
+end
+echo "hold_leak_na = $leak"
+alter vdn = 0
+
+echo "progress: limit thresholds"
+tran 2n 4u
+let half = $hi/2
+meas tran th_low find v(vtune) when v(vt_low)=$&half fall=1
+meas tran th_high find v(vtune) when v(vt_high)=$&half rise=1
+if th_low gt 0
+  echo "vt_low_v = $&th_low"
+end
+if th_high gt 0
+  echo "vt_high_v = $&th_high"
+end
+alter vhold = 0
+
+echo "progress: capacitance added to vtune"
+alter vvt = 0.9
+ac lin 4 10meg 40meg
+let cpump = imag(i(vmeas)/v(vtune))/(2*pi*frequency)*1e15
+let c10 = cpump[0]
+let c40 = cpump[3]
+echo "c_vtune_ff = $&c40"
+echo "c_vtune_ff_at_10mhz = $&c10"
+
+echo "progress: enable low"
+alter ven = 0
+op
+let ioff = -i(vsup)*1e6
+echo "supply_off_ua = $&ioff"
+.endc
+.end

@@ -1,0 +1,31 @@
+* Oscillator transformer model
+.subckt xfmr p1 p2 s1 s2 sct vss
+
+* primary coil
+lpri p1a p2a 2.77n ; centres the band plan on 5 GHz
+rpri1 p1 p1a 4.35 tc1=3.5e-3 ; Q1 = 10, top metal tc
+rpri2 p2a p2 4.35 tc1=3.5e-3 ; Q1 = 10, top metal tc
+
+* secondary coil as two coupled halves
+lsec1 s1a sct 3.456n ; half of 11.06 nH, 1:2 turns
+lsec2 sct s2a 3.456n ; half of 11.06 nH, 1:2 turns
+rsec1 s1 s1a 10.9 tc1=3.5e-3 ; Q2 = 12, top metal tc
+rsec2 s2a s2 10.9 tc1=3.5e-3 ; Q2 = 12, top metal tc
+
+* coupling
+kpri1 lpri lsec1 0.6708 ; gives km = 0.75 overall
+kpri2 lpri lsec2 0.6708 ; gives km = 0.75 overall
+ksec lsec1 lsec2 0.6 ; centre-tapped spiral halves
+
+* oxide and substrate at primary ends
+coxp1 p1 subp1 20f ; oxide under the primary
+rsubp1 subp1 vss 50 ; substrate, small loss share
+coxp2 p2 subp2 20f ; oxide under the primary
+rsubp2 subp2 vss 50 ; substrate, small loss share
+
+* oxide and substrate at secondary ends
+coxs1 s1 subs1 30f ; oxide under the secondary
+rsubs1 subs1 vss 40 ; substrate, small loss share
+coxs2 s2 subs2 30f ; oxide under the secondary
+rsubs2 subs2 vss 40 ; substrate, small loss share
+.ends
