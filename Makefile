@@ -3,13 +3,17 @@ SIGNOFF := signoff
 CONFIG := signoff/reuna.toml
 CORNER ?= tt
 
-.PHONY: all loop osc plots test unit signoff behavioural pending clean
+.PHONY: all loop loop-full osc plots test unit signoff behavioural pending clean
 
 all: loop osc plots
 
-# closed loop on transistors at one corner
+# closed loop at one corner: settling on the fitted oscillator, ten cycles on transistors
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# whole settling run on transistors, about 45 minutes a corner
+loop-full:
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
 # tuning curves
 osc:

@@ -55,15 +55,15 @@ xrd3 bd3 band3 0 sky130_fd_pr__res_high_po w=0.35 l=10
 
 * hold vtune at 0.9 V through a filter stand-in
 vvt vtsrc 0 0.9
-xrvt vtsrc vtune 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrvt vtsrc vtune 0 sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm
+xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
 
 * oscillator with its tank loads
 xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd_osc 0 osc_core
 xtank da db s1 s2 sct 0 xfmr
 xbank s1 s2 band0 band1 band2 band3 vtune vdd_rest 0 bank
 xdiv s1 s2 d2 en ib_div vdd_rest 0 cml_div2
-xcd2 d2 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd2 d2 0 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72 $ 7 fF, div16 clock input
 xdet s1 s2 clk amp_ok en ib_amp vdd_rest 0 ampdet
 
 * clock the detector at 78.125 MHz
@@ -82,7 +82,7 @@ xload clk_p clk_n vdd_load 0 ser_load
 
 .control
 set num_threads=1
-save v(s1) v(s2) v(clk_p) v(clk_n) v(xload.far_p) v(xload.far_n) i(vbuf) i(vosc) v(vdd_buf)
+save v(s1) v(s2) v(inp) i(vmp) v(clk_p) v(clk_n) v(xload.far_p) v(xload.far_n) i(vbuf) i(vosc) v(vdd_buf)
 
 * measure the buffer input admittance at 5 GHz
 echo "buffer bench: input admittance"

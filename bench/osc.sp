@@ -3,6 +3,7 @@
 .include ../spice/osc_core.sp
 .include ../spice/xfmr.sp
 .include ../spice/bank.sp
+.include ../spice/bias.sp
 .param vdd=1.8
 .option method=trap
 
@@ -11,8 +12,12 @@ vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
 
-* bias current from the bias block
-iref vddl ibias 20u
+* bias block, its other outputs into diode stand-ins
+xbias en ibias ibamp ibdiv ibbuf irefcp vt_hold vddl 0 bias
+xlamp ibamp ibamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlcp irefcp irefcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * oscillator under test
 xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ibias vddc 0 osc_core
@@ -77,7 +82,8 @@ ita ta 0 10u
 .control
 set num_threads=1
 echo "osc bench: start"
-save v(s1) v(s2) v(da) v(db) v(sct) v(vtune) i(vddc) v(xbank.v1) v(xbank.v2)
+save v(s1) v(s2) v(da) v(db) v(sct) v(vtune) i(vddc) v(vt_hold) v(xcore.tail)
+save v(xbank.va1) v(xbank.va2) v(xbank.vb1) v(xbank.vb2) v(xbank.vc1) v(xbank.vc2)
 save v(xbank.n0a) v(xbank.n0b) v(xbank.n1a) v(xbank.n1b) v(xbank.n2a) v(xbank.n2b) v(xbank.n3a) v(xbank.n3b)
 save v(band0) v(band1) v(band2) v(band3) v(vddc) v(xcore.pg)
 let vsup = @vddc[dc]
@@ -107,7 +113,18 @@ let lv1 = 0
 let lv2 = 0
 let lv3 = 0
 
+* detector threshold of the corner, told apart by its supply
+let thr = 0.80
+if vsup < 1.75
+  let thr = 0.71
+end
+if vsup > 1.85
+  let thr = 0.88
+end
+
 * trim the bias code at band 8 as the controller does
+* The search finds the highest failing code, so the lowest passing code is
+* one above it unless code 0 already passes.
 let trim = 0
 let step = 16
 let bc = 0
@@ -117,8 +134,14 @@ let tb2 = 0
 let tb3 = 0
 let tb4 = 0
 let amax = 0
-while step >= 1
-  let bc = trim + step
+let vth = 0
+let amp0 = 0
+foreach bcode 0 16 8 4 2 1
+  if $bcode = 0
+    let bc = 0
+  else
+    let bc = trim + $bcode
+  end
   reset
   alter vbd3 dc = $&vsup
   alter vvt dc = 0.9
@@ -137,14 +160,22 @@ while step >= 1
   let vs = v(s1) - v(s2)
   let amax = 0
   meas tran amax max vs from=12n to=14n
-  if amax < 1.0
-    let trim = bc
+  if $bcode = 0
+    meas tran vth avg v(vt_hold) from=12n to=14n
+    let amp0 = amax
+  else
+    if amax < thr
+      let trim = bc
+    end
   end
   echo "osc bench: trim step, code $&bc, amplitude $&amax V"
-  let step = floor(step/2)
   destroy all
 end
-let trim = trim + 2
+if amp0 >= thr
+  let trim = 1
+else
+  let trim = trim + 2
+end
 if trim > 31
   let trim = 31
 end
@@ -153,6 +184,8 @@ let tb1 = (floor(trim/2) - 2*floor(trim/4))*vsup
 let tb2 = (floor(trim/4) - 2*floor(trim/8))*vsup
 let tb3 = (floor(trim/8) - 2*floor(trim/16))*vsup
 let tb4 = floor(trim/16)*vsup
+echo "amp_threshold_v = $&thr"
+echo "vt_hold_v = $&vth"
 echo "trim_code = $&trim"
 
 * sweep every band code along a slow vtune ramp
@@ -287,8 +320,31 @@ while j < npts - 1
 end
 let vstep = 0.4 + 0.05*(jstep + 0.5)
 let fstep = (fgrid[base+jstep] + fgrid[base+jstep+1])/2
-let fine_below = abs(fstep - fgrid[base])*1000
-let fine_above = abs(fgrid[base+npts-1] - fstep)*1000
+let jh = floor((vth - 0.4)/0.05)
+if jh < 0
+  let jh = 0
+end
+if jh > npts - 2
+  let jh = npts - 2
+end
+let fh = fgrid[base+jh] + (fgrid[base+jh+1] - fgrid[base+jh])*((vth - 0.4)/0.05 - jh)
+let fine_below = abs(fh - fgrid[base])*1000
+let fine_above = abs(fgrid[base+npts-1] - fh)*1000
+
+* slope spread over the window, 0.1 V steps
+let kmin = 1e6
+let kmax = 0
+let j = 0
+while j < npts - 2
+  let kj = abs(fgrid[base+j+2] - fgrid[base+j])/0.1*1000
+  if kj < kmin
+    let kmin = kj
+  end
+  if kj > kmax
+    let kmax = kj
+  end
+  let j = j + 2
+end
 
 * vtune for 5.000 GHz in the chosen band
 let vlock = -1
@@ -304,6 +360,8 @@ while j < npts - 1
   let j = j + 1
 end
 
+let amp_trim_min = vecmin(ampgrid)
+echo "amp_trim_min_v = $&amp_trim_min"
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"
 echo "band_overlap_mhz = $&overlap"
@@ -311,6 +369,8 @@ echo "chosen_band = $&best"
 echo "kvco_v0p5_mhz_per_v = $&k05"
 echo "kvco_v0p9_mhz_per_v = $&k09"
 echo "kvco_v1p3_mhz_per_v = $&k13"
+echo "kvco_min_mhz_per_v = $&kmin"
+echo "kvco_max_mhz_per_v = $&kmax"
 echo "vtune_step_v = $&vstep"
 echo "fine_below_mhz = $&fine_below"
 echo "fine_above_mhz = $&fine_above"
@@ -426,6 +486,8 @@ foreach vname 1p71 1p80 1p89
 end
 
 * terminal stress at band 0, both vtune ends, top then trimmed bias code
+* The lower pair's source is the tail node, so its terminal voltages are
+* taken against the tail rather than ground.
 let stress_core = 0
 let stress_bank = 0
 let stress_trim = 0
@@ -449,20 +511,25 @@ foreach vtend 0.4 1.4 0.4 1.4
   alter vvt dc = $vtend
   alter @vvt[pwl] = [ 0 $vtend 1n $vtend ]
   tran 4p 16n 0 4p
-  let sc = vector(12)*0
-  let sc[0] = vecmax(abs(v(s2)))
+  let sc = vector(17)*0
+  let sc[0] = vecmax(abs(v(xcore.tail)))
   let sc[1] = vecmax(abs(v(s2) - v(da)))
-  let sc[2] = vecmax(abs(v(da)))
-  let sc[3] = vecmax(abs(v(s1)))
+  let sc[2] = vecmax(abs(v(sct)))
+  let sc[3] = vecmax(abs(v(vddc) - v(sct)))
   let sc[4] = vecmax(abs(v(s1) - v(db)))
-  let sc[5] = vecmax(abs(v(db)))
+  let sc[5] = vecmax(abs(v(vddc) - v(xcore.tail)))
   let sc[6] = vecmax(abs(v(s1) - v(da)))
   let sc[7] = vecmax(abs(v(vddc) - v(s1)))
   let sc[8] = vecmax(abs(v(vddc) - v(da)))
   let sc[9] = vecmax(abs(v(s2) - v(db)))
   let sc[10] = vecmax(abs(v(vddc) - v(s2)))
   let sc[11] = vecmax(abs(v(vddc) - v(db)))
-  let sb = vector(14)*0
+  let sc[12] = vecmax(abs(v(s2) - v(xcore.tail)))
+  let sc[13] = vecmax(abs(v(da) - v(xcore.tail)))
+  let sc[14] = vecmax(abs(v(s1) - v(xcore.tail)))
+  let sc[15] = vecmax(abs(v(db) - v(xcore.tail)))
+  let sc[16] = vecmax(abs(v(da) - v(db)))
+  let sb = vector(18)*0
   let sb[0] = vecmax(abs(v(band0) - v(xbank.n0a)))
   let sb[1] = vecmax(abs(v(band0) - v(xbank.n0b)))
   let sb[2] = vecmax(abs(v(xbank.n0a) - v(xbank.n0b)))
@@ -475,8 +542,12 @@ foreach vtend 0.4 1.4 0.4 1.4
   let sb[9] = vecmax(abs(v(band3) - v(xbank.n3a)))
   let sb[10] = vecmax(abs(v(band3) - v(xbank.n3b)))
   let sb[11] = vecmax(abs(v(xbank.n3a) - v(xbank.n3b)))
-  let sb[12] = vecmax(abs(v(vtune) - v(xbank.v1)))
-  let sb[13] = vecmax(abs(v(vtune) - v(xbank.v2)))
+  let sb[12] = vecmax(abs(v(vtune) - v(xbank.va1)))
+  let sb[13] = vecmax(abs(v(vtune) - v(xbank.va2)))
+  let sb[14] = vecmax(abs(v(vtune) - v(xbank.vb1)))
+  let sb[15] = vecmax(abs(v(vtune) - v(xbank.vb2)))
+  let sb[16] = vecmax(abs(v(vtune) - v(xbank.vc1)))
+  let sb[17] = vecmax(abs(v(vtune) - v(xbank.vc2)))
   let sc_max = vecmax(sc)
   let sb_max = vecmax(sb)
   if kst < 2

@@ -121,6 +121,30 @@ def solve_linear(points, target):
     return (target - offset) / slope, slope
 
 
+def mean_power(time, current, volts, start=0.0):
+    """Mean of volts times the current drawn from a supply, from start to the end, by the trapezoid rule.
+
+    ngspice gives a supply's branch current as flowing into its positive node, so the drawn current is its
+    negative.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = time >= start
+    if inside.sum() < 2 or time[inside][-1] <= time[inside][0]:
+        raise MeasureError("no time span to average the supply power over")
+    span = time[inside][-1] - time[inside][0]
+    drawn = -current[inside]
+    return volts * float(np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(time[inside])) / span)
+
+
+def cycles_between(time, value, edges, level=0.0):
+    """Rising crossings of value between each pair of successive edges."""
+    rises = crossings(time, value, level, True)
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise MeasureError("two or more edges are needed to count between")
+    return np.array([np.count_nonzero((rises >= start) & (rises < end)) for start, end in zip(edges[:-1], edges[1:])])
+
+
 def lock_errors(columns, threshold, start=0.0):
     """Reference edges and feedback-minus-reference errors of a run's ref and fb waveforms."""
     reference = crossings(columns["time"], columns["ref"], threshold)

@@ -42,7 +42,7 @@ def tuning(corner="tt"):
     axis.axhspan(4.9, 5.1, color="0.9", zorder=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves, 16 bank codes, schematic, {corner}", fontsize=9)
+    axis.set_title(f"Tuning curves, 16 bank codes, oscillator bench, schematic, {corner}", fontsize=9)
     axis.legend(fontsize=5, ncol=2, title="code", title_fontsize=6, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"tuning_{corner}.png")
@@ -50,18 +50,23 @@ def tuning(corner="tt"):
 
 
 def lock(corner="tt"):
-    """Edge error and vtune after the phase step, from the loop bench."""
-    path = RUNS / "reuna.sim.loop" / "spec" / "loop" / corner / "phase_error.txt"
-    if not path.is_file():
-        sys.exit(f"plots.py: {path} is missing; run the loop bench first")
-    table = np.loadtxt(path, ndmin=2)
+    """Edge error and vtune after the phase step, from both runs of the loop bench."""
+    folder = RUNS / "reuna.sim.loop" / "spec" / "loop" / corner
+    runs = [("settling run, fitted oscillator and dividers", folder / "phase_error.txt"),
+            ("every block on transistors", folder / "phase_error_transistors.txt")]
+    for _, path in runs:
+        if not path.is_file():
+            sys.exit(f"plots.py: {path} is missing; run the loop bench first")
     figure, (upper, lower) = plot.subplots(2, 1, figsize=(5, 4), dpi=90, sharex=True)
-    upper.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, marker=".", linewidth=1)
+    for label, path in runs:
+        table = np.loadtxt(path, ndmin=2)
+        upper.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, marker=".", markersize=3, linewidth=1, label=label)
+        lower.plot(table[:, 0] * 1e6, table[:, 2], linewidth=1)
     upper.axhline(50, color="0.6", linewidth=0.8)
     upper.axhline(-50, color="0.6", linewidth=0.8)
     upper.set_ylabel("fb - ref edge (ps)")
-    upper.set_title(f"Closed loop on transistors after a 300 ps step, schematic, {corner}", fontsize=9)
-    lower.plot(table[:, 0] * 1e6, table[:, 2], linewidth=1)
+    upper.set_title(f"Loop after a 300 ps step, schematic, {corner}", fontsize=9)
+    upper.legend(fontsize=7)
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time (us)")
     figure.tight_layout()

@@ -41,8 +41,10 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - serious
      - Off bank switches held at VDD reached 2.4 to 2.75 V on the drain, and the upper pair 2.2 V gate
        to drain at the top bias code.
-     - Off nodes held near mid-supply, top bias code capped.
-     - Oscillator bench stress figure at ff_cold and the top code.
+     - Off nodes held near mid-supply, top bias code capped. The second cut sets the core current by a
+       tail source from the DAC, so the amplitude spread between corners fell from 24 to about 2 times
+       and the cap holds.
+     - Row oscillator_stress (oscillator bench, top code, every corner).
    * - R5
      - serious
      - 60 mV of buffer offset moves both crossings and gives 6% of duty error, not 1.5%.
@@ -76,8 +78,10 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
    * - R10
      - minor
      - Re-measuring every block before the loop deck made CI near 45 minutes.
-     - The loop bench measures only its preset, and runs 0.8 us.
-     - CPU time of the loop bench at each corner, in the README.
+     - The loop bench measures only its preset, and runs 0.8 us. The whole loop on transistors took
+       39 minutes of one core at tt, over the 30-minute bound, so CI runs the two-run path: settling on
+       the oscillator and dividers fitted at the corner, and ten reference cycles on transistors.
+     - CPU time of both runs at each corner, in the README.
    * - R11
      - minor
      - loop.power_mw left out the logic.
@@ -111,10 +115,13 @@ Two more cases were found later by reading the plan.
    * - S1
      - serious
      - The varactor wells follow VDD, so with codes frozen after calibration a supply step from 1.89 to
-       1.71 V moves the lock point by about the same voltage, and at 130 MHz/V with 52 MHz of search
-       residual it falls below 0.4 V.
-     - Not fixed yet; see the oscillator bench's supply figures.
-     - Pending drift_hold.
+       1.71 V moves the lock point, and with 52 MHz of search residual it can leave the vtune window.
+       The oscillator bench (second cut, schematic) shows 26 MHz of drift over 1.71 to 1.89 V with
+       codes and vtune frozen, at each corner, and 66 MHz of fine range below vt_hold at ff_cold, so
+       residual and supply drift together (78 MHz) still exceed it. Temperature drift is not simulated.
+     - Not fixed yet. The second cut's varactor taps already cut the supply drift from the whole
+       1.8 V step to 26 MHz.
+     - Oscillator bench figures f_vdd1p71_ghz to f_vdd1p89_ghz; pending drift_hold.
    * - S2
      - serious
      - clk_logic is the reference halved, so when the reference stops the lock logic freezes with lock

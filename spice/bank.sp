@@ -41,11 +41,30 @@ xr3b n3b line3 vss sky130_fd_pr__res_high_po w=0.35 l=54 ; 50 kohm bias feed
 xdn3 line3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; nodes to 0 V when on
 xup3 line3 band3 vmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; nodes to mid-supply when off
 
-* varactors, gate on vtune, body side coupled to the tank
-xcv1 s1 v1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, halves the swing on v1
-xcv2 s2 v2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, halves the swing on v2
-xvar1 v1 vtune v1 v1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 ; 50 fF on vtune
-xvar2 v2 vtune v2 v2 sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 ; 50 fF on vtune
-xrv1 v1 vdd vss sky130_fd_pr__res_high_po w=0.35 l=43 ; 40 kohm to VDD
-xrv2 v2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=43 ; 40 kohm to VDD
+* varactor body taps
+xrt0 vdd tap1 vss sky130_fd_pr__res_high_po w=0.35 l=21 ; 18 kohm, tap at 0.9 VDD
+xrt1 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21 ; 18 kohm, tap at 0.8 VDD
+xrt2 tap2 vss vss sky130_fd_pr__res_high_po w=0.35 l=168 ; 144 kohm, 10 uA divider
+
+* varactors in three segments, body steps of 0.1 VDD
+* Spread the C-V step over vtune with the body taps, and keep the coupling
+* below the varactor capacitance so |Vgs| stays under 1.89 V at vtune 0.4 V.
+xcva1 s1 va1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; 16 fF, body at VDD swings least
+xvarva1 va1 vtune va1 va1 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrva1 va1 vdd vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
+xcva2 s2 va2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; 16 fF, body at VDD swings least
+xvarva2 va2 vtune va2 va2 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrva2 va2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
+xcvb1 s1 vb1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 20 fF, about 0.4 coupling
+xvarvb1 vb1 vtune vb1 vb1 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrvb1 vb1 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
+xcvb2 s2 vb2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 20 fF, about 0.4 coupling
+xvarvb2 vb2 vtune vb2 vb2 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrvb2 vb2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
+xcvc1 s1 vc1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 20 fF, about 0.4 coupling
+xvarvc1 vc1 vtune vc1 vc1 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrvc1 vc1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
+xcvc2 s2 vc2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 20 fF, about 0.4 coupling
+xvarvc2 vc2 vtune vc2 vc2 sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 30 fF on vtune
+xrvc2 vc2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 40 kohm body feed
 .ends

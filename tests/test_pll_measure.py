@@ -118,3 +118,23 @@ def test_no_edges_fail():
         measure.edge_errors([], [1e-9])
     with pytest.raises(measure.MeasureError):
         measure.duty_cycle(np.linspace(0, 1, 10), np.zeros(10))
+
+
+def test_mean_power_known():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.mean_power(time, current, 1.8) == pytest.approx(1.8 * 2e-3, rel=1e-3)
+    assert measure.mean_power(time, current, 1.8, start=6e-9) == pytest.approx(1.8 * 3e-3, rel=1e-6)
+    assert measure.mean_power(time, -current, 1.8) < 0
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, current, 1.8, start=20e-9)
+
+
+def test_cycles_between_counts_a_divider():
+    time = np.linspace(0, 20e-9, 200001)
+    fast = np.sin(2 * np.pi * 5e9 * time + 0.1)
+    edges = np.array([1e-9, 7.4e-9, 13.8e-9])
+    assert list(measure.cycles_between(time, fast, edges)) == [32, 32]
+    assert list(measure.cycles_between(time, fast, edges[::2])) == [64]
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_between(time, fast, edges[:1])

@@ -17,6 +17,14 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Latch kickback into 60 kohm preamplifier loads reversed decisions within 20 mV of the threshold. A continuous gain stage now feeds the latch full-swing levels.
 - A set-reset latch could settle metastable in the operating point with en low and draw 20 uA. It is cleared while disabled.
 
+## Oscillator and bank
+
+- An nfet of w=4 l=1 with nf=4 (or nf=2) stopped BSIM with "Dsub negative", and other total widths changed the current per um by 13%, which would make the bias DAC non-monotonic. The DAC is built from repeated w=2 nf=2 l=1 units.
+- A start-up kick of +/-0.05 V on s1/s2 fought the coil's DC short, and band 0 had not started after 14 ns. The kick is a small imbalance on da/db near their DC level.
+- The first tank covered 4.78 to 6.6 GHz. L was scaled by 1.58 and the bank by 0.39.
+- A 98 fF varactor coupling capacitor let the varactor body node reach 2.6 V. 40 fF and a 10 um varactor cut it, but not below the 1.89 V rating in the first cut.
+- The first cut's amplitude at one bias code varied about 24 times between ss_hot and ff_cold, so no capped top code both started ss_hot and kept ff_cold under 1.89 V.
+
 ## Dividers
 
 - With 1 um fingers, 0.7 mA tails and the clock inputs biased at 1.0 V, the CML tail sat at 0.07 V and the latches ran at 0.3 mA, because the narrow nfet's threshold is near 0.75 V with body effect. The pairs now use 5 um fingers, the tail is 25 x 5 um at L 0.25, and the inputs are biased near 1.3 V.
@@ -39,6 +47,10 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - With the input bias at 0.55 VDD the first stage's tail node sat at 0.14 V at tt. The bias is now 0.62 VDD (0.22 V at tt, 0.18 V at ss_hot).
 
 ## Benches
+
+- Under the kit's `ngbehavior=hsa` mode a second `tran` in one ngspice session ran about ten times slower, and vectors made while a transient's results were current vanished at `reset`. Benches that loop call `reset` before every `tran` and declare their vectors first.
+- A 20 to 80% rise measure that started at a rising zero crossing found the 80% point first and gave a negative rise time. It starts at the falling crossing before the edge.
+- Plain ngspice at ff_cold stops on the serializer-load latch nfet (w=3, l=0.15), whose u0 goes negative at -40 C in its model bin. The sign-off tool sets `ng_nomodcheck`, so run benches through `signoff sim`.
 
 - `>` in a `.control` expression is read as an output redirection, which stopped runs and left stray files. Benches use `gt` and `lt`.
 - A 30 ps clock edge during the bias start-up stopped ngspice with "time step too small". The amplitude detector bench holds en high from the start, and start-up is tested in the bias bench.
