@@ -49,9 +49,9 @@ def tuning(corner="tt"):
     print(f"wrote doc/tuning_{corner}.png")
 
 
-def lock(corner="tt"):
+def lock(corner="tt", folder=None):
     """Edge error and vtune after the phase step, from both runs of the loop bench."""
-    folder = RUNS / "reuna.sim.loop" / "spec" / "loop" / corner
+    folder = Path(folder) if folder else RUNS / "reuna.sim.loop" / "spec" / "loop" / corner
     runs = [("settling run, fitted oscillator and dividers", folder / "phase_error.txt"),
             ("every block on transistors", folder / "phase_error_transistors.txt")]
     for _, path in runs:
@@ -75,5 +75,6 @@ def lock(corner="tt"):
 
 
 if __name__ == "__main__":
+    # an optional argument names the loop bench's run folder, for example one left by signoff run
     tuning()
-    lock()
+    lock(folder=sys.argv[1] if len(sys.argv) > 1 else None)

@@ -62,7 +62,8 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - A threshold from the beta-multiplier current rose 2.4 times over temperature, so the trim failed
        or overstressed the core at ss_hot.
      - Threshold from a res_high_po fraction of VDD, detector against its DC replica.
-     - Amplitude detector bench at -40 and 125 C.
+     - Row amplitude_threshold at every corner; at tt the detector bench gives 817 mV at both -40 and
+       125 C, and 804 mV at 27 C.
    * - R8
      - serious
      - The lock detector read stale counts with the feedback stopped, raced between two clocks in lock
@@ -73,14 +74,16 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
    * - R9
      - minor
      - CML inputs at VB left the tail no headroom.
-     - AC-coupled inputs biased near 1.0 V.
-     - CML divider bench at ss_hot with the smallest swing.
+     - AC-coupled inputs. The divider's clock pair needed about 1.3 V, not 1.0 V, because the narrow
+       nfet's threshold is near 0.75 V with body effect; the buffer's inputs sit at 0.62 VDD.
+     - Row prescaler_divides (CML divider bench, 0.3 V single-ended input, every corner).
    * - R10
      - minor
      - Re-measuring every block before the loop deck made CI near 45 minutes.
      - The loop bench measures only its preset, and runs 0.8 us. The whole loop on transistors took
-       39 minutes of one core at tt, over the 30-minute bound, so CI runs the two-run path: settling on
-       the oscillator and dividers fitted at the corner, and ten reference cycles on transistors.
+       35.5 minutes of one core at tt (bench loop_full), over the 30-minute bound, so CI runs the two-run
+       path: settling on the oscillator and dividers fitted at the corner, and ten reference cycles on
+       transistors.
      - CPU time of both runs at each corner, in the README.
    * - R11
      - minor

@@ -17,18 +17,18 @@ The controller (start-up sequencer, bias trim, band search, lock detection, mode
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet, and names the run that made it. The loop rows come from bench loop, which runs two simulations at each corner because the whole loop on transistors takes longer than 30 minutes a corner (39 minutes at tt, see below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32 and a correction of the right sign, or the bench fails.
+Every figure below is from the schematic, since no block is drawn yet, and names the run that made it. The loop rows come from bench loop, which runs two simulations at each corner because the whole loop on transistors takes longer than 30 minutes a corner (35.5 minutes for the whole bench at tt, see below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32 and a correction of the right sign, or the bench fails.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner: worst edge error over the last 32 reference cycles after a 300 ps step | at most 50 ps | 31.7 ps | RESULT_SS_LOCK | RESULT_FF_LOCK | bench loop, settling run |
-| divider count and correction over ten cycles after the step | 32, error falling | 32, 274 to 124 ps | RESULT_SS_TEN | RESULT_FF_TEN | bench loop, transistor run |
-| power in lock, analog blocks only (the logic's share comes with the logic) | at most 36 mW (stretch 20) | 9.5 mW | | | bench loop, transistor run |
+| lock_typical, lock_every_corner: worst edge error over the last 32 reference cycles after a 300 ps step | at most 50 ps | 32.1 ps | 40.2 ps | 15.7 ps | bench loop, settling run |
+| divider count and correction over ten cycles after the step | 32, error falling | 32, 274 to 124 ps | 32, 274 to 126 ps | 32, 274 to 127 ps | bench loop, transistor run |
+| power in lock, analog blocks only (the logic's share comes with the logic) | at most 36 mW (stretch 20) | 9.5 mW | 9.1 mW | 10.1 mW | bench loop, transistor run |
 | duty cycle at the serializer input, oscillator and buffer on transistors | 47 to 53% | 50.00% | 50.00% | 50.00% | bench buffer |
 | duty cycle with 10 fixed-seed mismatch samples | 47 to 53% | 49.29 to 50.59% | | | bench buffer |
 | closed-loop bandwidth and phase margin at tt | 2 to 5 MHz, at least 55 degrees | 3.0 MHz, 64.6 degrees | | | `model/loop.py`, model, with Kvco 253 MHz/V from bench loop and Icp 101 uA from bench cp |
 
-The whole loop on transistors was also run once at tt for 0.8 us (`make loop-full`, on the first cut of the oscillator, pump at 200 uA): its worst edge error over the last 32 cycles was 25.3 ps, its analog power 10.6 mW, and the loop simulation alone took 38.9 minutes of one core.
+The whole loop on transistors was also run once at tt for 0.8 us (`make loop-full`, outside CI, on this oscillator cut, with an earlier version of the bench that used ngspice's KLU solver): its worst edge error over the last 32 cycles was 42.7 ps against the settling run's 32.1 ps, its analog power 9.5 mW, and it took 28.6 minutes of one core for the loop simulation and 35.5 minutes for the whole bench. The transistor loop settles more slowly than the fitted model because the tank's frequency drifts by about 1 MHz over the first half microsecond, which the 25 ns probes that fit the model do not see. A run on the first oscillator cut with the pump at 200 uA gave 25.3 ps in 38.9 minutes.
 
 The tuning, jitter, spur, static phase error, cold start, bandwidth over every band, model agreement and logic rows are open in `signoff/pending`, with the reason for each. The second cut of the oscillator meets its stress bound (1.82 V at ff_cold, top code, against 1.89 V), covers 4.9 to 5.1 GHz at every corner with at least 95 MHz of overlap between bands, and gives at least 66 MHz of fine range on each side of vt_hold (bench osc). Its Kvco peaks near 300 MHz/V at vt_hold, so the loop runs the pump at code 00 (101 uA) to keep Icp times Kvco where the filter was sized.
 
@@ -36,8 +36,11 @@ The loop bench finds its own preset at each corner. It steps the band from code 
 
 | Corner | Band | vtune at 5.0 GHz | Kvco (MHz/V) | Transistor run | Settling run | Whole bench |
 |---|---|---|---|---|---|---|
-| tt | 2 | 0.771 V | 253 | 4.4 min | 6.3 min | 16.8 min |
-RESULT_CPU
+| tt | 2 | 0.771 V | 253 | 3.0 min | 5.7 min | 15.7 min |
+| ss_hot | 0 | 0.821 V | 250 | 3.2 min | 6.4 min | 17.0 min |
+| ff_cold | 5 | 0.787 V | 237 | 4.1 min | 6.3 min | 18.7 min |
+
+These times come from one `signoff run signoff/reuna.toml` on an 8-core machine with the three corners and the other benches running side by side; the spec check took 19.4 minutes of wall time in all. Over the first ten cycles the fitted settling run and the transistor run agree within 10.5 ps at tt, 3.7 ps at ss_hot and 14.5 ps at ff_cold. The fitted run settles faster than the transistor loop, so its figure is the optimistic one: the one whole transistor run at tt gave 42.7 ps.
 
 ## Set-up
 

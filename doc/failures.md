@@ -46,6 +46,13 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - With 2 and 3 um wide load resistors the duty sigma was 0.69%, set by the poly head mismatch. Loads of 6 and 8 um bring it to 0.47%.
 - With the input bias at 0.55 VDD the first stage's tail node sat at 0.14 V at tt. The bias is now 0.62 VDD (0.22 V at tt, 0.18 V at ss_hot).
 
+## Loop bench
+
+- The whole transistor loop took 39 minutes of one core at tt, over the 30-minute bound for a corner, because the deck holds about 850 devices (3,700 equations) at a 4 ps step. CI runs the two-run path, and the whole loop is `make loop-full`.
+- With ngspice's KLU solver some runs stopped with "time step too small" at a reference edge, in a different node each time. The bench uses the default solver.
+- Even so, a probe at ss_hot stalled at 5e-24 s on a reference edge at 12.8 ns. A tera-ohm shunt on every node (`rshunt`) cured that case but made an ff_cold probe crawl (14 ns unfinished after 400 s). A tighter truncation bound (`trtol=1`) cures both at about the same speed.
+- The settling run's fitted oscillator comes from 25 ns probes, so it misses a drift of about 1 MHz that the transistor tank shows over the first half microsecond in closed loop. The fitted and transistor runs agree within 11 ps over the first ten cycles, and the whole transistor run settles to 42.7 ps against the fitted run's 31.7 ps at tt.
+
 ## Benches
 
 - Under the kit's `ngbehavior=hsa` mode a second `tran` in one ngspice session ran about ten times slower, and vectors made while a transient's results were current vanished at `reset`. Benches that loop call `reset` before every `tran` and declare their vectors first.
