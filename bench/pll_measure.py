@@ -85,21 +85,6 @@ def worst_of_last(errors, count):
     return float(tail[np.argmax(np.abs(tail))])
 
 
-def duty_cycle(time, value, level=0.0):
-    """High share of a waveform's whole periods, in percent, from its crossings of level."""
-    rises = crossings(time, value, level, True)
-    falls = crossings(time, value, level, False)
-    if rises.size < 2:
-        raise MeasureError("fewer than two rising crossings")
-    highs = []
-    for start, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < end)]
-        if inside.size != 1:
-            raise MeasureError("a period without exactly one falling crossing")
-        highs.append((inside[0] - start) / (end - start))
-    return 100.0 * float(np.mean(highs))
-
-
 def frequency(time, value, level=0.0, start=0.0):
     """Mean frequency over the whole periods after start, from rising crossings."""
     rises = crossings(time, value, level, True)

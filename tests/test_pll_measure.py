@@ -67,14 +67,6 @@ def test_worst_looks_only_at_the_tail():
         measure.worst_of_last([1, 2], 3)
 
 
-@pytest.mark.parametrize("high", [0.3, 0.5, 0.53])
-def test_duty_cycle_known(high):
-    time = np.arange(0, 20e-9, 0.2e-12)
-    value = square(time, 200e-12, 13e-12, high, rise=5e-12) - 0.9
-    assert measure.duty_cycle(time, value) == pytest.approx(100 * high, abs=0.05)
-    assert measure.duty_cycle(time, -value) == pytest.approx(100 * (1 - high), abs=0.05)
-
-
 def test_frequency_known():
     time = np.linspace(0, 20e-9, 100001)
     value = np.sin(2 * np.pi * 5.0e9 * time)
@@ -117,7 +109,7 @@ def test_no_edges_fail():
     with pytest.raises(measure.MeasureError):
         measure.edge_errors([], [1e-9])
     with pytest.raises(measure.MeasureError):
-        measure.duty_cycle(np.linspace(0, 1, 10), np.zeros(10))
+        measure.frequency(np.linspace(0, 1, 10), np.zeros(10))
 
 
 def test_mean_power_known():
