@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Reuna loop bench"""
+"""Reuna block and loop bench"""
 
 import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,15 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
-import pll_measure as measure
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model"), str(ROOT / "model" / "rnm")]
+
+import pll_measure as measure  # noqa: E402
+from spice_run import run_deck  # noqa: E402
+
 TARGET_HZ = 5.0e9
 DIVIDE = 32
 REFERENCE_HZ = 156.25e6
 PERIOD = 1 / REFERENCE_HZ
 PHASE_STEP = 300e-12
-LOOP_STOP = 0.8e-6
+# the filter zero's 240 ns tail leaves the error drifting by 12 ps over the last 32 cycles at 0.8 us
+LOOP_STOP = 1.2e-6
 TIME_STEP = 4e-12
 SETTLING_STEP = 10e-12
 SETTLE = 10e-9
@@ -30,14 +32,15 @@ TRANSISTOR_CYCLES = 10
 LAST_CYCLES = 32
 BAND_START = 8
 BAND_STEP = 0.012
-# Kvco near vt_hold measures about 300 MHz/V, so the pump runs at 100 uA to keep Icp*Kvco where the filter was sized.
-ICP_CODE = 0
-# trimmed oscillator bias codes that the oscillator bench finds at each corner
-BIAS_CODES = {"tt": 18, "ss_hot": 31, "ff_cold": 10}
-BIAS_CODE = 24
-VARACTOR_LOAD = 80e-15
-ERROR_PATTERN = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                           r"interrupted due to error|no such vector|could not find")
+# pump code by band, as reuna_ctrl's pump_code(): the low codes are the high frequencies, where Kvco is largest
+BAND_LOW_PUMP = 2
+BAND_HIGH_PUMP = 11
+LOCK_LIMIT = 50e-12
+DRIFT_LIMIT = LOCK_LIMIT / 10
+LOAD_RAMP = 0.1
+LOAD_START = 2e-9
+LOAD_STOP = 12e-9
+COLD_START_RUN_US = 40
 
 
 def environment():
@@ -54,16 +57,21 @@ def environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "corner": os.environ.get("SIGNOFF_CORNER", "?"),
     }
 
 
+def pump_code(band):
+    """Pump current code that the controller sets for a band."""
+    return 0 if band <= BAND_LOW_PUMP else 2 if band >= BAND_HIGH_PUMP else 1
+
+
 def code_lines(corner, band):
     """Every code pin tied to a rail through 1 kohm."""
-    bias = BIAS_CODES.get(corner["corner"], BIAS_CODE)
     codes = [(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
-    codes += [(f"b{bit}", (bias >> bit) & 1) for bit in range(5)]
-    codes += [(f"icp{bit}", (ICP_CODE >> bit) & 1) for bit in range(2)]
+    codes += [(f"b{bit}", (corner["bias"] >> bit) & 1) for bit in range(5)]
+    codes += [(f"icp{bit}", (pump_code(band) >> bit) & 1) for bit in range(2)]
     codes += [("cal", 0), ("en", 1)]
     return [f"r{pin} {pin} {'vcode' if bit else '0'} 1k" for pin, bit in codes]
 
@@ -111,6 +119,7 @@ def top_deck(corner, name, band, vtune, stop, hold_until, reference_delay, saves
         f".include {ROOT}/spice/div16.sp",
         f".include {ROOT}/spice/reuna.sp",
         f".include {ROOT}/bench/ser_load.sp",
+        f".temp {corner['temp']:g}",
         "",
         *sources(corner, reference_delay, hold_until),
         f"vser vdd_ser 0 {corner['vdd']:g}",
@@ -129,11 +138,12 @@ def top_deck(corner, name, band, vtune, stop, hold_until, reference_delay, saves
     return "\n".join(lines + control(name, stop, TIME_STEP, saves)) + "\n"
 
 
-def settling_deck(corner, fit, vtune, first_feedback, reference_delay, hold_until):
+def settling_deck(corner, band, fit, vtune, first_feedback, reference_delay, hold_until, varactor):
     """The loop with the oscillator and dividers as a fitted phase model, every other loop block on transistors."""
     vdd = corner["vdd"]
     quadratic, linear, constant = fit
     frequency = f"({quadratic:.6e}*v(vtune)*v(vtune)+{linear:.6e}*v(vtune)+{constant:.6e})"
+    side = (varactor / 2e-15) ** 0.5
     lines = [
         f"Reuna settling run at {corner['corner']}",
         f".include {corner['header']}",
@@ -142,7 +152,7 @@ def settling_deck(corner, fit, vtune, first_feedback, reference_delay, hold_unti
         *sources(corner, reference_delay, hold_until),
         "",
         "* codes through 1 kohm",
-        *[line for line in code_lines(corner, 0) if line.split()[1] in ("icp0", "icp1", "cal", "en")],
+        *[line for line in code_lines(corner, band) if line.split()[1] in ("icp0", "icp1", "cal", "en")],
         "",
         "* bias, detector, pump and filter on transistors",
         "xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias",
@@ -154,8 +164,8 @@ def settling_deck(corner, fit, vtune, first_feedback, reference_delay, hold_unti
         *[f"xl{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
           for pin in ("ib_osc", "ib_amp", "ib_div", "ib_buf")],
         "",
-        "* varactor gates on vtune",
-        f"xvar vtune 0 sky130_fd_pr__cap_mim_m3_1 w={(VARACTOR_LOAD / 2e-15) ** 0.5:.2f} l={(VARACTOR_LOAD / 2e-15) ** 0.5:.2f}",
+        f"* varactor gates on vtune, {varactor * 1e15:.1f} fF measured from the bank at this corner",
+        f"xvar vtune 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
         "",
         "* wire estimates as in the top",
         "cw_fb fb 0 10f",
@@ -175,46 +185,84 @@ def settling_deck(corner, fit, vtune, first_feedback, reference_delay, hold_unti
     return "\n".join(lines + control("settling", LOOP_STOP, SETTLING_STEP, saves)) + "\n"
 
 
-def simulate(corner, name, text, names):
-    """Run one deck in the corner's folder and read its waveforms; a run with any ngspice error fails."""
-    folder = corner["folder"]
-    (folder / f"{name}.sp").write_text(text)
-    print(f"  {name}: ngspice started", flush=True)
-    started = time.time()
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    elapsed = time.time() - started
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or ERROR_PATTERN.search(text):
-        found = ERROR_PATTERN.search(text)
-        raise measure.MeasureError(f"{name}: ngspice failed ({found[0].strip() if found else 'exit ' + str(result.returncode)}); "
-                                   f"see {folder / (name + '.log')}")
-    print(f"  {name}: done in {elapsed / 60:.1f} min", flush=True)
-    columns = measure.read_wrdata(folder / f"{name}.txt", names)
+def load_deck(corner, band, vtune, common, amplitude, hertz):
+    """The bank alone, its tank nodes swung as in oscillation, with vtune ramped to read the gates' charge."""
+    vdd = corner["vdd"]
+    low, high = vtune - LOAD_RAMP / 2, vtune + LOAD_RAMP / 2
+    codes = [f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
+    saves = ["v(vtune)", "i(vvt)"]
+    lines = [
+        f"Reuna varactor load at {corner['corner']}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "",
+        "* supplies and codes",
+        f"vdd vdd 0 {vdd:g}",
+        *codes,
+        "",
+        "* tank nodes at the measured swing",
+        f"vs1 s1 0 sin({common:.4f} {amplitude / 2:.4f} {hertz:.6e} 0 0 0)",
+        f"vs2 s2 0 sin({common:.4f} {amplitude / 2:.4f} {hertz:.6e} 0 0 180)",
+        "",
+        "* vtune ramp",
+        f"vvt vtune 0 pwl(0 {low:.4f} {LOAD_START:.3e} {low:.4f} {LOAD_STOP:.3e} {high:.4f})",
+        "",
+        "xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank",
+    ]
+    return "\n".join(lines + control("load", LOAD_STOP, 2e-12, saves)) + "\n"
+
+
+def simulate(corner, name, text, names, minutes=6):
+    """Run one deck in the corner's folder, with a second attempt after a stall, and read its waveforms."""
+    _, elapsed = run_deck(corner["folder"], name, text, minutes, attempts=2)
+    columns = measure.read_wrdata(corner["folder"] / f"{name}.txt", names)
     columns["seconds"] = elapsed
     return columns
 
 
 def probe(corner, band, vtune, stop=PROBE_STOP, name=None, known={}):
-    """Frequency of the tank and the feedback edges with the pump held and vtune parked."""
+    """Frequency, swing and feedback edges of the tank with the pump held and vtune parked."""
     name = name or f"probe_b{band}_v{vtune:.3f}"
     if name in known:
         return known[name]
-    saves = ["v(xdut.s1)", "v(xdut.s2)", "v(fb)", "v(xdut.vt_hold)"]
+    saves = ["v(xdut.s1)", "v(xdut.s2)", "v(fb)", "v(xdut.vt_hold)", "v(xdut.sct)", "v(amp_ok)"]
     text = top_deck(corner, name, band, vtune, stop, stop + 1e-9, 0.0, saves)
-    wave = simulate(corner, name, text, ["s1", "s2", "fb", "vt_hold"])
-    hertz = measure.frequency(wave["time"], wave["s1"] - wave["s2"], 0.0, SETTLE)
+    wave = simulate(corner, name, text, ["s1", "s2", "fb", "vt_hold", "sct", "amp_ok"])
+    swing = wave["s1"] - wave["s2"]
+    hertz = measure.frequency(wave["time"], swing, 0.0, SETTLE)
     edges = measure.crossings(wave["time"], wave["fb"], corner["vdd"] / 2)
-    print(f"  {name}: {hertz / 1e9:.4f} GHz, vt_hold {wave['vt_hold'][-1]:.3f} V", flush=True)
-    known[name] = hertz, edges, float(wave["vt_hold"][-1])
-    return known[name]
+    late = wave["time"] >= SETTLE
+    found = {
+        "hertz": hertz,
+        "edges": edges,
+        "vt_hold": float(wave["vt_hold"][-1]),
+        "amplitude": float(np.max(np.abs(swing[late]))),
+        "common": float(np.mean((wave["s1"][late] + wave["s2"][late]) / 2)),
+        "amp_ok": float(wave["amp_ok"][-1]) > corner["vdd"] / 2,
+        "startup": startup(wave, swing),
+    }
+    print(f"  {name}: {hertz / 1e9:.4f} GHz, {found['amplitude']:.3f} V, vt_hold {found['vt_hold']:.3f} V", flush=True)
+    known[name] = found
+    return found
+
+
+def startup(wave, swing):
+    """Bias settling (vt_hold within 2% of its end value) and the oscillator's start after it (half its swing)."""
+    hold = wave["vt_hold"]
+    away = np.nonzero(np.abs(hold - hold[-1]) > 0.02 * abs(hold[-1]))[0]
+    settled = float(wave["time"][away[-1] + 1]) if away.size else float(wave["time"][0])
+    grown = np.nonzero(np.abs(swing) >= 0.5 * np.max(np.abs(swing)))[0]
+    started = float(wave["time"][grown[0]])
+    return {"bias_settle_s": settled, "osc_start_s": max(started - settled, 0.0)}
 
 
 def choose_band(corner):
     """Band whose frequency at vt_hold lies nearest the target, stepping from the middle code."""
-    hertz, _, vt_hold = probe(corner, BAND_START, 0.8)
+    found = probe(corner, BAND_START, 0.8)
+    vt_hold = found["vt_hold"]
     tried = {}
     band = BAND_START
+    hertz = found["hertz"]
     for _ in range(6):
         # higher codes add capacitance, so the frequency falls as the code rises
         move = round((hertz - TARGET_HZ) / (TARGET_HZ * BAND_STEP))
@@ -222,7 +270,7 @@ def choose_band(corner):
         if following in tried or following == band and band in tried:
             break
         band = following
-        hertz, _, vt_hold = probe(corner, band, vt_hold)
+        hertz = probe(corner, band, vt_hold)["hertz"]
         tried[band] = hertz
     best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
     return best, vt_hold
@@ -233,18 +281,39 @@ def preset(corner):
     band, vt_hold = choose_band(corner)
     points = [max(0.4, vt_hold - 0.25), vt_hold, min(1.4, vt_hold + 0.25)]
     with ThreadPoolExecutor(3) as pool:
-        found = list(pool.map(lambda vtune: probe(corner, band, vtune)[0], points))
-    vtune, slope = measure.solve_linear(list(zip(points, found)), TARGET_HZ)
+        found = list(pool.map(lambda vtune: probe(corner, band, vtune)["hertz"], points))
+    guess, _ = measure.solve_linear(list(zip(points, found)), TARGET_HZ)
+    fit = np.polyfit(points, found, 2)
+
+    # the quadratic's root nearest the straight line's, since the curve bends over 0.5 V
+    roots = np.roots(fit - np.array([0, 0, TARGET_HZ]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise measure.MeasureError(f"band {band} never reaches {TARGET_HZ / 1e9} GHz on its fitted curve")
+    vtune = float(roots[np.argmin(np.abs(roots - guess))])
+    slope = float(np.polyval(np.polyder(fit), vtune))
     if not 0.3 < vtune < 1.5:
         raise measure.MeasureError(f"band {band} reaches {TARGET_HZ / 1e9} GHz only at vtune {vtune:.2f} V")
-    fit = np.polyfit(points, found, 2)
     print(f"  preset: band {band}, vtune {vtune:.4f} V, Kvco {slope / 1e6:.1f} MHz/V, vt_hold {vt_hold:.3f} V", flush=True)
-    return {"band": band, "vtune": vtune, "slope": slope, "vt_hold": vt_hold, "fit": fit}
+    return {"band": band, "vtune": vtune, "slope": slope, "vt_hold": vt_hold, "fit": fit,
+            "curve": list(zip(points, found))}
+
+
+def varactor_load(corner, start):
+    """Capacitance that the bank's varactor gates put on vtune at the lock point, swung as in oscillation."""
+    state = probe(corner, start["band"], start["vtune"], name="lock_point")
+    text = load_deck(corner, start["band"], start["vtune"], state["common"], state["amplitude"], state["hertz"])
+    wave = simulate(corner, "load", text, ["vtune", "ivt"])
+    slope = LOAD_RAMP / (LOAD_STOP - LOAD_START)
+    # ngspice gives a source's current as flowing into its positive node, so the gates draw its negative
+    farads = measure.ramp_capacitance(wave["time"], -wave["ivt"], slope, LOAD_START + 2e-9, LOAD_STOP)
+    print(f"  varactor load: {farads * 1e15:.1f} fF on vtune", flush=True)
+    return farads, state
 
 
 def align(corner, start):
     """Reference timing that leads the open-loop feedback edges by the phase step."""
-    _, edges, _ = probe(corner, start["band"], start["vtune"], EDGE_RUN_STOP, "edges")
+    edges = probe(corner, start["band"], start["vtune"], EDGE_RUN_STOP, "edges")["edges"]
     edges = edges[edges > FIRST_EDGE_AFTER]
     if edges.size < 1:
         raise measure.MeasureError("the feedback divider gave no edge with the loop open")
@@ -256,9 +325,10 @@ def transistor_run(corner, start, cycles, name):
     """The whole loop on transistors from the preset, for a number of reference cycles after the step."""
     first_reference, delay, release = align(corner, start)
     stop = first_reference + (cycles + 0.5) * PERIOD
-    saves = ["v(ref_in)", "v(fb)", "v(xdut.vtune)", "i(vdd)", "v(xdut.s1)", "v(xdut.s2)"]
+    saves = ["v(ref_in)", "v(fb)", "v(xdut.vtune)", "i(vdd)", "v(xdut.s1)", "v(xdut.s2)", "v(amp_ok)"]
     text = top_deck(corner, name, start["band"], start["vtune"], stop, release, delay, saves)
-    wave = simulate(corner, name, text, ["ref", "fb", "vtune", "idd", "s1", "s2"])
+    wave = simulate(corner, name, text, ["ref", "fb", "vtune", "idd", "s1", "s2", "amp_ok"],
+                    20 if cycles <= TRANSISTOR_CYCLES else 180)
     reference, errors = measure.lock_errors(wave, corner["vdd"] / 2, first_reference - 1e-12)
     return wave, reference, errors
 
@@ -267,9 +337,59 @@ def vtune_at(wave, moments):
     return np.interp(moments, wave["time"], wave["vtune"])
 
 
+def trimmed(corner):
+    """Bias code that the controller's trim finds at this corner, measured on the loaded tank."""
+    import tank
+
+    found = tank.trim(corner)
+    if not found["amp_ok"]:
+        raise measure.MeasureError(f"amp_ok is low at the trimmed bias code {found['code']}")
+    corner["bias"] = found["code"]
+    print(f"  trim: bias code {found['code']}, {found['amplitude_v']:.3f} V", flush=True)
+    return found
+
+
+def check_lock(errors, figures):
+    """The worst error over the last cycles, refused where the error still drifts."""
+    worst = measure.worst_of_last(errors, LAST_CYCLES)
+    drift = measure.drift(errors, LAST_CYCLES)
+    figures["lock_drift_ps"] = drift * 1e12
+    if abs(drift) > DRIFT_LIMIT:
+        print_figures(figures)
+        raise measure.MeasureError(f"not a lock: the error still drifts by {drift * 1e12:.1f} ps over the last "
+                                   f"{LAST_CYCLES} cycles, more than {DRIFT_LIMIT * 1e12:.0f} ps")
+    return abs(worst)
+
+
+def model_comparison(corner, trim, start, varactor, errors):
+    """The real-number loop from the same preset and step, against the transistor errors."""
+    import fits
+    import params
+    import pump_fit
+    import rnm
+
+    pump = pump_fit.pump_fit(corner)
+    startup = probe(corner, start["band"], start["vtune"], name="lock_point")["startup"]
+    path = corner["folder"] / "params.txt"
+    params.write_params(path, fits.loop_fits(corner, trim, start, pump, varactor, startup),
+                     origin=f"bench loop at {corner['corner']} (schematic; band {start['band']} measured alone)")
+    model = rnm.step_response(path, corner["folder"] / "rnm", start["band"], corner["bias"], start["vtune"],
+                              pump_code(start["band"]), PHASE_STEP, errors.size)
+    return rnm.model_error_pct(model, errors, PHASE_STEP)
+
+
+def logic_power():
+    import logic_power as logic
+
+    found = logic.logic_power_mw(Path(os.environ["SIGNOFF_DIR"]) / "logic_power")
+    return found["total_mw"]
+
+
 def run_two(corner):
     """The settling run on the fitted oscillator model, and ten reference cycles on transistors alone."""
+    trim = trimmed(corner)
     start = preset(corner)
+    varactor, _ = varactor_load(corner, start)
 
     # ten cycles on transistors: the divider's count and the sign of the correction
     wave, reference, errors = transistor_run(corner, start, TRANSISTOR_CYCLES, "transistors")
@@ -278,31 +398,33 @@ def run_two(corner):
     feedback = reference[:TRANSISTOR_CYCLES] + errors[:TRANSISTOR_CYCLES]
     counts = measure.cycles_between(wave["time"], wave["s1"] - wave["s2"], feedback)
     rise = vtune_at(wave, reference[TRANSISTOR_CYCLES - 1]) - vtune_at(wave, reference[0])
-    power = measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[0])
+    analog = measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[0])
+    amp_ok = float(np.min(wave["amp_ok"][wave["time"] >= reference[0]])) > corner["vdd"] / 2
 
     # settling from the same step on the fitted model
     first_feedback = 20e-9
     first_reference = first_feedback - PHASE_STEP
-    text = settling_deck(corner, start["fit"], start["vtune"], first_feedback, first_reference % PERIOD,
-                         first_reference - PERIOD / 2)
-    settling = simulate(corner, "settling", text, ["ref", "fb", "vtune"])
+    text = settling_deck(corner, start["band"], start["fit"], start["vtune"], first_feedback, first_reference % PERIOD,
+                         first_reference - PERIOD / 2, varactor)
+    settling = simulate(corner, "settling", text, ["ref", "fb", "vtune"], 30)
     model_reference, model_errors = measure.lock_errors(settling, corner["vdd"] / 2, first_reference - 1e-12)
-    worst = measure.worst_of_last(model_errors, LAST_CYCLES)
     gap = np.max(np.abs(errors[:TRANSISTOR_CYCLES] - model_errors[:TRANSISTOR_CYCLES]))
     write_errors(corner["folder"] / "phase_error.txt", model_reference, model_errors, settling)
     write_errors(corner["folder"] / "phase_error_transistors.txt", reference, errors, wave)
 
     figures = {
+        "bias_code": corner["bias"],
         "band": start["band"],
         "vtune_preset_v": start["vtune"],
         "kvco_mhz_per_v": start["slope"] / 1e6,
+        "varactor_load_ff": varactor * 1e15,
         "divide_min": int(counts.min()),
         "divide_max": int(counts.max()),
         "transistor_first_error_ps": errors[0] * 1e12,
         "transistor_last_error_ps": errors[TRANSISTOR_CYCLES - 1] * 1e12,
         "transistor_vtune_rise_mv": rise * 1e3,
-        "model_gap_ps": gap * 1e12,
-        "power_mw": power * 1e3,
+        "settling_gap_ps": gap * 1e12,
+        "analog_power_mw": analog * 1e3,
         "settling_first_error_ps": model_errors[0] * 1e12,
         "transistor_minutes": wave["seconds"] / 60,
         "settling_minutes": settling["seconds"] / 60,
@@ -315,28 +437,142 @@ def run_two(corner):
     if not abs(errors[TRANSISTOR_CYCLES - 1]) < abs(errors[0]) or rise <= 0:
         problems.append(f"the transistors did not correct the step (error {errors[0] * 1e12:.0f} to "
                         f"{errors[TRANSISTOR_CYCLES - 1] * 1e12:.0f} ps, vtune {rise * 1e3:+.1f} mV)")
+    if not amp_ok:
+        problems.append("amp_ok fell during the transistor run")
     if problems:
         print_figures(figures)
         raise measure.MeasureError("; ".join(problems))
-    figures["phase_error_ps"] = abs(worst) * 1e12
+
+    worst = check_lock(model_errors, figures)
+    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, errors[:TRANSISTOR_CYCLES])
+    figures["logic_power_mw"] = logic_power()
+    figures["power_mw"] = figures["analog_power_mw"] + figures["logic_power_mw"]
+    figures["phase_error_ps"] = worst * 1e12
     return figures
 
 
 def run_full(corner):
     """The whole loop on transistors for the full settling time."""
+    trim = trimmed(corner)
     start = preset(corner)
+    varactor, _ = varactor_load(corner, start)
     cycles = int((LOOP_STOP - EDGE_RUN_STOP) / PERIOD)
     wave, reference, errors = transistor_run(corner, start, cycles, "loop")
     write_errors(corner["folder"] / "phase_error.txt", reference, errors, wave)
-    return {
+    figures = {
+        "bias_code": corner["bias"],
         "band": start["band"],
         "vtune_preset_v": start["vtune"],
         "kvco_mhz_per_v": start["slope"] / 1e6,
+        "varactor_load_ff": varactor * 1e15,
         "first_error_ps": errors[0] * 1e12,
-        "phase_error_ps": abs(measure.worst_of_last(errors, LAST_CYCLES)) * 1e12,
-        "power_mw": measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[-LAST_CYCLES]) * 1e3,
+        "analog_power_mw": measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[-LAST_CYCLES]) * 1e3,
         "loop_minutes": wave["seconds"] / 60,
     }
+    if float(np.min(wave["amp_ok"][wave["time"] >= reference[0]])) < corner["vdd"] / 2:
+        print_figures(figures)
+        raise measure.MeasureError("amp_ok fell during the loop run")
+    worst = check_lock(errors, figures)
+    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, errors)
+    figures["logic_power_mw"] = logic_power()
+    figures["power_mw"] = figures["analog_power_mw"] + figures["logic_power_mw"]
+    figures["phase_error_ps"] = worst * 1e12
+    return figures
+
+
+def drift_probes(corner):
+    """Frequency at band 8 and vt_hold at both supply ends and 40 degrees above the corner, codes frozen."""
+    nominal = probe(corner, BAND_START, 0.8)
+    vt_hold = nominal["vt_hold"]
+    low, high = dict(corner, vdd=1.71), dict(corner, vdd=1.89)
+    warm = dict(corner, temp=corner["temp"] + 40)
+    with ThreadPoolExecutor(3) as pool:
+        runs = [pool.submit(probe, case, BAND_START, vt_hold, PROBE_STOP, name, {})
+                for case, name in ((low, "drift_1v71"), (high, "drift_1v89"), (warm, "drift_warm"))]
+        low_hz, high_hz, warm_hz = (run.result()["hertz"] for run in runs)
+    return {
+        "supply_drift_hz_per_v": (high_hz - low_hz) / (1.89 - 1.71),
+        "temp_drift_hz_per_c": (warm_hz - probe(corner, BAND_START, vt_hold)["hertz"]) / 40,
+    }, nominal["startup"]
+
+
+def run_blocks(corner):
+    """Every block measured at the corner, then the loop model, the noise budget and the cold start."""
+    import fits
+    import loop as loop_model
+    import noise
+    import params
+    import pump_fit
+    import rnm
+    import tank
+
+    trim = trimmed(corner)
+    with ThreadPoolExecutor(2) as pool:
+        pumping = pool.submit(pump_fit.pump_fit, corner)
+        drifting = pool.submit(drift_probes, corner)
+        tuning = tank.tuning(corner, corner["bias"])
+        pump = pumping.result()
+        drift, startup_fit = drifting.result()
+    write_tuning(corner["folder"] / "tuning.txt", tuning["curves"])
+    figures = {
+        "bias_code": corner["bias"],
+        "f_low_ghz": tuning["f_low_ghz"],
+        "f_high_ghz": tuning["f_high_ghz"],
+        "band_overlap_mhz": tuning["band_overlap_mhz"],
+        "fine_below_mhz": tuning["fine_below_mhz"],
+        "fine_above_mhz": tuning["fine_above_mhz"],
+        "vt_hold_v": tuning["vt_hold_v"],
+        "varactor_load_ff": tuning["c_vtune_f"] * 1e15,
+        "supply_drift_mhz_per_v": drift["supply_drift_hz_per_v"] / 1e6,
+        "temp_drift_khz_per_c": drift["temp_drift_hz_per_c"] / 1e3,
+    }
+    fitted = fits.block_fits(corner, trim, tuning, pump, drift, startup_fit)
+
+    # loop rows over every band
+    rows = loop_model.fits_rows(fitted, {band: pump_code(band) for band in range(16)})
+    loop_model.print_rows(rows, figures=False)
+    for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
+        figures[name] = rows[name]
+
+    # noise budget at the band that the search would keep
+    lock = min((row for row in rows["table"] if row["point"] == "lock"),
+               key=lambda row: abs(row["vtune_v"] - tuning["vt_hold_v"]))
+    state = {"band": lock["band"], "bias_code": corner["bias"], "vtune": lock["vtune_v"], "icp_code": pump_code(lock["band"])}
+    jitter = loop_model.jitter(lock_loop(fitted, lock), noise.noise_inputs(corner, state))
+    figures["model_jitter_ps"] = jitter["jitter_ps"]
+    for source, value in jitter["by_source"].items():
+        figures[f"jitter_{source}_ps"] = value
+
+    # cold start with the controller and the real-number models
+    path = corner["folder"] / "params.txt"
+    params.write_params(path, fitted, origin=f"bench/blocks.py, bench blocks at {corner['corner']} (schematic)")
+    start = rnm.cold_start(path, corner["folder"] / "rnm")
+
+    # a flag raised while the model's phase error exceeds 50 ps counts as no lock within the whole run
+    figures["model_cold_start_us"] = start["cold_start_us"] if start["locked"] else COLD_START_RUN_US
+    figures["cold_start_flag_us"] = start["cold_start_us"]
+    figures["cold_start_error_ps"] = start["lock_phase_error_ps"]
+    figures["cold_start_band"] = start["band"]
+    figures["cold_start_bias"] = start["bias"]
+    return figures
+
+
+def lock_loop(fitted, row):
+    """The loop model at one row of the band table: its Kvco, its band's pump current and the measured filter."""
+    import loop as loop_model
+
+    up, down = fitted["icp"][pump_code(row["band"])]
+    network = fitted["filter"]
+    return loop_model.Loop(icp=(up + down) / 2, kvco=abs(row["kvco_hz_per_v"]), resistor=network["r_ohm"],
+                           c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"])
+
+
+def write_tuning(path, curves):
+    """Every band's frequency against vtune, for the tuning plot."""
+    lines = ["# band vtune_v frequency_hz"]
+    for band, points in sorted(curves.items()):
+        lines += [f"{band} {vtune:.4f} {hertz:.6e}" for vtune, hertz in points]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_errors(path, reference, errors, wave):
@@ -352,16 +588,26 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def failure_types():
+    """Every error type that the bench's measurements and models raise for a run that cannot give its figure."""
+    import noise
+    import params
+    import rnm
+
+    return (measure.MeasureError, rnm.RnmError, params.ParamsError, noise.BenchError, ValueError)
+
+
 def main():
-    runs = {"loop": run_two, "loop-full": run_full}
+    runs = {"blocks": run_blocks, "loop": run_two, "loop-full": run_full}
     if len(sys.argv) != 2 or sys.argv[1] not in runs:
         sys.exit(f"usage: blocks.py {'|'.join(runs)}")
     corner = environment()
     print(f"{sys.argv[1]} bench at {corner['corner']}, {corner['vdd']} V", flush=True)
     started = time.time()
+    failures = failure_types()
     try:
         figures = runs[sys.argv[1]](corner)
-    except measure.MeasureError as error:
+    except failures as error:
         sys.exit(f"blocks.py: {error}")
     figures["bench_minutes"] = (time.time() - started) / 60
     print_figures(figures)

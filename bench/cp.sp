@@ -2,6 +2,8 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cp.sp
 .param vdd=1.8
+* pump code in use
+.param icp_code=1
 .option method=trap
 
 * drive the inputs through kit inverters
@@ -27,8 +29,11 @@ Vdrv vdrv 0 {vdd}
 Vup sup 0 0
 Vdn sdn 0 0
 Vhold shold 0 0
-Vicp0 sicp0 0 0
-Vicp1 sicp1 0 {vdd}
+Vicp0 sicp0 0 {vdd*(icp_code-2*floor(icp_code/2))}
+Vicp1 sicp1 0 {vdd*floor(icp_code/2)}
+* read the code in use back in the control block
+Vcode code_in_use 0 {icp_code}
+Rcode code_in_use 0 1meg
 Ven sen 0 {vdd}
 Xdup sup up vdrv 0 drvbuf
 Xdupb sup upb vdrv 0 drvinv
@@ -54,6 +59,9 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set hi = "$&vddv"
+let usev = v(code_in_use)
+set use = "$&usev"
+echo "icp_code = $use"
 
 echo "progress: supply and power"
 alter vvt = 0.9
@@ -63,94 +71,100 @@ let power_mw = -i(vsup)*v(vdd)*1e3
 echo "supply_ua = $&isup_ua"
 echo "power_mw = $&power_mw"
 
-echo "progress: up and down currents over vtune"
-set worst = 0
+* The code in use is measured with the others, and its figures are printed without a code suffix.
+set worst_code = 0
 set tags = ( vt0v4 vt0v9 vt1v4 )
-set index = 1
-foreach vt 0.4 0.9 1.4
-  set tag = $tags[$index]
-  let index = $index + 1
-  set index = "$&index"
-  * source alone
-  alter vup = $hi
-  alter vdn = 0
-  set vset = $vt
-  repeat 3
-    alter vvt = $vset
+foreach code 0 1 2 3
+  echo "progress: up and down currents over vtune, code $code"
+  let bit0 = $code - 2*floor($code/2)
+  let bit1 = floor($code/2)
+  let level0 = bit0*$hi
+  let level1 = bit1*$hi
+  alter vicp0 = $&level0
+  alter vicp1 = $&level1
+  set suffix = "code$&bit1$&bit0"
+  set worst = 0
+  set index = 1
+  foreach vt 0.4 0.9 1.4
+    set tag = $tags[$index]
+    let index = $index + 1
+    set index = "$&index"
+    * source alone
+    alter vup = $hi
+    alter vdn = 0
+    set vset = $vt
+    repeat 3
+      alter vvt = $vset
+      op
+      let next = $vset + $vt - v(vtune)
+      set vset = "$&next"
+    end
+    let cur = -i(vmeas)*1e6
+    set iup = "$&cur"
+    * sink alone
+    alter vup = 0
+    alter vdn = $hi
+    set vset = $vt
+    repeat 3
+      alter vvt = $vset
+      op
+      let next = $vset + $vt - v(vtune)
+      set vset = "$&next"
+    end
+    let cur = i(vmeas)*1e6
+    set idn = "$&cur"
+    * both on together
+    alter vup = $hi
+    alter vvt = $vt
     op
-    let next = $vset + $vt - v(vtune)
-    set vset = "$&next"
+    let cur = -i(vmeas)*1e6
+    set inet = "$&cur"
+    let mis = 200*($iup - $idn)/($iup + $idn)
+    echo "iup_ua_{$tag}_$suffix = $iup"
+    echo "idn_ua_{$tag}_$suffix = $idn"
+    echo "mismatch_pct_{$tag}_$suffix = $&mis"
+    if $code = $use
+      echo "net_both_on_ua_$tag = $inet"
+      let isnom = abs($vt - 0.9) lt 0.01
+      if isnom
+        echo "iup_ua = $iup"
+        echo "idn_ua = $idn"
+      end
+    end
+    let isnom = abs($vt - 0.9) lt 0.01
+    if isnom
+      echo "icp_ua_$suffix = $iup"
+    end
+    let bigger = abs(mis) gt abs($worst)
+    if bigger
+      set worst = "$&mis"
+    end
+    alter vdn = 0
+    alter vup = 0
   end
-  let cur = -i(vmeas)*1e6
-  set iup = "$&cur"
-  * sink alone
-  alter vup = 0
-  alter vdn = $hi
-  set vset = $vt
-  repeat 3
-    alter vvt = $vset
-    op
-    let next = $vset + $vt - v(vtune)
-    set vset = "$&next"
+  if $code = $use
+    set worst_use = $worst
   end
-  let cur = i(vmeas)*1e6
-  set idn = "$&cur"
-  * both on together
-  alter vup = $hi
-  alter vvt = $vt
-  op
-  let cur = -i(vmeas)*1e6
-  set inet = "$&cur"
-  let mis = 200*($iup - $idn)/($iup + $idn)
-  echo "iup_ua_$tag = $iup"
-  echo "idn_ua_$tag = $idn"
-  echo "net_both_on_ua_$tag = $inet"
-  echo "mismatch_pct_$tag = $&mis"
-  let isnom = abs($vt - 0.9) lt 0.01
-  if isnom
-    set iup_nom = $iup
-    set idn_nom = $idn
-  end
-  let bigger = abs(mis) gt abs($worst)
+  let bigger = abs($worst) gt abs($worst_code)
   if bigger
-    set worst = "$&mis"
+    set worst_code = $worst
   end
-  alter vdn = 0
-  alter vup = 0
 end
-echo "mismatch_pct = $worst"
-echo "iup_ua = $iup_nom"
-echo "idn_ua = $idn_nom"
+* print magnitudes for the rows and the signs beside them
+let mag = abs($worst_use)
+echo "mismatch_pct = $&mag"
+echo "mismatch_pct_signed = $worst_use"
+let mag = abs($worst_code)
+echo "mismatch_pct_worst_code = $&mag"
+echo "mismatch_pct_worst_code_signed = $worst_code"
 
-echo "progress: current at each code, vtune 0.9 V"
-alter vup = $hi
-alter vvt = 0.9
-foreach code 00 01 10 11
-  if $code = 00
-    alter vicp1 = 0
-    alter vicp0 = 0
-  end
-  if $code = 01
-    alter vicp1 = 0
-    alter vicp0 = $hi
-  end
-  if $code = 10
-    alter vicp1 = $hi
-    alter vicp0 = 0
-  end
-  if $code = 11
-    alter vicp1 = $hi
-    alter vicp0 = $hi
-  end
-  alter vdn = 0
-  op
-  let cur = -i(vmeas)*1e6
-  echo "icp_ua_code$code = $&cur"
-  alter vdn = $hi
-  op
-end
-alter vicp1 = $hi
-alter vicp0 = 0
+echo "progress: back to the code in use"
+let bit0 = $use - 2*floor($use/2)
+let bit1 = floor($use/2)
+let level0 = bit0*$hi
+let level1 = bit1*$hi
+alter vicp0 = $&level0
+alter vicp1 = $&level1
 alter vdn = 0
 alter vup = 0
 

@@ -1,535 +1,276 @@
-* Oscillator tuning and stress testbench
+* Oscillator bias trim, stress and supply drift testbench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias.sp
 .include ../spice/osc_core.sp
 .include ../spice/xfmr.sp
 .include ../spice/bank.sp
-.include ../spice/bias.sp
+.include ../spice/ampdet.sp
+.include ../spice/cml_div2.sp
+.include ../spice/tspc_div2.sp
+.include ../spice/div16.sp
+.include ../spice/cml_buf.sp
+.include ser_load.sp
 .param vdd=1.8
 .option method=trap
 
-* supplies, split so the core current reads alone
-vddc vddc 0 {vdd}
-vddb vddb 0 {vdd}
-vddl vddl 0 {vdd}
+* supplies, the core apart so its current reads alone
+vdd vdd 0 {vdd}
+vdd_core vdd_core 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
 
-* bias block, its other outputs into diode stand-ins
-xbias en ibias ibamp ibdiv ibbuf irefcp vt_hold vddl 0 bias
-xlamp ibamp ibamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xldiv ibdiv ibdiv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xlbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xlcp irefcp irefcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* oscillator, tank and bank as in the top
+xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias
+xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd_core 0 osc_core
+xxfmr da db s1 s2 sct 0 xfmr
+xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank
 
-* oscillator under test
-xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ibias vddc 0 osc_core
-xtank da db s1 s2 sct 0 xfmr
-xbank s1 s2 band0 band1 band2 band3 vtune vddb 0 bank
+* detector, feedback divider and output buffer on the secondary
+xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet
+xdiv2 s1 s2 d2 en ib_div vdd 0 cml_div2
+xdiv16 d2 fb vdd 0 div16
+xbuf s1 s2 clk_p clk_n en ib_buf vdd 0 cml_buf
+xload clk_p clk_n vdd 0 ser_load
 
-* tuning voltage through a filter-like source resistance
-vvt vtsrc 0 dc 0.4 pwl(0 0.4 1n 0.4)
-xrvt vtsrc vtune 0 sky130_fd_pr__res_high_po w=1.41 l=4
+* pump reference and detector input as in the top
+xlcp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbp fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbn fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-* enable and codes through kit resistors
-ven ensrc 0 {vdd}
-xren ensrc en 0 sky130_fd_pr__res_high_po w=0.35 l=10
-vbs0 bs0 0 0
-vbs1 bs1 0 0
-vbs2 bs2 0 0
-vbs3 bs3 0 0
-vbs4 bs4 0 {vdd}
-xrbs0 bs0 b0 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbs1 bs1 b1 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbs2 bs2 b2 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbs3 bs3 b3 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbs4 bs4 b4 0 sky130_fd_pr__res_high_po w=0.35 l=10
+* wire estimates as in the top
+cw_s1 s1 0 15f
+cw_s2 s2 0 15f
+cw_d2 d2 0 5f
+cw_fb fb 0 10f
+cw_vtune vtune 0 5f
+
+* logic clock at 78.125 MHz, rising 0.5 ns before each bias step ends
+vclk clk_src 0 pulse(0 {vdd} 9.5n 100p 100p 6.3n 12.8n)
+rclk clk_src clk_logic 1k
+
+* vtune held at vt_hold as the calibration switch does, or from a source
+rhold vt_hold vtune 1k
+vvt vt_src 0 0.8
+rvt vt_src vtune 1e12
+
+* bias code from 31 down to 0, 12.8 ns a code after the first 22.8 ns
+vbs0 bs0 0 pwl(0 {vdd} 22.8n {vdd} 22.9n 0 35.6n 0 35.7n {vdd} 48.4n {vdd} 48.5n 0 61.2n 0 61.3n {vdd} 74.0n {vdd} 74.1n 0 86.8n 0 86.9n {vdd} 99.6n {vdd} 99.7n 0 112.4n 0 112.5n {vdd} 125.2n {vdd} 125.3n 0 138.0n 0 138.1n {vdd} 150.8n {vdd} 150.9n 0 163.6n 0 163.7n {vdd} 176.4n {vdd} 176.5n 0 189.2n 0 189.3n {vdd} 202.0n {vdd} 202.1n 0 214.8n 0 214.9n {vdd} 227.6n {vdd} 227.7n 0 240.4n 0 240.5n {vdd} 253.2n {vdd} 253.3n 0 266.0n 0 266.1n {vdd} 278.8n {vdd} 278.9n 0 291.6n 0 291.7n {vdd} 304.4n {vdd} 304.5n 0 317.2n 0 317.3n {vdd} 330.0n {vdd} 330.1n 0 342.8n 0 342.9n {vdd} 355.6n {vdd} 355.7n 0 368.4n 0 368.5n {vdd} 381.2n {vdd} 381.3n 0 394.0n 0 394.1n {vdd} 406.8n {vdd} 406.9n 0)
+vbs1 bs1 0 pwl(0 {vdd} 35.6n {vdd} 35.7n 0 61.2n 0 61.3n {vdd} 86.8n {vdd} 86.9n 0 112.4n 0 112.5n {vdd} 138.0n {vdd} 138.1n 0 163.6n 0 163.7n {vdd} 189.2n {vdd} 189.3n 0 214.8n 0 214.9n {vdd} 240.4n {vdd} 240.5n 0 266.0n 0 266.1n {vdd} 291.6n {vdd} 291.7n 0 317.2n 0 317.3n {vdd} 342.8n {vdd} 342.9n 0 368.4n 0 368.5n {vdd} 394.0n {vdd} 394.1n 0)
+vbs2 bs2 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0 112.4n 0 112.5n {vdd} 163.6n {vdd} 163.7n 0 214.8n 0 214.9n {vdd} 266.0n {vdd} 266.1n 0 317.2n 0 317.3n {vdd} 368.4n {vdd} 368.5n 0)
+vbs3 bs3 0 pwl(0 {vdd} 112.4n {vdd} 112.5n 0 214.8n 0 214.9n {vdd} 317.2n {vdd} 317.3n 0)
+vbs4 bs4 0 pwl(0 {vdd} 214.8n {vdd} 214.9n 0)
+rbs0 bs0 b0 1k
+rbs1 bs1 b1 1k
+rbs2 bs2 b2 1k
+rbs3 bs3 b3 1k
+rbs4 bs4 b4 1k
+
+* band 8
 vbd0 bd0 0 0
 vbd1 bd1 0 0
 vbd2 bd2 0 0
 vbd3 bd3 0 {vdd}
-xrbd0 bd0 band0 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbd1 bd1 band1 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbd2 bd2 band2 0 sky130_fd_pr__res_high_po w=0.35 l=10
-xrbd3 bd3 band3 0 sky130_fd_pr__res_high_po w=0.35 l=10
+rbd0 bd0 band0 1k
+rbd1 bd1 band1 1k
+rbd2 bd2 band2 1k
+rbd3 bd3 band3 1k
 
-* divider and buffer inputs, AC-coupled and biased near 1.0 V
-vcm cmsrc 0 1.0
-xcd1 s1 gd1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcd2 s2 gd2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1 s1 gb1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2 s2 gb2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrd1 gd1 cmsrc 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xrd2 gd2 cmsrc 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xrb1 gb1 cmsrc 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xrb2 gb2 cmsrc 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xmd1 od1 gd1 td 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
-xmd2 od2 gd2 td 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
-xmb1 ob1 gb1 tb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
-xmb2 ob2 gb2 tb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
-xrl1 vddl od1 0 sky130_fd_pr__res_high_po w=1.41 l=3
-xrl2 vddl od2 0 sky130_fd_pr__res_high_po w=1.41 l=3
-xrl3 vddl ob1 0 sky130_fd_pr__res_high_po w=1.41 l=3
-xrl4 vddl ob2 0 sky130_fd_pr__res_high_po w=1.41 l=3
-itd td 0 0.6m
-itb tb 0 0.6m
-
-* detector input, one gate a side on the secondary
-xma1 vddl s1 ta 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xma2 vddl s2 ta 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ita ta 0 10u
-
-* start-up kick
+* start-up kick on the primary
 .ic v(da)=0.26 v(db)=0.24
 
 .control
 set num_threads=1
+option trtol=1
 echo "osc bench: start"
-save v(s1) v(s2) v(da) v(db) v(sct) v(vtune) i(vddc) v(vt_hold) v(xcore.tail)
+save v(s1) v(s2) v(da) v(db) v(sct) v(vtune) v(vt_hold) v(amp_ok) i(vdd_core) v(vdd)
+save v(xcore.vd) v(xcore.vg) v(xcore.rx)
 save v(xbank.va1) v(xbank.va2) v(xbank.vb1) v(xbank.vb2) v(xbank.vc1) v(xbank.vc2)
 save v(xbank.n0a) v(xbank.n0b) v(xbank.n1a) v(xbank.n1b) v(xbank.n2a) v(xbank.n2b) v(xbank.n3a) v(xbank.n3b)
-save v(band0) v(band1) v(band2) v(band3) v(vddc) v(xcore.pg)
-let vsup = @vddc[dc]
-let npts = 21
-let fgrid = vector(16*npts)*0
-let ampgrid = vector(16)*0
-let nmeas_bad = 0
+save v(band0) v(band1) v(band2) v(band3)
+let vsup = @vdd[dc]
+let amps = vector(32)*0
+let idds = vector(32)*0
+let oks = vector(32)*0
+let nbad = 0
+let trim = 32
 let code = 0
-let j = 0
-let idx = 0
-let tdv = 0
-let tp = 0
-let ia = 0
-let im = 0
-let ib = 0
-let fa = 0
-let fm = 0
-let fb = 0
+let k = 0
+let tend = 0
+let tfrom = 0
+let tto = 0
+let tavg = 0
+let tok = 0
+let margin = 0
+let run = 31
+let flow = 0
+let fhigh = 0
+let vth = -1
+let tstart = -1
 let ac = 0
-let amin = 0
-let bit0 = 0
-let bit1 = 0
-let bit2 = 0
-let bit3 = 0
-let lv0 = 0
-let lv1 = 0
-let lv2 = 0
-let lv3 = 0
-
-* detector threshold of the corner, told apart by its supply
-let thr = 0.80
-if vsup < 1.75
-  let thr = 0.71
-end
-if vsup > 1.85
-  let thr = 0.88
-end
-
-* trim the bias code at band 8 as the controller does
-* The search finds the highest failing code, so the lowest passing code is
-* one above it unless code 0 already passes.
-let trim = 0
-let step = 16
-let bc = 0
-let tb0 = 0
-let tb1 = 0
-let tb2 = 0
-let tb3 = 0
-let tb4 = 0
-let amax = 0
-let vth = 0
-let amp0 = 0
-foreach bcode 0 16 8 4 2 1
-  if $bcode = 0
-    let bc = 0
-  else
-    let bc = trim + $bcode
-  end
-  reset
-  alter vbd3 dc = $&vsup
-  alter vvt dc = 0.9
-  alter @vvt[pwl] = [ 0 0.9 1n 0.9 ]
-  let lb0 = (bc - 2*floor(bc/2))*vsup
-  let lb1 = (floor(bc/2) - 2*floor(bc/4))*vsup
-  let lb2 = (floor(bc/4) - 2*floor(bc/8))*vsup
-  let lb3 = (floor(bc/8) - 2*floor(bc/16))*vsup
-  let lb4 = floor(bc/16)*vsup
-  alter vbs0 dc = $&lb0
-  alter vbs1 dc = $&lb1
-  alter vbs2 dc = $&lb2
-  alter vbs3 dc = $&lb3
-  alter vbs4 dc = $&lb4
-  tran 4p 14n 0 4p
-  let vs = v(s1) - v(s2)
-  let amax = 0
-  meas tran amax max vs from=12n to=14n
-  if $bcode = 0
-    meas tran vth avg v(vt_hold) from=12n to=14n
-    let amp0 = amax
-  else
-    if amax < thr
-      let trim = bc
-    end
-  end
-  echo "osc bench: trim step, code $&bc, amplitude $&amax V"
-  destroy all
-end
-if amp0 >= thr
-  let trim = 1
-else
-  let trim = trim + 2
-end
-if trim > 31
-  let trim = 31
-end
-let tb0 = (trim - 2*floor(trim/2))*vsup
-let tb1 = (floor(trim/2) - 2*floor(trim/4))*vsup
-let tb2 = (floor(trim/4) - 2*floor(trim/8))*vsup
-let tb3 = (floor(trim/8) - 2*floor(trim/16))*vsup
-let tb4 = floor(trim/16)*vsup
-echo "amp_threshold_v = $&thr"
-echo "vt_hold_v = $&vth"
-echo "trim_code = $&trim"
-
-* sweep every band code along a slow vtune ramp
-let code = 0
-while code < 16
-  reset
-  alter vbs0 dc = $&tb0
-  alter vbs1 dc = $&tb1
-  alter vbs2 dc = $&tb2
-  alter vbs3 dc = $&tb3
-  alter vbs4 dc = $&tb4
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  let lv0 = bit0*vsup
-  let lv1 = bit1*vsup
-  let lv2 = bit2*vsup
-  let lv3 = bit3*vsup
-  alter vbd0 dc = $&lv0
-  alter vbd1 dc = $&lv1
-  alter vbd2 dc = $&lv2
-  alter vbd3 dc = $&lv3
-  alter @vvt[pwl] = [ 0 0.4 14n 0.4 54n 1.4 58n 1.4 ]
-  tran 4p 58n 0 4p
-  let vs = v(s1) - v(s2)
-
-  * frequency along the ramp, 8 periods a point
-  let j = 0
-  while j < npts
-    let tdv = 14e-9 + 2e-9*j - 0.8e-9
-    if j = 0
-      let tdv = 11.5e-9
-    end
-    if j = npts - 1
-      let tdv = 55.5e-9
-    end
-    let tp = 0
-    meas tran tp trig vs val=0 rise=1 td=$&tdv targ vs val=0 rise=9 td=$&tdv
-    let idx = code*npts + j
-    if tp > 0
-      let fgrid[idx] = 8/tp/1e9
-    else
-      let nmeas_bad = nmeas_bad + 1
-    end
-    let j = j + 1
-  end
-
-  * amplitude at the end of the first hold
-  let amax = 0
-  let amin = 0
-  meas tran amax max vs from=12n to=14n
-  meas tran amin min vs from=12n to=14n
-  let ampgrid[code] = (amax - amin)/2
-
-  let ia = code*npts
-  let im = code*npts + 10
-  let ib = code*npts + npts - 1
-  let fa = fgrid[ia]
-  let fm = fgrid[im]
-  let fb = fgrid[ib]
-  let ac = ampgrid[code]
-  echo "osc bench: band $&code done, $&fa $&fm $&fb GHz, amp $&ac V"
-  destroy all
-  let code = code + 1
-end
-
-* tuning table
-let code = 0
-while code < 16
-  let ia = code*npts
-  let im = code*npts + 10
-  let ib = code*npts + npts - 1
-  let fa = fgrid[ia]
-  let fm = fgrid[im]
-  let fb = fgrid[ib]
-  set cs = "$&code"
-  echo "f_code{$cs}_v0p4_ghz = $&fa"
-  echo "f_code{$cs}_v0p9_ghz = $&fm"
-  echo "f_code{$cs}_v1p4_ghz = $&fb"
-  let code = code + 1
-end
-
-* coverage, overlap and the band nearest 5.0 GHz
-let fmins = vector(16)*0
-let fmaxs = vector(16)*0
-let best = 0
-let bestdist = 1e3
-let code = 0
-while code < 16
-  let ia = code*npts
-  let ib = code*npts + npts - 1
-  let seg = fgrid[ia,ib]
-  let fmins[code] = vecmin(seg)
-  let fmaxs[code] = vecmax(seg)
-  let dist = abs(fgrid[ia + 10] - 5.0)
-  if dist < bestdist
-    let bestdist = dist
-    let best = code
-  end
-  let code = code + 1
-end
-let f_low = vecmin(fmins)
-let f_high = vecmax(fmaxs)
-let overlap = 1e6
-let code = 0
-while code < 15
-  let hi = (fmaxs[code] + fmaxs[code+1] - abs(fmaxs[code] - fmaxs[code+1]))/2
-  let lo = (fmins[code] + fmins[code+1] + abs(fmins[code] - fmins[code+1]))/2
-  let ov = (hi - lo)*1000
-  if ov < overlap
-    let overlap = ov
-  end
-  let code = code + 1
-end
-
-* gain, step and fine range in the chosen band
-let base = best*npts
-let k05 = (fgrid[base+4] - fgrid[base])/0.2*1000
-let k09 = (fgrid[base+12] - fgrid[base+8])/0.2*1000
-let k13 = (fgrid[base+20] - fgrid[base+16])/0.2*1000
-let jstep = 0
-let smax = 0
-let j = 0
-while j < npts - 1
-  let sl = abs(fgrid[base+j+1] - fgrid[base+j])
-  if sl > smax
-    let smax = sl
-    let jstep = j
-  end
-  let j = j + 1
-end
-let vstep = 0.4 + 0.05*(jstep + 0.5)
-let fstep = (fgrid[base+jstep] + fgrid[base+jstep+1])/2
-let jh = floor((vth - 0.4)/0.05)
-if jh < 0
-  let jh = 0
-end
-if jh > npts - 2
-  let jh = npts - 2
-end
-let fh = fgrid[base+jh] + (fgrid[base+jh+1] - fgrid[base+jh])*((vth - 0.4)/0.05 - jh)
-let fine_below = abs(fh - fgrid[base])*1000
-let fine_above = abs(fgrid[base+npts-1] - fh)*1000
-
-* slope spread over the window, 0.1 V steps
-let kmin = 1e6
-let kmax = 0
-let j = 0
-while j < npts - 2
-  let kj = abs(fgrid[base+j+2] - fgrid[base+j])/0.1*1000
-  if kj < kmin
-    let kmin = kj
-  end
-  if kj > kmax
-    let kmax = kj
-  end
-  let j = j + 2
-end
-
-* vtune for 5.000 GHz in the chosen band
-let vlock = -1
-let j = 0
-while j < npts - 1
-  let fa = fgrid[base+j]
-  let fb = fgrid[base+j+1]
-  if (fa - 5.0)*(fb - 5.0) <= 0
-    if abs(fb - fa) > 0
-      let vlock = 0.4 + 0.05*(j + (5.0 - fa)/(fb - fa))
-    end
-  end
-  let j = j + 1
-end
-
-let amp_trim_min = vecmin(ampgrid)
-echo "amp_trim_min_v = $&amp_trim_min"
-echo "f_low_ghz = $&f_low"
-echo "f_high_ghz = $&f_high"
-echo "band_overlap_mhz = $&overlap"
-echo "chosen_band = $&best"
-echo "kvco_v0p5_mhz_per_v = $&k05"
-echo "kvco_v0p9_mhz_per_v = $&k09"
-echo "kvco_v1p3_mhz_per_v = $&k13"
-echo "kvco_min_mhz_per_v = $&kmin"
-echo "kvco_max_mhz_per_v = $&kmax"
-echo "vtune_step_v = $&vstep"
-echo "fine_below_mhz = $&fine_below"
-echo "fine_above_mhz = $&fine_above"
-echo "lock_vtune_v = $&vlock"
-
-* chosen band, vtune held at the step
-let bit0 = best - 2*floor(best/2)
-let bit1 = floor(best/2) - 2*floor(best/4)
-let bit2 = floor(best/4) - 2*floor(best/8)
-let bit3 = floor(best/8)
-let lv0 = bit0*vsup
-let lv1 = bit1*vsup
-let lv2 = bit2*vsup
-let lv3 = bit3*vsup
-
-* amplitude and current against bias code
-foreach bcode 4 8 16 24 31
-  reset
-  alter vbd0 dc = $&lv0
-  alter vbd1 dc = $&lv1
-  alter vbd2 dc = $&lv2
-  alter vbd3 dc = $&lv3
-  alter vvt dc = $&vstep
-  alter @vvt[pwl] = [ 0 $&vstep 1n $&vstep ]
-  let bc = $bcode
-  let lb0 = (bc - 2*floor(bc/2))*vsup
-  let lb1 = (floor(bc/2) - 2*floor(bc/4))*vsup
-  let lb2 = (floor(bc/4) - 2*floor(bc/8))*vsup
-  let lb3 = (floor(bc/8) - 2*floor(bc/16))*vsup
-  let lb4 = floor(bc/16)*vsup
-  alter vbs0 dc = $&lb0
-  alter vbs1 dc = $&lb1
-  alter vbs2 dc = $&lb2
-  alter vbs3 dc = $&lb3
-  alter vbs4 dc = $&lb4
-  tran 4p 16n 0 4p
-  let vs = v(s1) - v(s2)
-  let vd = v(da) - v(db)
-  let amax = 0
-  let amin = 0
-  let dmax = 0
-  let dmin = 0
-  let iavg = 0
-  let vbavg = 0
-  meas tran amax max vs from=13n to=16n
-  meas tran amin min vs from=13n to=16n
-  meas tran dmax max vd from=13n to=16n
-  meas tran dmin min vd from=13n to=16n
-  meas tran iavg avg i(vddc) from=13n to=16n
-  meas tran vbavg avg v(sct) from=13n to=16n
-  let amp = (amax - amin)/2
-  let ampd = (dmax - dmin)/2
-  let idd = -iavg*1000
-  echo "amp_s_code{$bcode}_v = $&amp"
-  echo "amp_p_code{$bcode}_v = $&ampd"
-  echo "idd_core_code{$bcode}_ma = $&idd"
-  echo "vb_code{$bcode}_v = $&vbavg"
-  if bc = 16
-    let tstart = 0
-    let thr = 0.9*amax
-    meas tran tstart when vs=$&thr rise=1 td=0.3n
-    let tstart = tstart*1e9
-    let pcore = idd*vsup
-    echo "idd_core_ma = $&idd"
-    echo "power_core_mw = $&pcore"
-    echo "startup_ns = $&tstart"
-  end
-  destroy all
-end
-
-* frequency against supply, codes and vtune frozen
-let kv = 0
-foreach vname 1p71 1p80 1p89
-  reset
-  alter vvt dc = $&vstep
-  alter @vvt[pwl] = [ 0 $&vstep 1n $&vstep ]
-  let vn = 1.71 + 0.09*kv
-  alter vddc dc = $&vn
-  alter vddb dc = $&vn
-  alter vddl dc = $&vn
-  alter ven dc = $&vn
-  let tv0 = tb0/vsup*vn
-  let tv1 = tb1/vsup*vn
-  let tv2 = tb2/vsup*vn
-  let tv3 = tb3/vsup*vn
-  let tv4 = tb4/vsup*vn
-  alter vbs0 dc = $&tv0
-  alter vbs1 dc = $&tv1
-  alter vbs2 dc = $&tv2
-  alter vbs3 dc = $&tv3
-  alter vbs4 dc = $&tv4
-  let lv0 = bit0*vn
-  let lv1 = bit1*vn
-  let lv2 = bit2*vn
-  let lv3 = bit3*vn
-  alter vbd0 dc = $&lv0
-  alter vbd1 dc = $&lv1
-  alter vbd2 dc = $&lv2
-  alter vbd3 dc = $&lv3
-  tran 4p 16n 0 4p
-  let vs = v(s1) - v(s2)
-  let tp = 0
-  meas tran tp trig vs val=0 rise=1 td=13.5n targ vs val=0 rise=9 td=13.5n
-  let fv = 0
-  if tp > 0
-    let fv = 8/tp/1e9
-  else
-    let nmeas_bad = nmeas_bad + 1
-  end
-  echo "f_vdd{$vname}_ghz = $&fv"
-  destroy all
-  let kv = kv + 1
-end
-
-* terminal stress at band 0, both vtune ends, top then trimmed bias code
-* The lower pair's source is the tail node, so its terminal voltages are
-* taken against the tail rather than ground.
+let ic = 0
+let oc = 0
+let ar = 0
+let ir = 0
+let pr = 0
+let rb0 = 0
+let rb1 = 0
+let rb2 = 0
+let rb3 = 0
+let rb4 = 0
 let stress_core = 0
 let stress_bank = 0
-let stress_trim = 0
-let kst = 0
-foreach vtend 0.4 1.4 0.4 1.4
-  reset
-  alter vbd3 dc = 0
-  if kst < 2
-    alter vbs0 dc = $&vsup
-    alter vbs1 dc = $&vsup
-    alter vbs2 dc = $&vsup
-    alter vbs3 dc = $&vsup
-    alter vbs4 dc = $&vsup
-  else
-    alter vbs0 dc = $&tb0
-    alter vbs1 dc = $&tb1
-    alter vbs2 dc = $&tb2
-    alter vbs3 dc = $&tb3
-    alter vbs4 dc = $&tb4
+let stress_max = 0
+let scm = 0
+let sbm = 0
+let sc = vector(22)*0
+let sb = vector(18)*0
+let kv = 0
+let vn = 0
+let t0 = 0
+let t1 = 0
+let t2 = 0
+let t3 = 0
+let t4 = 0
+let tp = -1
+let fv = -1
+let drift = 0
+let a1 = 0
+let a2 = 0
+let a3 = 0
+let a4 = 0
+
+* bias staircase at band 8, vtune at vt_hold
+echo "osc bench: bias staircase, 32 codes"
+tran 6p 421.1n 0 6p
+let vs = v(s1) - v(s2)
+let k = 0
+while k lt 32
+  let code = 31 - k
+  let tend = 22.8e-9 + 12.8e-9*k
+  let tfrom = tend - 3.5e-9
+  let tto = tend - 0.5e-9
+  let tavg = tend - 6e-9
+  let tok = tend + 1e-9
+  let a1 = -1e9
+  let a2 = 1e9
+  let a3 = -1e9
+  let a4 = -1e9
+  meas tran a1 max vs from=$&tfrom to=$&tto
+  meas tran a2 min vs from=$&tfrom to=$&tto
+  meas tran a3 avg i(vdd_core) from=$&tavg to=$&tto
+  meas tran a4 find v(amp_ok) at=$&tok
+  if (a1 lt -1e8) | (a2 gt 1e8) | (a3 lt -1e8) | (a4 lt -1e8)
+    let nbad = nbad + 1
   end
+  let amps[code] = (a1 - a2)/2
+  let idds[code] = -a3*1000
+  let oks[code] = a4 gt vsup/2
+  let k = k + 1
+end
+
+* lowest code that passes with every code above it passing
+let code = 31
+while code ge 0
+  if oks[code] = 0
+    break
+  end
+  let trim = code
+  let code = code - 1
+end
+
+* table of every code
+let code = 0
+while code lt 32
+  let ac = amps[code]
+  let ic = idds[code]
+  let oc = oks[code]
+  set cs = "$&code"
+  echo "amp_s_code{$cs}_v = $&ac"
+  echo "idd_core_code{$cs}_ma = $&ic"
+  echo "amp_ok_code{$cs} = $&oc"
+  let code = code + 1
+end
+
+* start-up from the kick at the top code
+let tstart = -1
+let a1 = amps[31]*0.9
+meas tran tstart when vs=$&a1 rise=1 td=0.2n
+if tstart lt 0
+  let nbad = nbad + 1
+end
+let tstart = tstart*1e9
+echo "startup_ns = $&tstart"
+
+* vt_hold during the staircase
+let vth = -1
+meas tran vth avg v(vt_hold) from=300n to=420n
+if vth lt 0
+  let nbad = nbad + 1
+end
+echo "vt_hold_v = $&vth"
+destroy all
+
+if trim lt 32
+  let margin = 31 - trim
+  let run = trim + 1
+  if run gt 31
+    let run = 31
+  end
+  let ar = amps[run]
+  let ir = idds[run]
+  let pr = ir*vsup
+  echo "trim_code = $&trim"
+  echo "margin_codes = $&margin"
+  echo "run_code = $&run"
+  echo "amp_s_run_v = $&ar"
+  echo "idd_core_ma = $&ir"
+  echo "power_core_mw = $&pr"
+else
+  echo "osc bench: no bias code gives amp_ok"
+  let run = 31
+end
+let rb0 = (run - 2*floor(run/2))*vsup
+let rb1 = (floor(run/2) - 2*floor(run/4))*vsup
+let rb2 = (floor(run/4) - 2*floor(run/8))*vsup
+let rb3 = (floor(run/8) - 2*floor(run/16))*vsup
+let rb4 = floor(run/16)*vsup
+
+* terminal stress at the top code, band 0, both ends of vtune
+alter rhold 1e12
+alter rvt 1k
+foreach vtend 0.4 1.4
+  reset
+  echo "osc bench: stress at vtune $vtend"
+  alter vbd3 dc = 0
+  alter @vbs0[pwl] = [ 0 $&vsup 1n $&vsup ]
+  alter @vbs1[pwl] = [ 0 $&vsup 1n $&vsup ]
+  alter @vbs2[pwl] = [ 0 $&vsup 1n $&vsup ]
+  alter @vbs3[pwl] = [ 0 $&vsup 1n $&vsup ]
+  alter @vbs4[pwl] = [ 0 $&vsup 1n $&vsup ]
   alter vvt dc = $vtend
-  alter @vvt[pwl] = [ 0 $vtend 1n $vtend ]
-  tran 4p 16n 0 4p
-  let sc = vector(17)*0
-  let sc[0] = vecmax(abs(v(xcore.tail)))
+  tran 4p 14n 0 4p
+  let sc[0] = vecmax(abs(v(s2)))
   let sc[1] = vecmax(abs(v(s2) - v(da)))
-  let sc[2] = vecmax(abs(v(sct)))
-  let sc[3] = vecmax(abs(v(vddc) - v(sct)))
+  let sc[2] = vecmax(abs(v(da)))
+  let sc[3] = vecmax(abs(v(s1)))
   let sc[4] = vecmax(abs(v(s1) - v(db)))
-  let sc[5] = vecmax(abs(v(vddc) - v(xcore.tail)))
+  let sc[5] = vecmax(abs(v(db)))
   let sc[6] = vecmax(abs(v(s1) - v(da)))
-  let sc[7] = vecmax(abs(v(vddc) - v(s1)))
-  let sc[8] = vecmax(abs(v(vddc) - v(da)))
+  let sc[7] = vecmax(abs(v(s1) - v(xcore.vd)))
+  let sc[8] = vecmax(abs(v(xcore.vd) - v(da)))
   let sc[9] = vecmax(abs(v(s2) - v(db)))
-  let sc[10] = vecmax(abs(v(vddc) - v(s2)))
-  let sc[11] = vecmax(abs(v(vddc) - v(db)))
-  let sc[12] = vecmax(abs(v(s2) - v(xcore.tail)))
-  let sc[13] = vecmax(abs(v(da) - v(xcore.tail)))
-  let sc[14] = vecmax(abs(v(s1) - v(xcore.tail)))
-  let sc[15] = vecmax(abs(v(db) - v(xcore.tail)))
-  let sc[16] = vecmax(abs(v(da) - v(db)))
-  let sb = vector(18)*0
+  let sc[10] = vecmax(abs(v(s2) - v(xcore.vd)))
+  let sc[11] = vecmax(abs(v(xcore.vd) - v(db)))
+  let sc[12] = vecmax(abs(v(xcore.vg) - v(xcore.vd)))
+  let sc[13] = vecmax(abs(v(xcore.vg) - v(vdd)))
+  let sc[14] = vecmax(abs(v(vdd) - v(xcore.vd)))
+  let sc[15] = vecmax(abs(v(xcore.vg)))
+  let sc[16] = vecmax(abs(v(sct)))
+  let sc[17] = vecmax(abs(v(sct) - v(xcore.rx)))
+  let sc[18] = vecmax(abs(v(xcore.rx)))
+  let sc[19] = vecmax(abs(v(vdd) - v(xcore.rx)))
+  let sc[20] = vecmax(abs(v(vdd)))
+  let sc[21] = vecmax(abs(v(xcore.vd)))
   let sb[0] = vecmax(abs(v(band0) - v(xbank.n0a)))
   let sb[1] = vecmax(abs(v(band0) - v(xbank.n0b)))
   let sb[2] = vecmax(abs(v(xbank.n0a) - v(xbank.n0b)))
@@ -548,35 +289,67 @@ foreach vtend 0.4 1.4 0.4 1.4
   let sb[15] = vecmax(abs(v(vtune) - v(xbank.vb2)))
   let sb[16] = vecmax(abs(v(vtune) - v(xbank.vc1)))
   let sb[17] = vecmax(abs(v(vtune) - v(xbank.vc2)))
-  let sc_max = vecmax(sc)
-  let sb_max = vecmax(sb)
-  if kst < 2
-    if sc_max > stress_core
-      let stress_core = sc_max
-    end
-    if sb_max > stress_bank
-      let stress_bank = sb_max
-    end
-  else
-    if sc_max > stress_trim
-      let stress_trim = sc_max
-    end
-    if sb_max > stress_trim
-      let stress_trim = sb_max
-    end
+  let scm = vecmax(sc)
+  let sbm = vecmax(sb)
+  if scm gt stress_core
+    let stress_core = scm
+  end
+  if sbm gt stress_bank
+    let stress_bank = sbm
   end
   destroy all
-  let kst = kst + 1
 end
 let stress_max = stress_core
-if stress_bank > stress_max
+if stress_bank gt stress_max
   let stress_max = stress_bank
 end
 echo "stress_core_v = $&stress_core"
 echo "stress_bank_v = $&stress_bank"
 echo "stress_max_v = $&stress_max"
-echo "stress_trim_v = $&stress_trim"
-echo "meas_failures = $&nmeas_bad"
+
+* frequency against supply at the running code, band 8, vtune frozen
+foreach vname 1p71 1p80 1p89
+  reset
+  echo "osc bench: supply $vname"
+  let vn = 1.71 + 0.09*kv
+  alter vdd dc = $&vn
+  alter vdd_core dc = $&vn
+  alter ven dc = $&vn
+  alter vvt dc = $&vth
+  alter vbd3 dc = $&vn
+  let t0 = rb0/vsup*vn
+  let t1 = rb1/vsup*vn
+  let t2 = rb2/vsup*vn
+  let t3 = rb3/vsup*vn
+  let t4 = rb4/vsup*vn
+  alter @vbs0[pwl] = [ 0 $&t0 1n $&t0 ]
+  alter @vbs1[pwl] = [ 0 $&t1 1n $&t1 ]
+  alter @vbs2[pwl] = [ 0 $&t2 1n $&t2 ]
+  alter @vbs3[pwl] = [ 0 $&t3 1n $&t3 ]
+  alter @vbs4[pwl] = [ 0 $&t4 1n $&t4 ]
+  tran 4p 14n 0 4p
+  let vs = v(s1) - v(s2)
+  let tp = -1
+  meas tran tp trig vs val=0 rise=1 td=8n targ vs val=0 rise=21 td=8n
+  let fv = -1
+  if tp gt 0
+    let fv = 20/tp/1e9
+  else
+    let nbad = nbad + 1
+  end
+  echo "f_vdd{$vname}_ghz = $&fv"
+  if kv = 0
+    let flow = fv
+  end
+  if kv = 2
+    let fhigh = fv
+  end
+  destroy all
+  let kv = kv + 1
+end
+let drift = (fhigh - flow)*1000
+echo "supply_drift_mhz = $&drift"
+echo "meas_failures = $&nbad"
 echo "osc bench: done"
 .endc
 .end

@@ -5,6 +5,8 @@
 .include ../spice/cp.sp
 .include ../spice/lpf.sp
 .param vdd=1.8
+* pump code in use
+.param icp_code=1
 .option method=trap
 
 * drive the inputs through kit inverters
@@ -31,9 +33,11 @@ Xdfb fbsrc fb vdrv 0 drvbuf
 * tie the pump controls
 Ven sen 0 {vdd}
 Vlow slow 0 0
+Vicp0 sicp0 0 {vdd*(icp_code-2*floor(icp_code/2))}
+Vicp1 sicp1 0 {vdd*floor(icp_code/2)}
 Xden sen en vdrv 0 drvbuf
-Xdicp1 sen icp1 vdrv 0 drvbuf
-Xdicp0 slow icp0 vdrv 0 drvbuf
+Xdicp1 sicp1 icp1 vdrv 0 drvbuf
+Xdicp0 sicp0 icp0 vdrv 0 drvbuf
 Xdhold slow hold vdrv 0 drvbuf
 Xdcal slow cal vdrv 0 drvbuf
 

@@ -85,6 +85,26 @@ def worst_of_last(errors, count):
     return float(tail[np.argmax(np.abs(tail))])
 
 
+
+def drift(errors, count):
+    """Change of the error across its last count cycles, from a straight-line fit, so that ripple does not count."""
+    errors = np.asarray(errors, float)
+    if errors.size < count or count < 2:
+        raise MeasureError(f"only {errors.size} edge pairs, {count} needed for the drift")
+    slope, _ = np.polyfit(np.arange(count), errors[-count:], 1)
+    return float(slope * (count - 1))
+
+
+def ramp_capacitance(time, current, slope, start, stop):
+    """Capacitance that draws the mean current while its voltage ramps at slope, in V/s."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or slope == 0:
+        raise MeasureError("no ramp to take the capacitance from")
+    span = time[inside][-1] - time[inside][0]
+    charge = float(np.sum((current[inside][1:] + current[inside][:-1]) / 2 * np.diff(time[inside])))
+    return charge / span / slope
+
 def frequency(time, value, level=0.0, start=0.0):
     """Mean frequency over the whole periods after start, from rising crossings."""
     rises = crossings(time, value, level, True)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reuna plots"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,34 +14,24 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
 
 
-def figures(log):
-    """Every 'name = value' line of a bench log."""
-    if not log.is_file():
-        sys.exit(f"plots.py: {log} is missing; run the bench first")
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log.read_text()):
-        found[name] = float(value)
-    return found
-
-
-def tuning(corner="tt"):
-    """Frequency of every bank code against vtune, from the oscillator bench."""
-    values = figures(RUNS / "reuna.sim.osc" / "spec" / "osc" / corner / "run.log")
-    curves = {}
-    for name, value in values.items():
-        match = re.fullmatch(r"f_code(\d+)_v([\d.p]+)_ghz", name)
-        if match:
-            curves.setdefault(int(match[1]), []).append((float(match[2].replace("p", ".")), value))
-    if len(curves) != 16:
-        sys.exit(f"plots.py: the oscillator bench gave {len(curves)} codes, not 16")
+def tuning(corner="tt", folder=None):
+    """Frequency of every bank code against vtune, from the tuning curves that bench blocks wrote."""
+    folder = Path(folder) if folder else RUNS / "reuna.sim.blocks" / "spec" / "blocks" / corner
+    path = folder / "tuning.txt"
+    if not path.is_file():
+        sys.exit(f"plots.py: {path} is missing; run bench blocks first")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 3 or len(set(table[:, 0].astype(int))) != 16:
+        sys.exit(f"plots.py: {path} does not hold 16 bands of vtune and frequency")
     figure, axis = plot.subplots(figsize=(5, 3.6), dpi=90)
-    for code, points in sorted(curves.items()):
-        points.sort()
-        axis.plot([point[0] for point in points], [point[1] for point in points], marker=".", linewidth=1, label=str(code))
+    for code in range(16):
+        rows = table[table[:, 0].astype(int) == code]
+        rows = rows[np.argsort(rows[:, 1])]
+        axis.plot(rows[:, 1], rows[:, 2] / 1e9, marker=".", linewidth=1, label=str(code))
     axis.axhspan(4.9, 5.1, color="0.9", zorder=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves, 16 bank codes, oscillator bench, schematic, {corner}", fontsize=9)
+    axis.set_title(f"Tuning curves, 16 bank codes, loaded tank, schematic, {corner}", fontsize=9)
     axis.legend(fontsize=5, ncol=2, title="code", title_fontsize=6, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"tuning_{corner}.png")
@@ -75,6 +64,6 @@ def lock(corner="tt", folder=None):
 
 
 if __name__ == "__main__":
-    # an optional argument names the loop bench's run folder, for example one left by signoff run
-    tuning()
-    lock(folder=sys.argv[1] if len(sys.argv) > 1 else None)
+    # optional arguments name the run folders of bench blocks and bench loop, for example ones left by signoff run
+    tuning(folder=sys.argv[1] if len(sys.argv) > 1 else None)
+    lock(folder=sys.argv[2] if len(sys.argv) > 2 else None)

@@ -19,8 +19,8 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - A filter sized on the open-loop crossover gave a closed-loop bandwidth of 5.35 MHz at tt and
        6.6 MHz at ff_cold, and 53.4 degrees of margin with the sampling delay.
      - R 16 kohm, C1 15 pF, C2 0.25 pF, Icp 200 uA; the total capacitance on vtune stays under 0.5 pF.
-     - ``model/loop.py`` with the Kvco measured by the loop bench at tt (README); the rows bandwidth_low,
-       bandwidth_high and phase_margin wait for the full loop model (pending).
+     - Rows bandwidth_low, bandwidth_high and phase_margin (bench blocks, every band at every corner, with
+       the filter fitted from the lpf netlist at the corner).
    * - R2
      - serious
      - Varactor gates at the secondary's bias put the C-V step above 1.1 V, so Kvco was near zero over
@@ -35,15 +35,15 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - A 128-cycle count with a plain binary search left up to 99 MHz of residual, beyond the fine range.
      - 192-cycle windows, keep the nearer of the two bracketing codes, at least 65 MHz of fine range on
        each side of vt_hold.
-     - Fine range on each side printed by the oscillator bench; the search itself comes with the
-       controller (pending reuna_ctrl).
+     - Logic bench cases band_edge_low, band_edge_middle and band_edge_high; fine range on each side from
+       bench blocks; pending fine_range_all_bands.
    * - R4
      - serious
      - Off bank switches held at VDD reached 2.4 to 2.75 V on the drain, and the upper pair 2.2 V gate
        to drain at the top bias code.
-     - Off nodes held near mid-supply, top bias code capped. The second cut sets the core current by a
-       tail source from the DAC, so the amplitude spread between corners fell from 24 to about 2 times
-       and the cap holds.
+     - Off nodes held near mid-supply, top bias code capped. The core has no tail (F1), and the upper
+       pair's drains sit on a follower-fed node at 0.78 VDD minus an lvt threshold, which bounds the swing
+       at ff_cold so the cap holds.
      - Row oscillator_stress (oscillator bench, top code, every corner).
    * - R5
      - serious
@@ -55,8 +55,7 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - A buffer on the reference alone left 100 to 290 ps of offset, and the real reset overlap is
        0.57 ns at tt, not 250 ps.
      - Identical input buffers, reset delay from the pump switches' turn-on, budgets on the real overlap.
-     - PFD bench (overlap and buffer skew); rows static_phase_error and reference_spur wait for the pump
-       bench (pending).
+     - PFD bench (overlap and buffer skew); rows static_phase_error and reference_spur (bench pump).
    * - R7
      - serious
      - A threshold from the beta-multiplier current rose 2.4 times over temperature, so the trim failed
@@ -70,7 +69,7 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
        and accepted a loop 0.2% off frequency.
      - Free-running Gray counter sampled every window, running sum of count errors, in_window from kit
        flops, vtune inside its window, lock cleared by power-down.
-     - Controller bench cases (pending reuna_ctrl); in_window is built into the PFD and shown by its bench.
+     - Logic bench cases stopped_feedback, in_phase, in_phase_shifted, offset and power_down.
    * - R9
      - minor
      - CML inputs at VB left the tail no headroom.
@@ -89,17 +88,17 @@ now; a finding whose part is not built yet points at its row in ``signoff/pendin
      - minor
      - loop.power_mw left out the logic.
      - The logic's share is added from its synthesized netlist.
-     - Row power; the loop bench prints the analog share until the controller exists (pending reuna_ctrl).
+     - Row power (bench loop prints the analog share and the logic's, estimated from its own Yosys run).
    * - R12
      - minor
      - In hold, loss of lock fired and auto-recalibration rewrote the codes.
      - Hold blocks auto-recalibration and keeps only the sticky status.
-     - Controller bench hold case (pending reuna_ctrl).
+     - Logic bench cases hold and hold_during_calibration.
    * - R13
      - minor
      - The amplitude re-check takes 0.82 us, not 0.3 us.
      - Timeline corrected to 15.2 us.
-     - Row cold_start (pending).
+     - Row cold_start (bench blocks, the controller with the real-number models).
 
 Second reading
 --------------
@@ -124,11 +123,154 @@ Two more cases were found later by reading the plan.
        residual and supply drift together (78 MHz) still exceed it. Temperature drift is not simulated.
      - Not fixed yet. The second cut's varactor taps already cut the supply drift from the whole
        1.8 V step to 26 MHz.
-     - Oscillator bench figures f_vdd1p71_ghz to f_vdd1p89_ghz; pending drift_hold.
+     - Logic bench drift cases with the tank's drift fitted by bench blocks; pending drift_hold.
    * - S2
      - serious
      - clk_logic is the reference halved, so when the reference stops the lock logic freezes with lock
        high while the pump rails vtune.
      - The feedback domain counts cycles since the last clk_logic edge and clears lock asynchronously,
-       with a sticky flag; a stopped-reference case joins the controller bench.
-     - Pending reuna_ctrl.
+       with a sticky flag.
+     - Logic bench case stopped_reference (lock falls 91 ns after the last reference edge).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches, plots and pending list, with one pump
+run at tt. Each finding below was checked against the netlists, and each fix went in before the controller, the
+models and the corner rows were built on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The lower pair's sources sat on a tail source carrying ten times the DAC current, which is not the
+       switching current-source core, and at ss_hot the trim ended on the top code with no margin.
+     - The lower pair's sources are on ground. VB comes from a one-sixth replica of the upper-over-lower
+       stack (a diode-connected copy of M3 over a copy of M1 whose gate is tied to VDD), fed with four times
+       the trimmed DAC current, so the trim and the capped top code act on the core current through VB. The
+       upper pair's drains sit on a follower-fed node (see the review of the changed oscillator).
+     - Bench osc at every corner: core current and secondary amplitude at all 32 codes, trim_code, row
+       amplitude_margin (16 codes above the lowest passing code at ss_hot), row oscillator_stress with gate to
+       bulk (1.89 V at ff_cold).
+   * - F2
+     - serious
+     - The oscillator bench loaded the tank with stand-ins. With the real loads the tank ran about 6% lower,
+       and at ss_hot 5.0 GHz needed band 0, an end code that fails calibration.
+     - Bench osc and ``bench/tank.py`` load the tank with the real cml_div2 and div16, cml_buf and the
+       serializer input, ampdet with its clock, and the top's wire estimates. The coils were scaled to 0.629
+       of their first values and the bank was re-sized, so 5.0 GHz falls in band 6 at tt, 3 at ss_hot and 9
+       at ff_cold, with at least 3% beyond 4.9 and 5.1 GHz at every corner.
+     - Rows tuning_low, tuning_high and band_overlap (bench blocks at every corner).
+   * - F3
+     - serious
+     - The pump and detector benches measured at code 10 while the loop ran code 00, and the replica was sized
+       for code 10. At code 00, tt, the static offset was -41 ps at vtune 1.4 V and -21 ps at 0.4 V.
+     - The replica's units switch with the same segment gates as the main pump, so its current density follows
+       the code. Every pump figure is printed at the code in use with the worst over all four codes beside it.
+     - Row pump_match at the code in use, with the worst code beside it (bench cp); rows
+       static_phase_error and reference_spur (bench pump).
+   * - F4
+     - serious
+     - The lock rows rested on a fitted oscillator with an 80 fF varactor load where the bank gives about
+       180 fF, the one whole-transistor figure came from an older bench, and the error still drifted at 0.8 us.
+     - The settling run takes its vtune load from a run of the bank at the lock point, swung as in
+       oscillation, and lasts 1.2 us. The bench prints the drift of the error over the last 32 cycles and
+       fails where it exceeds 5 ps. The whole loop on transistors was run once at tt.
+     - Bench loop (lock_drift_ps, varactor_load_ff); bench loop_full at tt, recorded in the README.
+   * - F5
+     - minor
+     - cp, pfd and lpf were written by Python, and the pump held 183 MOS devices, mostly repeated units.
+     - Hand-written netlists. Parallel units are one kit instance with m= and the same mult=, because the kit
+       scales mismatch by mult alone. At code 10 the new pump gives the old currents (195.66 and 195.46 uA).
+     - Bench cp at every code. The pump holds 118 MOS devices (183 before); the loop deck's time is in the README.
+   * - F6
+     - minor
+     - The loop bench copied the bias codes that the oscillator bench found and never checked amp_ok.
+     - The loop bench runs the trim itself on the loaded top, reading amp_ok, and fails where amp_ok is low
+       at the trimmed code or falls during the transistor run.
+     - Bench loop (``bias_code`` figure at each corner).
+   * - F7
+     - serious
+     - Kvco ran from 33 to 309 MHz/V over vtune, so with a fixed 101 uA pump the loop model gave 0.7 MHz and
+       33 degrees at the low end.
+     - The varactor's C-V was spread, so that in the band that the search keeps Kvco stays within 140 to
+       279 MHz/V over vt_hold +/-0.3 V at every corner, and the pump code follows the band (V1).
+     - Rows bandwidth_low, bandwidth_high and phase_margin (bench blocks, every band at every corner).
+   * - F8
+     - serious
+     - ``make`` on a fresh clone stopped after 21 minutes, because bench loop printed no model_error_pct and
+       signoff sim exits non-zero on a missing figure.
+     - Bench loop prints every figure its rows need, model_error_pct included.
+     - ``make`` in a fresh clone, timed (README).
+
+Review of the changed oscillator
+--------------------------------
+
+The repairs above changed the plan's oscillator in three ways: the upper pair's drains sit on a node ``vd``
+supplied by an lvt nfet follower at 0.78 VDD, each primary node carries 300 fF of MIM, and the pump runs
+near 150 uA rather than 200 uA. The follower was added because, with VB from the replica alone, ff_cold drove
+the secondary to 3.3 to 3.9 V peak at every bias code while ss_hot could not reach the detector threshold.
+It is a low-impedance supply and not a current source: the lower pair's sources stay on ground and VB alone
+sets the core current. A reviewer who had no part in the design was given the specification, the plan and a
+description of these changes, and worked cases through them by arithmetic. Each finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Kvco at mid-range vtune spans 95 to 384 MHz/V over the 16 bands, so one pump current of 148 uA gives
+       1.64 MHz at 95 MHz/V (ss_hot) and 7.2 MHz at 384 MHz/V (ff_cold).
+     - The controller sets the pump code from the band: code 0 for bands 0 to 2 (the highest frequencies),
+       code 1 for bands 3 to 10 and code 2 for bands 11 to 15. Manual mode takes the ICP register.
+     - Rows bandwidth_low, bandwidth_high and phase_margin (bench blocks, every band at every corner);
+       ``tests/test_blocks.py`` holds the bench's table to the controller's.
+   * - V2
+     - serious
+     - At 279 MHz/V and 1.89 V the lock band reaches 5.03 to 5.08 MHz, and a lock point 59 MHz from vt_hold
+       lies 0.42 V away at 140 MHz/V, outside the +/-0.3 V over which Kvco was bounded.
+     - The pump code follows the band (V1), and the rows judge Kvco at each band's lock point and at both
+       residual ends, where the residual can leave vtune beyond +/-0.3 V. In the band that the search keeps,
+       the rows meet at every corner; bands far from it fail at ss_hot and ff_cold (pending).
+     - Rows bandwidth_high and phase_margin at the lock point and both residual ends of every band that
+       reaches 5.0 GHz (bench blocks).
+   * - V3
+     - serious
+     - At ss_hot the band step near 5.0 GHz is 63 to 67 MHz, so the band kept can be 58 to 60 MHz from
+       5.0 GHz. With 10 MHz of supply drift and codes frozen that reaches the 68 MHz fine range, and the
+       temperature drift comes on top.
+     - Not fixed. The drift of lock across supply and temperature is listed as drift_hold.
+     - Logic bench drift cases (S1); pending drift_hold.
+   * - V4
+     - serious
+     - At ff_cold the trim's lowest passing code is 0, so a rule that fails calibration where a search ends
+       on an end code would keep the lock flag low.
+     - No change: the controller applies the end-code rule to the band search only, and fails the bias trim
+       only where no code gives amp_ok.
+     - Logic bench cold start at ff_cold parameters.
+   * - V5
+     - minor
+     - One margin code is 2.3 to 3.8% of the DAC current, while a trim at 1.71 V leaves the amplitude about
+       6% under the threshold at 1.89 V, and cooling to -40 C with codes frozen lowers it by 8 to 12%.
+     - Not fixed in this cut. The MARGIN register (default 1) can raise the margin without a design change.
+     - Pending amplitude_drift.
+   * - V6
+     - serious
+     - At ss_hot the trimmed secondary gives about 24 mV/ps at the buffer input instead of the 50 mV/ps of the
+       duty budget, so a 30 mV first-stage offset moves each crossing 1.26 ps and the worst of ten seeds may
+       reach 2.9 to 3.2% against +/-3%.
+     - The mismatch row runs at tt, where the specification places it. The ss_hot case is listed.
+     - Row duty_cycle_mismatch; pending duty_mismatch_ss_hot.

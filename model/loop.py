@@ -3,9 +3,14 @@
 
 import argparse
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
 
 
 @dataclass
@@ -72,8 +77,546 @@ def bandwidth(loop):
     return math.sqrt(low * high)
 
 
+# band rows
+
+WINDOW = (0.4, 1.4)
+TARGET_HZ = 5.0e9
+RESIDUAL_HZ = (-41e6, 52e6)
+REFERENCE_HZ = 156.25e6
+
+
+class Curve:
+    """One band's frequency against vtune, a monotone cubic through the measured points."""
+
+    def __init__(self, points):
+        points = sorted((float(vtune), float(hertz)) for vtune, hertz in points)
+        if len(points) < 2:
+            raise ValueError("a tuning curve needs at least two points")
+        self.vtune = np.array([vtune for vtune, _ in points])
+        self.hertz = np.array([hertz for _, hertz in points])
+        if not np.all(np.isfinite(self.vtune)) or not np.all(np.isfinite(self.hertz)):
+            raise ValueError("a tuning curve holds a value that is not a number")
+        if np.any(np.diff(self.vtune) <= 0):
+            raise ValueError("a tuning curve repeats a vtune value")
+        self.slopes = self._knot_slopes()
+
+    def _knot_slopes(self):
+        # take Fritsch-Carlson slopes, which keep the cubic monotone where the samples are
+        step = np.diff(self.vtune)
+        secant = np.diff(self.hertz) / step
+        if secant.size == 1:
+            return np.array([secant[0], secant[0]])
+        slopes = np.empty(self.vtune.size)
+        for index in range(1, self.vtune.size - 1):
+            left, right = secant[index - 1], secant[index]
+            if left * right <= 0:
+                slopes[index] = 0.0
+            else:
+                wide, narrow = 2 * step[index] + step[index - 1], step[index] + 2 * step[index - 1]
+                slopes[index] = (wide + narrow) / (wide / left + narrow / right)
+        slopes[0] = self._end_slope(step[0], step[1], secant[0], secant[1])
+        slopes[-1] = self._end_slope(step[-1], step[-2], secant[-1], secant[-2])
+        return slopes
+
+    @staticmethod
+    def _end_slope(near_step, far_step, near, far):
+        slope = ((2 * near_step + far_step) * near - near_step * far) / (near_step + far_step)
+        if slope * near <= 0:
+            return 0.0
+        if near * far <= 0 and abs(slope) > abs(3 * near):
+            return 3 * near
+        return slope
+
+    def _segment(self, vtune):
+        index = int(np.clip(np.searchsorted(self.vtune, vtune) - 1, 0, self.vtune.size - 2))
+        width = self.vtune[index + 1] - self.vtune[index]
+        return index, width, (vtune - self.vtune[index]) / width
+
+    def frequency(self, vtune):
+        index, width, t = self._segment(vtune)
+        start, end = self.hertz[index], self.hertz[index + 1]
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * start + (t ** 3 - 2 * t ** 2 + t) * width * self.slopes[index]
+                + (-2 * t ** 3 + 3 * t ** 2) * end + (t ** 3 - t ** 2) * width * self.slopes[index + 1])
+
+    def gain(self, vtune):
+        """Kvco in Hz/V, signed."""
+        index, width, t = self._segment(vtune)
+        start, end = self.hertz[index], self.hertz[index + 1]
+        return ((6 * t ** 2 - 6 * t) * start / width + (3 * t ** 2 - 4 * t + 1) * self.slopes[index]
+                + (-6 * t ** 2 + 6 * t) * end / width + (3 * t ** 2 - 2 * t) * self.slopes[index + 1])
+
+    def solve(self, hertz, near, window=WINDOW):
+        """vtune inside the window that gives a frequency, the crossing nearest a start point; None if none."""
+        grid = np.linspace(window[0], window[1], 1001)
+        error = np.array([self.frequency(vtune) - hertz for vtune in grid])
+        crossings = np.nonzero(np.sign(error[:-1]) * np.sign(error[1:]) <= 0)[0]
+        if crossings.size == 0:
+            return None
+        found = []
+        for index in crossings:
+            low, high = grid[index], grid[index + 1]
+            if error[index] == 0:
+                found.append(low)
+                continue
+            for _ in range(60):
+                middle = (low + high) / 2
+                if np.sign(self.frequency(middle) - hertz) == np.sign(error[index]):
+                    low = middle
+                else:
+                    high = middle
+            found.append((low + high) / 2)
+        return min(found, key=lambda vtune: abs(vtune - near))
+
+
+def pump_current(icp, band):
+    """Mean of the up and down currents, for one band where the code follows the band."""
+    if isinstance(icp, dict):
+        if band not in icp:
+            raise ValueError(f"no pump current for band {band}")
+        icp = icp[band]
+    if isinstance(icp, (tuple, list)):
+        if len(icp) != 2:
+            raise ValueError("a pump current pair must be (up_a, down_a)")
+        icp = (float(icp[0]) + float(icp[1])) / 2
+    icp = float(icp)
+    if not icp > 0:
+        raise ValueError(f"pump current {icp} A is not positive")
+    return icp
+
+
+def judge(loop):
+    """Bandwidth in Hz and phase margin in degrees; a loop that never crosses one reads zero on both."""
+    try:
+        return bandwidth(loop), phase_margin(loop)
+    except ValueError:
+        return 0.0, 0.0
+
+
+def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TARGET_HZ, window=WINDOW,
+              divide=32, reference=REFERENCE_HZ):
+    """Closed-loop bandwidth and phase margin at mid-range vtune in every band, and at the lock point and
+    both ends of the search residual in every band that reaches the target inside the window."""
+    names = ["r_ohm", "c1_f", "c2_f", "c_vtune_f"]
+    missing = [name for name in names if name not in loop_filter]
+    if missing:
+        raise ValueError(f"the filter lacks {', '.join(missing)}")
+    if not tuning:
+        raise ValueError("no tuning curves")
+    middle = (window[0] + window[1]) / 2
+    table = []
+    for band in sorted(tuning):
+        curve = Curve(tuning[band])
+        current = pump_current(icp, band)
+
+        # list the points of this band
+        points = [("mid", middle, True)]
+        lock = curve.solve(target, vt_hold, window)
+        if lock is not None:
+            points.append(("lock", lock, True))
+            held = curve.frequency(vt_hold)
+            for name, offset in (("residual_low", residual[0]), ("residual_high", residual[1])):
+                vtune = curve.solve(held + offset, vt_hold, window)
+                if vtune is None:
+                    # Judge the loop at the window end that it rails against, since the residual
+                    # lies beyond the fine range.
+                    ends = [window[0], window[1]]
+                    vtune = min(ends, key=lambda end: abs(curve.frequency(end) - held - offset))
+                    points.append((name, vtune, False))
+                else:
+                    points.append((name, vtune, True))
+
+        # judge each point
+        for name, vtune, reached in points:
+            kvco = curve.gain(vtune)
+            loop = Loop(icp=current, kvco=abs(kvco), divide=divide, resistor=loop_filter["r_ohm"],
+                        c1=loop_filter["c1_f"], c2=loop_filter["c2_f"] + loop_filter["c_vtune_f"], delay=0.5 / reference)
+            hertz, margin = judge(loop)
+            table.append({"band": band, "point": name, "vtune_v": vtune, "reached": reached,
+                          "frequency_hz": curve.frequency(vtune), "kvco_hz_per_v": kvco, "icp_a": current,
+                          "bandwidth_hz": hertz, "phase_margin_deg": margin})
+
+    # take the worst of each part and of both
+    parts = {}
+    for part, chosen in (("mid", lambda row: row["point"] == "mid"), ("lock", lambda row: row["point"] != "mid")):
+        rows = [row for row in table if chosen(row)]
+        if not rows:
+            continue
+        parts[part] = {
+            "bandwidth_min_mhz": min(row["bandwidth_hz"] for row in rows) / 1e6,
+            "bandwidth_max_mhz": max(row["bandwidth_hz"] for row in rows) / 1e6,
+            "phase_margin_deg": min(row["phase_margin_deg"] for row in rows),
+            "narrowest": min(rows, key=lambda row: row["bandwidth_hz"]),
+            "widest": max(rows, key=lambda row: row["bandwidth_hz"]),
+            "least_margin": min(rows, key=lambda row: row["phase_margin_deg"]),
+        }
+    if "lock" not in parts:
+        raise ValueError(f"no band reaches {target / 1e9:g} GHz inside vtune {window[0]} to {window[1]} V")
+    return {
+        "model_bandwidth_min_mhz": min(part["bandwidth_min_mhz"] for part in parts.values()),
+        "model_bandwidth_max_mhz": max(part["bandwidth_max_mhz"] for part in parts.values()),
+        "model_phase_margin_deg": min(part["phase_margin_deg"] for part in parts.values()),
+        "parts": parts,
+        "table": table,
+    }
+
+
+def fits_rows(fits, icp_code=0, **options):
+    """band_rows from a corner's fits, the pump at one code or a code for each band."""
+    for key in ("tuning", "icp", "filter", "vt_hold_v"):
+        if key not in fits:
+            raise ValueError(f"the fits lack {key}")
+    if isinstance(icp_code, dict):
+        icp = {band: fits["icp"][code] for band, code in icp_code.items()}
+    else:
+        icp = fits["icp"][icp_code]
+    return band_rows(fits["tuning"], icp, fits["filter"], fits["vt_hold_v"], **options)
+
+
+def loop_at(fits, row, icp_code=0, divide=32, reference=REFERENCE_HZ):
+    """The loop of one row of band_rows, with the pump at a code of the fits."""
+    if "filter" not in fits or "icp" not in fits:
+        raise ValueError("the fits lack the filter or the pump currents")
+    if icp_code not in fits["icp"]:
+        raise ValueError(f"the fits hold no pump current for code {icp_code}")
+    network = fits["filter"]
+    return Loop(icp=pump_current(fits["icp"][icp_code], row["band"]), kvco=abs(row["kvco_hz_per_v"]), divide=divide,
+                resistor=network["r_ohm"], c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"],
+                delay=0.5 / reference)
+
+
+def print_rows(rows, out=print, figures=True):
+    """Each band's points, then the worst of each part and of both, then the figure lines."""
+    out("band point          vtune_v  f_ghz    kvco_mhz_v  icp_ua  bw_mhz  pm_deg")
+    for row in rows["table"]:
+        note = "" if row["reached"] else "  outside fine range, judged at the window end"
+        out(f"{row['band']:4d} {row['point']:<14s} {row['vtune_v']:7.3f}  {row['frequency_hz'] / 1e9:7.4f}  "
+            f"{row['kvco_hz_per_v'] / 1e6:10.1f}  {row['icp_a'] * 1e6:6.1f}  {row['bandwidth_hz'] / 1e6:6.3f}  "
+            f"{row['phase_margin_deg']:6.2f}{note}")
+    for part, title in (("mid", "every band at mid-range vtune"), ("lock", "bands reaching the target, lock and residual ends")):
+        if part not in rows["parts"]:
+            continue
+        worst = rows["parts"][part]
+        out(f"{title}: bandwidth {worst['bandwidth_min_mhz']:.3f} (band {worst['narrowest']['band']} "
+            f"{worst['narrowest']['point']}) to {worst['bandwidth_max_mhz']:.3f} MHz (band {worst['widest']['band']} "
+            f"{worst['widest']['point']}), phase margin {worst['phase_margin_deg']:.2f} deg "
+            f"(band {worst['least_margin']['band']} {worst['least_margin']['point']})")
+    for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
+        if figures:
+            out(f"{name} = {rows[name]:.4g}")
+
+
+# oscillator noise
+
+
+def kelvin(temp_c):
+    return temp_c + CELSIUS
+
+
+def periodic(phase, values, points=720):
+    """Samples over one cycle, carried onto an even grid of the whole cycle by a periodic cubic."""
+    phase = np.mod(np.asarray(phase, float), 2 * math.pi)
+    values = np.asarray(values, float)
+    if phase.size < 3 or phase.shape != values.shape:
+        raise ValueError("a periodic function needs at least three samples, one value each")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a periodic function holds a value that is not a number")
+    order = np.argsort(phase)
+    phase, values = phase[order], values[order]
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("a periodic function repeats a phase")
+
+    # extend by one cycle each way and take centred slopes
+    wide = np.concatenate([phase[-2:] - 2 * math.pi, phase, phase[:2] + 2 * math.pi])
+    level = np.concatenate([values[-2:], values, values[:2]])
+    slope = (level[2:] - level[:-2]) / (wide[2:] - wide[:-2])
+    wide, level = wide[1:-1], level[1:-1]
+
+    grid = np.linspace(0, 2 * math.pi, points, endpoint=False)
+    index = np.clip(np.searchsorted(wide, grid, side="right") - 1, 0, wide.size - 2)
+    width = wide[index + 1] - wide[index]
+    t = (grid - wide[index]) / width
+    sampled = ((2 * t ** 3 - 3 * t ** 2 + 1) * level[index] + (t ** 3 - 2 * t ** 2 + t) * width * slope[index]
+               + (-2 * t ** 3 + 3 * t ** 2) * level[index + 1] + (t ** 3 - t ** 2) * width * slope[index + 1])
+    return grid, sampled
+
+
+def effective(phase, values):
+    """X[0] - X[2] of a conductance over the cycle, with the tank voltage as Vosc cos(phase)."""
+    grid, sampled = periodic(phase, values)
+    return float(np.mean(sampled * (1 - np.cos(2 * grid))))
+
+
+def noise_factor(rin, gds_ef, gamma_lower, gamma_upper, gain):
+    """F = (1 + Rin GDS,EF)(1 + gamma1/(2 A0) + gamma4/(2 (A0 - 1))), the book on RF CMOS oscillators, section 6.4.5."""
+    if not gain > 1:
+        raise ValueError(f"tank gain A0 = {gain:.3f} leaves the upper pair no negative conductance")
+    if not rin > 0:
+        raise ValueError(f"tank resistance {rin} ohm is not positive")
+    return (1 + rin * gds_ef) * (1 + gamma_lower / (2 * gain) + gamma_upper / (2 * (gain - 1)))
+
+
+def book_phase_noise(offsets, factor, rin, quality, amplitude, idc, vdd, temp_c, frequency):
+    """Phase noise of the 1/f2 region, kT F / (2 Qt^2 alphaI alphaV PDC) (f0/df)^2, in dBc/Hz.
+
+    amplitude is the differential peak on the primary, so the current efficiency is its
+    fundamental current amplitude / Rin over the core's DC current."""
+    alpha_v = amplitude / 2 / vdd
+    alpha_i = amplitude / rin / idc
+    power = vdd * idc
+    offsets = np.asarray(offsets, float)
+    ratio = BOLTZMANN * kelvin(temp_c) * factor / (2 * quality ** 2 * alpha_i * alpha_v * power)
+    return 10 * np.log10(ratio * (frequency / offsets) ** 2), {"alpha_i": alpha_i, "alpha_v": alpha_v, "pdc_w": power}
+
+
+def isf_parts(phase, sensitivity):
+    """rms and dc parts of an impulse sensitivity over one cycle."""
+    _, sampled = periodic(phase, sensitivity)
+    return float(np.sqrt(np.mean(sampled ** 2))), float(np.mean(sampled))
+
+
+def shifted(phase, sensitivity, offset):
+    """The sensitivity seen a fixed phase later, for the opposite tank node."""
+    grid, sampled = periodic(phase, sensitivity)
+    return grid, np.interp(np.mod(grid + offset, 2 * math.pi), grid, sampled, period=2 * math.pi)
+
+
+def kick_shift(crossings, kick, before, after):
+    """Time shift of the zero crossings that one kick leaves, in seconds (later is positive)."""
+    return kick_response(crossings, kick, before, after)[0]
+
+
+def kick_response(crossings, kick, before, after):
+    """Time shift of the zero crossings that one kick leaves, in seconds (later is positive), and the
+    change of period after it, in seconds a cycle.
+
+    A quadratic in the crossing count carries the slow drift of the frequency through both
+    windows, and a step at the kick carries the shift. The kick also moves slow bias and tuning
+    nodes, which shifts the frequency for many cycles, so the crossings after it get a slope of
+    their own, measured from the kick, to keep that ramp out of the step."""
+    crossings = np.asarray(crossings, float)
+    chosen = ((crossings >= before[0]) & (crossings <= before[1])) | ((crossings >= after[0]) & (crossings <= after[1]))
+    times = crossings[chosen]
+    later = times > kick
+    if np.count_nonzero(later) < 4 or np.count_nonzero(~later) < 4:
+        raise ValueError(f"the kick at {kick * 1e9:.3f} ns has too few crossings around it")
+    count = np.round((times - times[0]) / np.median(np.diff(times)))
+    period = (times[~later][-1] - times[~later][0]) / (count[~later][-1] - count[~later][0])
+    since = np.where(later, (times - kick) / period, 0.0)
+    centre = count - count.mean()
+    design = np.column_stack([np.ones_like(centre), centre, centre ** 2, later.astype(float), since])
+    solution, *_ = np.linalg.lstsq(design, times - times[0], rcond=None)
+    return float(solution[3]), float(solution[4])
+
+
+def isf_phase_noise(offsets, isf_phase, sensitivity, devices, rin, temp_c):
+    """Phase noise from each core device and the tank's own loss through the measured sensitivity, in dBc/Hz.
+
+    sensitivity is the phase step per injected charge (rad/C) at the primary node da. A device on db
+    sees it half a cycle later. White noise adds as the rms of sensitivity times the noise's own
+    cycle, and flicker noise as the square of their mean (the thesis on flicker-noise
+    upconversion, section 2.3). Returns the white and flicker parts apart."""
+    offsets = np.asarray(offsets, float)
+    omega = 2 * math.pi * offsets
+    grid, own = periodic(isf_phase, sensitivity)
+    _, opposite = shifted(isf_phase, sensitivity, math.pi)
+    white = np.zeros_like(offsets)
+    flicker = np.zeros_like(offsets)
+
+    # add the tank loss across the primary
+    differential = own - opposite
+    white += np.mean(differential ** 2) * 4 * BOLTZMANN * kelvin(temp_c) / rin
+
+    # add each core device
+    for device in devices:
+        weight = own if device["node"] == "da" else opposite
+        _, level = periodic(device["phase"], device["white"])
+        white += np.mean(weight ** 2 * level)
+        frequencies = np.asarray(device["frequencies"], float)
+        spectra = np.asarray(device["flicker"], float)
+        for index, offset in enumerate(offsets):
+            at_offset = np.array([np.exp(np.interp(np.log(offset), np.log(frequencies), np.log(np.maximum(row, 1e-60))))
+                                  for row in spectra])
+            _, root = periodic(device["phase"], np.sqrt(at_offset))
+            flicker[index] += np.mean(weight * root) ** 2
+
+    white_dbc = 10 * np.log10(white / (2 * omega ** 2))
+    flicker_dbc = 10 * np.log10(np.maximum(flicker, 1e-300) / (2 * omega ** 2))
+    return white_dbc, flicker_dbc
+
+
+def reference_noise(offsets, at_10k=-140.0, floor=-150.0):
+    """Assumed crystal reference, falling 20 dB a decade from its 10 kHz figure onto its floor, dBc/Hz."""
+    offsets = np.asarray(offsets, float)
+    slope = 10 ** (at_10k / 10) - 10 ** (floor / 10)
+    return 10 * np.log10(10 ** (floor / 10) + slope * (1e4 / offsets) ** 2)
+
+
+def edge_jitter(slew, capacitance, temp_c):
+    """rms timing noise of one edge, the node's kT/C noise over its slew rate."""
+    return math.sqrt(BOLTZMANN * kelvin(temp_c) / capacitance) / slew
+
+
+def integrate(offsets, dbc, frequency, low=1e4, high=1e8):
+    """rms jitter in seconds of a single-sideband phase noise in dBc/Hz integrated from low to high."""
+    offsets = np.asarray(offsets, float)
+    dbc = np.asarray(dbc, float)
+    if offsets.size < 2 or offsets.size != dbc.size:
+        raise ValueError("phase noise needs matching offsets and values")
+    if not np.all(np.isfinite(dbc)):
+        raise ValueError("phase noise holds a value that is not a number")
+    if offsets[0] > low * (1 + 1e-9) or offsets[-1] < high * (1 - 1e-9):
+        raise ValueError(f"phase noise covers {offsets[0]:.3g} to {offsets[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+    grid = np.logspace(math.log10(low), math.log10(high), 4001)
+    return integrate_density(grid, 10 ** (np.interp(np.log(grid), np.log(offsets), dbc) / 10), frequency)
+
+
+def integrate_density(grid, density, frequency):
+    """rms jitter in seconds of a linear single-sideband density over its whole grid."""
+    area = float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(grid)))
+    return math.sqrt(2 * area) / (2 * math.pi * frequency)
+
+
+# noise budget
+
+SOURCES = ("reference", "divider", "pump", "resistor", "oscillator")
+
+
+def transfers(loop, hertz):
+    """Power gains from each source to the output phase; in-band sources are referred to the detector input."""
+    hertz = np.asarray(hertz, float)
+    s = 2j * np.pi * hertz
+    gain = loop.open_loop(hertz)
+    closed = gain / (1 + gain)
+    series = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    divider = loop.c1 / ((loop.c1 + loop.c2) * (1 + s * loop.resistor * series))
+    detector = loop.icp / (2 * np.pi)
+    return {
+        "reference": np.abs(loop.divide * closed) ** 2,
+        "pump": np.abs(loop.divide * closed / detector) ** 2,
+        "resistor": np.abs(divider * 2 * np.pi * loop.kvco / s / (1 + gain)) ** 2,
+        "oscillator": np.abs(1 / (1 + gain)) ** 2,
+    }
+
+
+def spread(offsets, values, hertz, name):
+    """Log-log interpolation of a spectrum onto the budget's grid; a spectrum that ends short fails."""
+    offsets = np.asarray(offsets, float)
+    values = np.asarray(values, float)
+    if offsets.size < 2 or offsets.size != values.size or not np.all(np.isfinite(values)):
+        raise ValueError(f"the {name} spectrum is missing or garbled")
+    if offsets[0] > hertz[0] * (1 + 1e-9) or offsets[-1] < hertz[-1] * (1 - 1e-9):
+        raise ValueError(f"the {name} spectrum covers {offsets[0]:.3g} to {offsets[-1]:.3g} Hz only")
+    return np.interp(np.log(hertz), np.log(offsets), values)
+
+
+def jitter(loop, inputs, low=1e4, high=1e8, points=601):
+    """Integrated rms jitter and the output phase noise by source, an estimate from simulated sensitivities
+    and device noise."""
+    for key in ("temp_c", "frequency_hz", "oscillator", "pump", "divider", "reference"):
+        if key not in inputs:
+            raise ValueError(f"the noise inputs lack {key}")
+    hertz = np.logspace(math.log10(low), math.log10(high), points)
+    gains = transfers(loop, hertz)
+    temperature = kelvin(inputs["temp_c"])
+    oscillator, pump, divider, reference = (inputs[key] for key in ("oscillator", "pump", "divider", "reference"))
+
+    # refer every source to the output
+    input_phase = {
+        "reference": 10 ** (reference_noise(hertz, reference["at_10k_dbc"], reference["floor_dbc"]) / 10),
+        "divider": np.full(hertz.size, (2 * np.pi * REFERENCE_HZ * divider["edge_jitter_s"]) ** 2 / REFERENCE_HZ),
+        "pump": spread(pump["offsets_hz"], pump["current_a2_per_hz"], hertz, "pump") / 2,
+        "resistor": np.full(hertz.size, 4 * BOLTZMANN * temperature * loop.resistor / 2),
+        "oscillator": 10 ** (spread(oscillator["offsets_hz"], oscillator["dbc"], hertz, "oscillator") / 10),
+    }
+    gains["divider"] = gains["reference"]
+    output = {name: input_phase[name] * gains[name] for name in SOURCES}
+    total = sum(output.values())
+
+    by_source = {name: integrate_density(hertz, output[name], inputs["frequency_hz"]) * 1e12 for name in SOURCES}
+    return {
+        "jitter_ps": integrate_density(hertz, total, inputs["frequency_hz"]) * 1e12,
+        "by_source": by_source,
+        "phase_noise": (hertz, 10 * np.log10(total)),
+        "sources": {name: 10 * np.log10(np.maximum(output[name], 1e-300)) for name in SOURCES},
+    }
+
+
+def read_tuning(path):
+    """Tuning curves from lines of band, vtune in V and frequency in Hz; # starts a comment."""
+    tuning = {}
+    text = Path(path).read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        try:
+            band, vtune, hertz = int(fields[0]), float(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: expected band, vtune and frequency, read {line!r}") from None
+        if len(fields) != 3:
+            raise ValueError(f"{path}:{number}: expected three fields, read {line!r}")
+        tuning.setdefault(band, []).append((vtune, hertz))
+    if not tuning:
+        raise ValueError(f"{path}: no tuning points")
+    return tuning
+
+
+def bands_command(arguments):
+    parser = argparse.ArgumentParser(prog="loop.py bands", description="bandwidth and phase margin over every band")
+    parser.add_argument("tuning", help="file of band, vtune (V) and frequency (Hz) lines")
+    parser.add_argument("--vt-hold", type=float, required=True, help="vtune held during the band search, V")
+    parser.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
+    parser.add_argument("--resistor", type=float, default=16e3)
+    parser.add_argument("--c1", type=float, default=15e-12)
+    parser.add_argument("--c2", type=float, default=0.25e-12)
+    parser.add_argument("--c-vtune", type=float, default=0.2e-12, help="varactor and pump capacitance on vtune, F")
+    options = parser.parse_args(arguments)
+    print(f"loop.py bands: {options.tuning}, Icp {options.icp * 1e6:.1f} uA, vt_hold {options.vt_hold:.3f} V", flush=True)
+    network = {"r_ohm": options.resistor, "c1_f": options.c1, "c2_f": options.c2, "c_vtune_f": options.c_vtune}
+    print_rows(band_rows(read_tuning(options.tuning), options.icp, network, options.vt_hold))
+
+
+def plot_command(arguments):
+    parser = argparse.ArgumentParser(prog="loop.py plot", description="output phase noise by source")
+    parser.add_argument("table", help="file written by bench/noise.py --save")
+    parser.add_argument("image", help="PNG to write")
+    parser.add_argument("--title", default="Output phase noise at tt")
+    options = parser.parse_args(arguments)
+    print(f"loop.py plot: {options.table} to {options.image}", flush=True)
+    lines = [line.split() for line in Path(options.table).read_text().splitlines() if line.strip()]
+    names, rows = lines[0], lines[1:]
+    if len(names) < 3 or names[:2] != ["offset_hz", "total_dbc"] or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{options.table}: not a phase-noise table")
+    table = np.array([[float(word) for word in row] for row in rows])
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for index, name in enumerate(names[2:], 2):
+        axes.semilogx(table[:, 0], table[:, index], linewidth=1.2, label=name.removesuffix("_dbc"))
+    axes.semilogx(table[:, 0], table[:, 1], color="black", linewidth=2, label="total")
+    axes.set_xlabel("offset from 5 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylim(max(table[:, 1].max() + 10, -90) - 80, max(table[:, 1].max() + 10, -90))
+    axes.set_title(f"{options.title} (estimate from simulated sensitivities and device noise)", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(options.image)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="closed-loop bandwidth and phase margin of the Reuna loop")
+    commands = {"bands": bands_command, "plot": plot_command}
+    if len(sys.argv) > 1 and sys.argv[1] in commands:
+        try:
+            commands[sys.argv[1]](sys.argv[2:])
+        except (ValueError, OSError) as error:
+            sys.exit(f"loop.py: {error}")
+        return
+    parser = argparse.ArgumentParser(description="closed-loop bandwidth and phase margin of the Reuna loop",
+                                     epilog="commands: bands (every band from tuning curves), plot (phase noise by source)")
     parser.add_argument("--kvco", type=float, default=160e6, help="oscillator gain, Hz/V")
     parser.add_argument("--icp", type=float, default=200e-6, help="pump current, A")
     parser.add_argument("--resistor", type=float, default=16e3)

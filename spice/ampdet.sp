@@ -6,8 +6,10 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * take the bias current
+* The nbias mirrors run the 20 uA unit at W/L 8. Their low overdrive keeps the preamplifier tails out of
+* triode at ss, where rep sits near 0.56 V and the threshold otherwise moved by 100 mV with temperature.
 xbsw ibias en nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop switch
-xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 20 uA
+xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit diode, 20 uA
 xboff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror off with en
 
 * couple the gates to the secondary
@@ -21,7 +23,7 @@ xrg2 g2 vb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 16 MHz corner
 * detect the peak
 xd1 vdd g1 det vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, light load
 xd2 vdd g2 det vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, light load
-xdb det nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one eighth, 2.5 uA
+xdb det nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one eighth, 2.5 uA
 xdc det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF hold
 
 * build the DC replica
@@ -29,7 +31,7 @@ xdc det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF hold
 * near the peaks, and the higher density cancels the PTAT part of that gate drive.
 xrg3 g3 vb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ copy of xrg1
 xr1 vdd g3 rep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one copy of xd1
-xrb rep nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one quarter, 5 uA
+xrb rep nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one quarter, 5 uA
 xrcap rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of xdc
 
 * divide the supply for gate bias and threshold
@@ -51,29 +53,29 @@ xgn2 gn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * subtract the threshold
 * Each pair has split tails and its own degeneration resistor, so both pairs share one
 * large-signal curve and the decision point stays at det - rep = vhi - vlo.
-xta1 sa1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA
-xta2 sa2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA
-xtb1 sb1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA
-xtb2 sb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA
+xta1 sa1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, 10 uA
+xta2 sa2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, 10 uA
+xtb1 sb1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, 10 uA
+xtb2 sb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, 10 uA
 xrda sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kohm, linear past 0.4 V
 xrdb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kohm, linear past 0.4 V
-xma1 pl det sa1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for tail headroom
-xma2 pr rep sa2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for tail headroom
-xmb1 pl vlo sb1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for tail headroom
-xmb2 pr vhi sb2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for tail headroom
+xma1 pl det sa1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide lvt, lifts the sources
+xma2 pr rep sa2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide lvt, lifts the sources
+xmb1 pl vlo sb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide lvt, lifts the sources
+xmb2 pr vhi sb2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide lvt, lifts the sources
 xrll vdd pl vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, pl near 1.2 V
 xrlr vdd pr vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, pr near 1.2 V
 
 * amplify to full swing
 * The latch is fed from full-swing levels, because its kickback into the preamp loads
 * reversed decisions within 20 mV of the threshold.
-xoa otail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 20 uA
+xoa otail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 20 uA
 xo1 od pr otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom
 xo2 c1 pl otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom
 xo3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt mirror, input headroom
 xo4 c1 od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt mirror, input headroom
 xi1p c2 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xo4, trips at balance
-xi1n c2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA load
+xi1n c2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, 10 uA load
 xi2p c3 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xi2n c3 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 

@@ -130,3 +130,36 @@ def test_cycles_between_counts_a_divider():
     assert list(measure.cycles_between(time, fast, edges[::2])) == [64]
     with pytest.raises(measure.MeasureError):
         measure.cycles_between(time, fast, edges[:1])
+
+
+@pytest.mark.parametrize("slope", [0.5e-12, -0.5e-12])
+def test_drift_is_the_fitted_change_with_its_sign(slope):
+    cycles = np.arange(100)
+    ripple = 3e-12 * np.where(cycles % 2, 1, -1)
+    errors = 20e-12 + slope * cycles + ripple
+    assert measure.drift(errors, 32) == pytest.approx(slope * 31, rel=0.02)
+
+
+def test_drift_ignores_the_early_transient():
+    errors = np.concatenate([np.linspace(-300e-12, 0, 50), np.full(32, -5e-12)])
+    assert abs(measure.drift(errors, 32)) < 1e-15
+
+
+def test_drift_needs_enough_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.drift(np.zeros(10), 32)
+
+
+def test_ramp_capacitance_known():
+    time = np.linspace(0, 10e-9, 1001)
+    slope = 10e6
+    current = 200e-15 * slope * np.ones_like(time)
+    assert measure.ramp_capacitance(time, current, slope, 2e-9, 8e-9) == pytest.approx(200e-15, rel=1e-9)
+    assert measure.ramp_capacitance(time, -current, -slope, 2e-9, 8e-9) == pytest.approx(200e-15, rel=1e-9)
+    assert measure.ramp_capacitance(time, 2 * current, slope, 2e-9, 8e-9) == pytest.approx(400e-15, rel=1e-9)
+
+
+def test_ramp_capacitance_needs_a_window():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_capacitance([0, 1e-9], [1, 1], 1e6, 5e-9, 6e-9)
+

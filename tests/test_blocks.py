@@ -1,0 +1,21 @@
+"""Loop bench tests"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import blocks  # noqa: E402
+
+
+def test_pump_table_matches_the_controller():
+    text = (ROOT / "rtl" / "reuna_ctrl.sv").read_text()
+    low = int(re.search(r"BandLowPump\s*=\s*4'd(\d+)", text)[1])
+    high = int(re.search(r"BandHighPump\s*=\s*4'd(\d+)", text)[1])
+    assert (blocks.BAND_LOW_PUMP, blocks.BAND_HIGH_PUMP) == (low, high)
+
+
+def test_pump_code_rises_with_the_band_code():
+    low, high = blocks.BAND_LOW_PUMP, blocks.BAND_HIGH_PUMP
+    assert [blocks.pump_code(band) for band in (0, low, low + 1, high - 1, high, 15)] == [0, 0, 1, 1, 2, 2]

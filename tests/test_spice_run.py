@@ -1,0 +1,44 @@
+"""ngspice runner tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from pll_measure import MeasureError  # noqa: E402
+from spice_run import run_deck  # noqa: E402
+
+DIVIDER = """divider
+v1 a 0 1.8
+r1 a b 1k
+r2 b 0 2k
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+
+def test_a_good_deck_prints_its_figure(tmp_path):
+    printed, seconds = run_deck(tmp_path, "divider", DIVIDER)
+    assert "v(b) = 1.200000e+00" in printed
+    assert seconds >= 0
+
+
+def test_an_unknown_device_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        run_deck(tmp_path, "broken", DIVIDER.replace("r2 b 0 2k", "q9 b 0 nomodel"))
+
+
+def test_a_missing_vector_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        run_deck(tmp_path, "missing", DIVIDER.replace("print v(b)", "print v(nowhere)"))
+
+
+def test_a_stalled_run_fails_after_its_attempts(tmp_path):
+    slow = DIVIDER.replace("op\n", "tran 1p 1m\n")
+    with pytest.raises(MeasureError, match="2 attempts"):
+        run_deck(tmp_path, "slow", slow, minutes=0.01, attempts=2)

@@ -1,0 +1,159 @@
+"""Tank trim and tuning measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import tank  # noqa: E402
+from pll_measure import MeasureError  # noqa: E402
+
+GAIN = 150e6
+CENTRE = 5.0e9
+
+
+def chirp(gain=GAIN, low=0.35, high=1.45, span=15e-9, step=1e-12, amplitude=1.0):
+    """A sine whose frequency follows a straight tuning line while vtune ramps linearly."""
+    time = np.arange(0, span, step)
+    vtune = low + (high - low) * time / span
+    hertz = CENTRE + gain * (vtune - 0.9)
+    phase = 2 * np.pi * np.cumsum(hertz) * step
+    return time, amplitude * np.sin(phase), vtune
+
+
+def line(offset, gain=GAIN, points=tank.TARGETS):
+    return [(volts, CENTRE + offset + gain * (volts - 0.9)) for volts in points]
+
+
+def test_rising_edges_of_a_sine():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    rises = tank.rising_edges(time, np.sin(2 * np.pi * 5.1e9 * time + 0.4))
+    assert np.allclose(1 / np.diff(rises), 5.1e9, rtol=1e-4)
+
+
+def test_a_dead_oscillator_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        tank.rising_edges(time, 1e-3 * np.ones_like(time))
+
+
+def test_amplitude_is_half_the_peak_to_peak():
+    time = np.arange(0, 4e-9, 1e-12)
+    assert tank.amplitude(time, 0.8 * np.sin(2 * np.pi * 5e9 * time) + 0.3, 1e-9, 3e-9) == pytest.approx(0.8, rel=1e-3)
+    with pytest.raises(MeasureError):
+        tank.amplitude(time, time, 5e-9, 6e-9)
+
+
+@pytest.mark.parametrize("gain", [GAIN, -GAIN, 2 * GAIN])
+def test_curve_from_a_ramp(gain):
+    time, value, vtune = chirp(gain)
+    curve = tank.curve_from_ramp(time, value, vtune, 0.0, time[-1], tank.TARGETS)
+    assert [volts for volts, _ in curve] == list(tank.TARGETS)
+    for volts, hertz in curve:
+        assert hertz == pytest.approx(CENTRE + gain * (volts - 0.9), abs=0.5e6)
+
+
+def test_curve_ignores_ripple_on_vtune():
+    time, value, vtune = chirp()
+    rippled = vtune + 0.03 * np.sin(2 * np.pi * 2 * CENTRE * time)
+    for volts, hertz in tank.curve_from_ramp(time, value, rippled, 0.0, time[-1], tank.TARGETS):
+        assert hertz == pytest.approx(CENTRE + GAIN * (volts - 0.9), abs=1e6)
+
+
+def test_curve_beyond_the_ramp_fails():
+    time, value, vtune = chirp(low=0.5, high=1.3)
+    with pytest.raises(MeasureError):
+        tank.curve_from_ramp(time, value, vtune, 0.0, time[-1], tank.TARGETS)
+
+
+def test_coverage_and_overlap_in_either_order():
+    curves = {0: line(100e6), 1: line(40e6), 2: line(-30e6)}
+    low, high = tank.coverage(curves)
+    assert low == pytest.approx(CENTRE - 30e6 - 0.5 * GAIN)
+    assert high == pytest.approx(CENTRE + 100e6 + 0.5 * GAIN)
+
+    # adjacent spans are 150 MHz wide, so overlaps are 150 - 60 and 150 - 70 MHz
+    assert tank.band_overlap(curves) == pytest.approx(80e6)
+    assert tank.band_overlap(dict(reversed(list(curves.items())))) == pytest.approx(80e6)
+    swapped = {0: line(100e6), 1: line(30e6), 2: line(-30e6)}
+    assert tank.band_overlap(swapped) == pytest.approx(80e6)
+
+
+def test_a_gap_between_bands_is_negative():
+    curves = {4: line(200e6), 5: line(0.0)}
+    assert tank.band_overlap(curves) == pytest.approx(-50e6)
+
+
+def test_bands_must_be_adjacent():
+    with pytest.raises(MeasureError):
+        tank.band_overlap({0: line(0.0), 2: line(-50e6)})
+
+
+def test_fine_range_either_gain_sign():
+    for curves in ({3: line(0.0), 4: line(-40e6, gain=2 * GAIN)}, {3: line(0.0, gain=2 * GAIN), 4: line(-40e6)}):
+        below, above = tank.fine_range(curves, 0.8)
+        assert below == pytest.approx(0.4 * GAIN)
+        assert above == pytest.approx(0.6 * GAIN)
+    falling = {3: line(0.0, gain=-GAIN)}
+    assert tank.fine_range(falling, 0.8) == pytest.approx((0.4 * GAIN, 0.6 * GAIN))
+
+
+def test_fine_range_outside_the_curve_fails():
+    with pytest.raises(MeasureError):
+        tank.fine_range({0: line(0.0)}, 1.6)
+
+
+def test_gain_window_picks_both_ends_in_either_order():
+    steep = line(0.0, gain=3 * GAIN)
+    shallow = line(10e6, gain=GAIN)
+    for curves in ({0: steep, 1: shallow}, {0: shallow, 1: steep}):
+        slowest, fastest = tank.gain_window(curves, 0.9)
+        assert slowest == pytest.approx(GAIN)
+        assert fastest == pytest.approx(3 * GAIN)
+
+
+@pytest.mark.parametrize("bad", [{}, {0: []}, {0: [(0.4, 5e9)]}, {0: [(0.4, 5e9), (0.5, float("nan"))]},
+                                 {0: [(0.4, 5e9), (0.5, -1.0)]}])
+def test_garbled_curves_fail(bad):
+    with pytest.raises(MeasureError):
+        tank.coverage(bad)
+
+
+def test_step_capacitance_ignores_ripple():
+    time = np.arange(0, 30e-9, 1e-12)
+    charge = 150e-15 * 0.05 / (1 + np.exp(-(time - 12e-9) / 0.5e-9))
+    current = np.gradient(charge, time) + 30e-6 * np.sin(2 * np.pi * 10e9 * time)
+    assert tank.step_capacitance(time, current, 0.05, 10e-9, 29e-9) == pytest.approx(150e-15, rel=0.02)
+    assert tank.step_capacitance(time, -current, -0.05, 10e-9, 29e-9) == pytest.approx(150e-15, rel=0.02)
+    with pytest.raises(MeasureError):
+        tank.step_capacitance(time, current, 0.05, 40e-9, 50e-9)
+
+
+@pytest.mark.parametrize("threshold, chosen", [(13, 14), (0, 1), (1, 2), (31, 31)])
+def test_trim_search_matches_the_controller(monkeypatch, threshold, chosen):
+    tried = []
+
+    def fake_run(corner, code):
+        tried.append(code)
+        return 0.03 * code, code >= threshold, 0.8
+
+    monkeypatch.setattr(tank, "trim_run", fake_run)
+    found = tank.trim({"corner": "test"})
+    assert found["code"] == chosen
+    assert found["amp_ok"]
+    assert len(tried) <= 8
+
+
+def test_trim_without_a_passing_code_fails(monkeypatch):
+    monkeypatch.setattr(tank, "trim_run", lambda corner, code: (0.1, False, 0.8))
+    with pytest.raises(MeasureError):
+        tank.trim({"corner": "test"})
+
+
+def test_code_sources_step_each_bit():
+    lines = tank.code_sources("b", 2, [(0.0, 1), (5e-9, 2)], 1.8)
+    assert lines[0].startswith("vb0 b0_src 0 pwl(0.0000e+00 1.8 5.0000e-09 1.8 5.1000e-09 0)")
+    assert lines[2].startswith("vb1 b1_src 0 pwl(0.0000e+00 0 5.0000e-09 0 5.1000e-09 1.8)")
+    assert lines[1] == "rb0 b0_src b0 1k"

@@ -1,6 +1,6 @@
 # Reuna
 
-Reuna is a 5.0 GHz integer-N charge-pump PLL for the transmitter of a 10 Gb/s half-rate serial link, on SKY130 at 1.8 V. It multiplies a 156.25 MHz reference by 32. The oscillator is a switching current-source LC oscillator (the book on RF CMOS oscillators, section 6.3): a lower cross-coupled NMOS pair, an upper NMOS pair that switches as a current source in place of a tail, and a 1:2 step-up transformer whose passive gain covers most of the loop gain. A 4-bit MIM bank tunes coarsely and pfet_01v8 varactors tune finely. Every analog block is a hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, one block a file under `spice/`.
+Reuna is a 5.0 GHz integer-N charge-pump PLL for the transmitter of a 10 Gb/s half-rate serial link, on SKY130 at 1.8 V. It multiplies a 156.25 MHz reference by 32. The oscillator is the switching current-source LC oscillator (the book on RF CMOS oscillators, section 6.3). The lower cross-coupled NMOS pair has its sources on ground, with no tail, and sets the DC current through its gate bias VB. The upper NMOS pair switches as current sources in place of a tail. A 1:2 step-up transformer, whose passive gain covers most of the loop gain, joins the primary (the pairs' common nodes) to the secondary (the pairs' gates). A 4-bit MIM bank tunes coarsely and pfet_01v8 varactors tune finely. A SystemVerilog controller trims the oscillator current, picks the band and watches lock. Every analog block is a hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, one block a file under `spice/`.
 
 ```
  ref_in ─►pfd──up/dn──►cp──►lpf──vtune──┐        xfmr (pi model, not drawn)
@@ -8,60 +8,108 @@ Reuna is a 5.0 GHz integer-N charge-pump PLL for the transmitter of a 10 Gb/s ha
    │       │ fb 156.25 MHz        bank (4-bit MIM + AC-coupled pfet varactor)
    │       │                            │          │              │
    │   div16 (4 × tspc_div2)◄─cml_div2◄─┴─osc_core─┴──► cml_buf ──► clk_p/clk_n
-   │                                      ▲   ▲                     (serializer
-   ▼                                      │   │                      clock input)
+   │       │                              ▲   ▲                     (serializer
+   ▼       └──► fb to the logic           │   │                      clock input)
  tspc_div2 ──► clk_logic 78.125 MHz    bias  ampdet ──► amp_ok
+   │
+   └──► reuna_ctrl (rtl/): sequencer, bias trim, band search, pump code, lock, modes, registers
 ```
 
-The controller (start-up sequencer, bias trim, band search, lock detection, modes and registers), the real-number models, the loop model with its noise budget, the drawn bank and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
+The netlist `spice/osc_core.sp` holds exactly this core:
+
+| Part | Devices | Note |
+|---|---|---|
+| lower pair M1, M2 | nfet_01v8, 12 um / 0.15 um, sources on vss | gates on the secondary ends, drains on the primary ends |
+| upper pair M3, M4 | nfet_01v8, 48 um / 0.15 um | gates on the secondary ends, sources on the primary ends, drains on the node `vd` |
+| core supply `vd` | lvt nfet follower, gate at 0.78 VDD, 1.8 pF decoupling | a low-impedance supply, not a current source; it keeps the ff_cold swing under the gate rating |
+| VB (secondary centre tap) | one-sixth replica of the upper-over-lower stack, fed with four times the 5-bit trimmed DAC current | the trim and the capped top code act on the core current through VB |
+| primary capacitors | 300 fF MIM on each primary node | |
+
+The follower and the primary capacitors go beyond the plan. doc/design_review.rst records why, and the findings of a review of that change.
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet, and names the run that made it. The loop rows come from bench loop, which runs two simulations at each corner because the whole loop on transistors takes longer than 30 minutes a corner (35.5 minutes for the whole bench at tt, see below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32 and a correction of the right sign, or the bench fails.
+Every figure below is from the schematic, since no block is drawn yet, and names the bench that made it in one run of `signoff sim` on this tree. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner: worst edge error over the last 32 reference cycles after a 300 ps step | at most 50 ps | 32.1 ps | 40.2 ps | 15.7 ps | bench loop, settling run |
-| divider count and correction over ten cycles after the step | 32, error falling | 32, 274 to 124 ps | 32, 274 to 126 ps | 32, 274 to 127 ps | bench loop, transistor run |
-| power in lock, analog blocks only (the logic's share comes with the logic) | at most 36 mW (stretch 20) | 9.5 mW | 9.1 mW | 10.1 mW | bench loop, transistor run |
-| duty cycle at the serializer input, oscillator and buffer on transistors | 47 to 53% | 50.00% | 50.00% | 50.00% | bench buffer |
-| duty cycle with 10 fixed-seed mismatch samples | 47 to 53% | 49.29 to 50.59% | | | bench buffer |
-| closed-loop bandwidth and phase margin at tt | 2 to 5 MHz, at least 55 degrees | 3.0 MHz, 64.6 degrees | | | `model/loop.py`, model, with Kvco 253 MHz/V from bench loop and Icp 101 uA from bench cp |
+| tuning_low, lowest frequency | at most 4.9 GHz | 4.503 | 4.296 | 4.719 | blocks, schematic |
+| tuning_high, highest frequency | at least 5.1 GHz | 5.478 | 5.286 | 5.649 | blocks, schematic |
+| band_overlap | above 0 MHz | 96.6 | 91 | 95.5 | blocks, schematic |
+| random_jitter, 10 kHz to 100 MHz | at most 1.5 ps rms | 0.30 | 0.38 | 0.23 | blocks, model estimate |
+| bandwidth_low, every band | at least 2 MHz | 2.50 | **1.20** | 2.22 | blocks, model |
+| bandwidth_high, every band | at most 5 MHz | 4.93 | 4.11 | **6.21** | blocks, model |
+| phase_margin, every band | at least 55 degrees | 63.0 | 55.7 | **54.6** | blocks, model |
+| cold_start, reset to lock flag | at most 20 us | 14.25 | **no lock** (printed as 40, the run's length; the flag rose at 13.89 us with 51.4 ps) | 14.11 | blocks, model with the RTL |
+| reference_spur (stretch -45) | at most -42 dBc | -68.4 | -78.7 | -69.7 | pump, schematic |
+| static_phase_error, 10 samples at tt | at most 50 ps | **6.6 to 55.2** | | | pump, schematic |
+| duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | buffer, schematic |
+| duty_cycle_mismatch, 10 samples at tt | 47 to 53% | run by CI | | | buffer, schematic |
+| power in lock, buffer and logic included (stretch 20) | at most 36 mW | 11.46 | 11.15 | 12.00 | loop, schematic plus the logic's estimate |
+| lock_typical, lock_every_corner | at most 50 ps | 17.6 | 23.9 | 23.4 | loop, settling run |
+| model_agreement, first ten cycles | at most 20% of the step | 2.7 | 2.3 | 6.6 | loop, model against transistors |
+| logic_bench, failed checks | 0 | 0 (6 listed misses) | | | logic, model with the RTL |
+| logic_reset, unknown outputs | 0 | 0 | | | logic, Icarus |
+| logic_route, logic_slack_slow, logic_slack_fast | 0, 0 ns, 0 ns | not built yet | | | flow |
 
-The whole loop on transistors was also run once at tt for 0.8 us (`make loop-full`, outside CI, on this oscillator cut, with an earlier version of the bench that used ngspice's KLU solver): its worst edge error over the last 32 cycles was 42.7 ps against the settling run's 32.1 ps, its analog power 9.5 mW, and it took 28.6 minutes of one core for the loop simulation and 35.5 minutes for the whole bench. The transistor loop settles more slowly than the fitted model because the tank's frequency drifts by about 1 MHz over the first half microsecond, which the 25 ns probes that fit the model do not see. A run on the first oscillator cut with the pump at 200 uA gave 25.3 ps in 38.9 minutes.
+Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur at tt is at pump code 01, with -65.7 dBc as the worst of the four codes; at ss_hot and ff_cold it was measured at code 00, before the code followed the band. The static phase error at tt is 11.5 ps without mismatch. The six listed misses of the logic bench are the cold start with ss_hot parameters and five of the supply and temperature drift cases, which are pending as cold_start and drift_hold.
 
-The tuning, jitter, spur, static phase error, cold start, bandwidth over every band, model agreement and logic rows are open in `signoff/pending`, with the reason for each. The second cut of the oscillator meets its stress bound (1.82 V at ff_cold, top code, against 1.89 V), covers 4.9 to 5.1 GHz at every corner with at least 95 MHz of overlap between bands, and gives at least 66 MHz of fine range on each side of vt_hold (bench osc). Its Kvco peaks near 300 MHz/V at vt_hold, so the loop runs the pump at code 00 (101 uA) to keep Icp times Kvco where the filter was sized.
+The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
 
-The loop bench finds its own preset at each corner. It steps the band from code 8, with vtune at vt_hold and the pump held, until it reaches the band nearest 5.0 GHz, measures that band at three vtune values, and solves for the vtune of 5.0 GHz. An open-loop run shows where the feedback edges fall, and the reference is then placed 300 ps ahead of them. The oscillator bias code is the one that the oscillator bench's trim finds at the corner (18 at tt, 31 at ss_hot, 10 at ff_cold).
+| Corner | Bias code | Band, pump code | vtune at 5.0 GHz | Kvco | Varactor load | Transistor run, first to tenth error | Drift, last 32 cycles | Bench time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 6, 01 | 0.790 V | 293 MHz/V | 120 fF | 274 to 62 ps | 0.4 ps | 25.0 min |
+| ss_hot | 18 | 3, 01 | 0.902 V | 281 MHz/V | 112 fF | 274 to 65 ps | 1.1 ps | 28.8 min |
+| ff_cold | 1 | 10, 01 | 0.788 V | 282 MHz/V | 121 fF | 274 to 66 ps | 0.1 ps | 33.9 min |
 
-| Corner | Band | vtune at 5.0 GHz | Kvco (MHz/V) | Transistor run | Settling run | Whole bench |
-|---|---|---|---|---|---|---|
-| tt | 2 | 0.771 V | 253 | 3.0 min | 5.7 min | 15.7 min |
-| ss_hot | 0 | 0.821 V | 250 | 3.2 min | 6.4 min | 17.0 min |
-| ff_cold | 5 | 0.787 V | 237 | 4.1 min | 6.3 min | 18.7 min |
+These come from one `signoff sim signoff/reuna.toml loop` per corner on an 8-core machine with other benches running beside it. The loop deck holds 565 MOS instances (737 device units); the pump went from 183 to 118 instances. The analog power at tt is 10.16 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree).
 
-These times come from one `signoff run signoff/reuna.toml` on an 8-core machine with the three corners and the other benches running side by side; the spec check took 19.4 minutes of wall time in all. Over the first ten cycles the fitted settling run and the transistor run agree within 10.5 ps at tt, 3.7 ps at ss_hot and 14.5 ps at ff_cold. The fitted run settles faster than the transistor loop, so its figure is the optimistic one: the one whole transistor run at tt gave 42.7 ps.
+The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. On the previous oscillator cut it gave 42.7 ps after 0.8 us, with 46.1 minutes of ngspice in the loop deck, and its error was still drifting at the end. On this tree it runs 1.2 us; its run was started at tt and is not recorded here yet.
+
+The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency. In the band that the search keeps, Kvco stays within 140 to 279 MHz/V at every corner, and the loop rows meet there. The bandwidth rows fail where a band far from the search's choice reaches 5.0 GHz at the foot of its C-V curve (ss_hot, band 1, 98 MHz/V) or runs at its steepest (ff_cold, bands 11 and 12).
+
+The bench osc figures of the oscillator are the following:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest bias code with amp_ok, band 8 | 7 | 15 | 0 |
+| codes above it (row amplitude_margin, at least 2) | 24 | 16 | 31 |
+| stress, largest terminal or gate-to-bulk voltage at the top code (row oscillator_stress, at most 1.89 V) | 1.80 V | 1.71 V | 1.89 V |
+| core current at the trimmed code | 0.73 mA | 1.04 mA | 0.61 mA |
+| secondary amplitude, code 0 to 31 | 0.50 to 1.36 V | 0.20 to 0.92 V | 0.89 to 1.79 V |
+| frequency drift from 1.71 to 1.89 V, codes frozen | 14.3 MHz | 10.4 MHz | 21.1 MHz |
+
+The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin 504 ohm and A0 2.29), the impulse sensitivity function from 20 charge kicks and the pump's noise over its 0.40 ns reset overlap are in `doc/phase_noise_tt.png`, from `make noise`. Every jitter figure is an estimate.
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is a tool that this project needs and does not contain. Only a run of `signoff run signoff/reuna.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is a tool that this project needs and does not contain. Only a run of `signoff run signoff/reuna.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine two commands do the whole set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make` | runs the loop bench and the oscillator bench at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 25 minutes) |
+| `make` | runs the closed loop (bench loop) and bench blocks at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 35 minutes) |
 | `make test` | the unit tests of the project's own measurement code, then `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
 
-`make behavioural` runs the behavioural loop (`bench/loop_behavioural.sp`, ideal oscillator, divider, detector and pump around the planned filter) in a few seconds. `make loop CORNER=ss_hot` runs the loop bench at another corner, and `make loop-full` the whole loop on transistors for 0.8 us (about 45 minutes).
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make loop CORNER=ss_hot` | bench loop at another corner |
+| `make loop-full` | the whole loop on transistors for 1.2 us at tt (bench loop_full, over an hour) |
+| `make noise` | the noise budget at tt and `doc/phase_noise_tt.png` |
+| `make params` | bench blocks at the three corners, then the committed model parameters in `model/rnm/params/` |
+| `make behavioural` | the behavioural loop around the planned filter, in a few seconds |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `reuna.sp`, the analog top; `spice/gen/` holds the generators of `cp.sp`, `lpf.sp` and `pfd.sp` |
-| `bench/` | a plain ngspice testbench a block, the loop bench `blocks.py`, its measurement code `pll_measure.py`, the serializer clock input stand-in `ser_load.sp` |
-| `model/` | `loop.py`, closed-loop bandwidth and phase margin |
-| `signoff/` | `reuna.toml`, the locked `reuna.limits.toml` and `pending` |
-| `tests/` | unit tests of the measurement code, the loop model and the generators |
+| `spice/` | one subcircuit a block, and `reuna.sp`, the analog top |
+| `rtl/` | the controller reuna_ctrl and its user guide (`rtl/README.md`) |
+| `model/` | `loop.py`, the loop model with its noise budget; `rnm/`, the real-number models, their parameter files and user guide |
+| `bench/` | an ngspice testbench a block, `blocks.py` (bench blocks, loop and loop_full), `tank.py`, `pump.py`, `pump_fit.py`, `noise.py`, `rnm.py`, `logic.py` and the logic testbench, and the measurement code `pll_measure.py` |
+| `signoff/` | `reuna.toml`, the locked `reuna.limits.toml` and `bank.limits.toml`, and `pending` |
+| `tests/` | unit tests of the measurement code and the models, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, design failures and plots |

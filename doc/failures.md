@@ -25,6 +25,12 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - A 98 fF varactor coupling capacitor let the varactor body node reach 2.6 V. 40 fF and a 10 um varactor cut it, but not below the 1.89 V rating in the first cut.
 - The first cut's amplitude at one bias code varied about 24 times between ss_hot and ff_cold, so no capped top code both started ss_hot and kept ff_cold under 1.89 V.
 
+- Without a tail, the upper pair's gate drive grew with amplitude, because the secondary-to-primary voltage gain is about 2.4. At one bias code the secondary amplitude spread more than four times between ss_hot and ff_cold, and ff_cold ran to 3.3 to 3.9 V at every code. The upper pair's drains now sit on a follower-fed node at 0.78 VDD minus an lvt threshold, with 300 fF on each primary node and four times the DAC current in the replica.
+- A replica whose lower device had its gate at VB set a DC current up to ten times below the oscillating current, because the upper device's peak gate drive exceeds its DC drive by the primary's DC level. The lower replica device's gate is tied to vdd.
+- A PTAT reference for the bias DAC was tried and dropped, because the res_high_po corners cancelled its slope (32.9 uA at ss_hot against 31.3 uA at ff_cold).
+- A trim that read amp_ok 11 ns after start came before the detector's gate bias settled and landed 3 codes high. The trim reads the second clock edge.
+- Ripple of +/-30 mV at twice the oscillation frequency on vtune corrupted the tuning points and the capacitance read from the ramp. vtune is averaged over each period, and the capacitance comes from a 50 mV step from a stiff source with the charge averaged over 3 ns.
+
 ## Dividers
 
 - With 1 um fingers, 0.7 mA tails and the clock inputs biased at 1.0 V, the CML tail sat at 0.07 V and the latches ran at 0.3 mA, because the narrow nfet's threshold is near 0.75 V with body effect. The pairs now use 5 um fingers, the tail is 25 x 5 um at L 0.25, and the inputs are biased near 1.3 V.
@@ -40,11 +46,37 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Steering pairs that crossed at mid-supply turned both switches off for a moment, and the source nodes recharged from vtune (-4.6 fC a cycle). The last driver stages are skewed so each pair crosses while both switches conduct. Too much skew left UP on late at vtune 1.4 V (+5 fC), so the skew is balanced over vtune and corners.
 - The self-timed reset pulse of about 0.22 ns was close to the kit flip-flop's minimum RESET_B pulse (0.18 ns). A clkdlybuf4s25_1 now sits in the reset loop.
 - The in_window window was under 0.2 ns with one delay cell. Two delay cells give about 0.5 ns.
+- Merging parallel kit units with `m=` alone gave the whole group one unit's mismatch, because the kit scales it by its own `mult` parameter (one `m=10` instance showed about three times the sample spread of ten separate instances). Every merged instance carries `mult=` equal to `m=`.
+- The replica was sized for code 10, so at code 00 its switch ran at twice the main switch's density (-41 ps of offset at vtune 1.4 V). Its units now follow the code.
+- lvt pfet mirrors and a one-fifth replica gave up to 13% up/down mismatch over ten samples and static offsets up to 124 ps. The mirrors are regular-threshold units of four times the area with a full replica.
+- Five up-switch units put 19 ps of offset at vtune 1.4 V, from channel charge that grows with vtune. Three units give 1 ps.
+- Two-finger pump units cut the up current by 46% at code 11, vtune 1.4 V, ss_hot, and were reverted.
+- At ss, the detector's replica node near 0.56 V left the preamplifier tails in triode, and the threshold ran from 708 to 955 mV across the crossed corners (ff, 1.89 V, 125 C never flipped inside the bench ramp). W/L 8 bias mirrors and wider input pairs hold it to 715 to 881 mV.
+- ngspice's notes on stderr landed inside printed figure lines (`i_up_3 = 0.0001933Note: ...`) at ss_hot and ff_cold, and the pump fit read no figure. Every bench now runs ngspice through one runner that keeps stderr in its own file.
+- Hold switched the pump's source gates off. With the larger regular-threshold sources of the second cut, the gates dragged vbp on release, the dummy node collapsed to 0 V, and each switching edge then took charge from vtune: the loop bench's transistor run went from 274 to 812 ps with vtune falling 60 mV a cycle. Hold now opens series switches in the sources' drains, with always-on copies in the replica, and the source gates stay biased.
+- With the pump at code 01, the hold switch in the up path cost enough headroom that the up current fell 3.6% short of the down current at vtune 1.4 V at ss_hot. The up hold switch and its replica copy are 16 units wide (1.2%).
 
 ## Output buffer
 
 - With 2 and 3 um wide load resistors the duty sigma was 0.69%, set by the poly head mismatch. Loads of 6 and 8 um bring it to 0.47%.
 - With the input bias at 0.55 VDD the first stage's tail node sat at 0.14 V at tt. The bias is now 0.62 VDD (0.22 V at tt, 0.18 V at ss_hot).
+
+## Controller and models
+
+- Icarus 13 returns 1 from `$isunknown` on any expression other than a plain variable or select, even when every bit is known, so the model's input assertion fired every clk_logic cycle. The check is `(^{...}) === 1'bx`, and the reset test checks each bit with `!== 0 && !== 1`.
+- The first clocks-in-phase case put the counting feedback edges half a clk_logic period from the sampling edges, so every window read 192 and the race was never exercised. Shifts of 3.2 and 9.6 ns now place them on the sampling edges, and the counts alternate between 191 and 193.
+- A window result from before a band-search restart could be taken as the count of the new band, and a stale zero-count flag could hold off lock (found by reading the code). The search ignores a result in the cycle after a restart, and a restart clears the flag.
+- Verilator 5.046 rounds `$realtime` to whole nanoseconds inside a product, so the model's edge files held whole nanoseconds. The time is copied to a real variable first.
+- Icarus reads `"\r"` in a string literal as the letter r, so the parameter reader split words wrongly. Blank characters are compared as byte codes.
+- Stepping the oscillator model once a cycle took 11 s for a 40 us cold start. It reports once every 16 cycles and integrates the phase in between, and the run takes 0.7 s.
+- The filter model never saw cal when it was already high at time 0, so vtune stayed at 0 V. The filter sets its mode once at time 0.
+
+## Noise budget
+
+- Kicks spaced 20 nominal periods apart turned an 18 MHz frequency offset into 0.07 cycle of phase drift a kick, and bunched the kicks into a quarter cycle. The kicks are timed from an unkicked start run, and the bench fails on a gap over 72 degrees.
+- The first kicks gave outliers of the wrong sign, because the tailless core still settles over about 3 ns after 5.5 ns. The ISF runs settle for 10 ns.
+- Each kick leaves a slow frequency ramp through the bias and varactor nodes, so the phase steps were noisy. The crossings after each kick get their own slope, and the frequency step is reported.
+- Scaling the pump's flicker noise by the overlap share put the pump at 1.86 ps. Slow noise is gated coherently, so it scales with the share squared, and the white part with the share.
 
 ## Loop bench
 
@@ -52,6 +84,8 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - With ngspice's KLU solver some runs stopped with "time step too small" at a reference edge, in a different node each time. The bench uses the default solver.
 - Even so, a probe at ss_hot stalled at 5e-24 s on a reference edge at 12.8 ns. A tera-ohm shunt on every node (`rshunt`) cured that case but made an ff_cold probe crawl (14 ns unfinished after 400 s). A tighter truncation bound (`trtol=1`) cures both at about the same speed.
 - The settling run's fitted oscillator comes from 25 ns probes, so it misses a drift of about 1 MHz that the transistor tank shows over the first half microsecond in closed loop. The fitted and transistor runs agree within 11 ps over the first ten cycles, and the whole transistor run settles to 42.7 ps against the fitted run's 31.7 ps at tt.
+- The settling run of 0.8 us ended while the error still drifted by 12 ps over the last 32 cycles, because the filter zero leaves a 240 ns tail. The run lasts 1.2 us and the bench fails where the drift passes 5 ps.
+- Probes at ss_hot and ff_cold stalled in the operating point for over ten minutes after every stepping method failed, while the same decks converged at once when run again. A stalled run is started once more after six minutes.
 
 ## Benches
 
@@ -61,3 +95,19 @@ Each entry is a failure met while the first transistor cut was designed, with it
 
 - `>` in a `.control` expression is read as an output redirection, which stopped runs and left stray files. Benches use `gt` and `lt`.
 - A 30 ps clock edge during the bias start-up stopped ngspice with "time step too small". The amplitude detector bench holds en high from the start, and start-up is tested in the bias bench.
+
+## Attempts on rows not met
+
+Each attempt below names its change, its run and its figure. All figures are from the schematic.
+
+Static phase error, worst of 10 fixed-seed samples at tt against 50 ps (bench pump):
+
+1. lvt pfet mirrors and a one-fifth replica, code 00: up to 124 ps, with up to 13% up/down mismatch.
+2. Regular-threshold mirrors of four times the area, a full replica that follows the code, a larger dummy-node buffer, three up-switch units and inv_2/inv_4 input buffers, code 00: 10.3 to 58.0 ps, two samples over 50 ps. A draw of the same pump before a cell netlist changed gave 9.5 to 39.4 ps.
+3. Hold moved to the source drains and the pump at code 01, the code of band 8: 2.9 to 55.2 ps, one sample over 50 ps. Removing the mismatch of one group at a time (sample 8 of attempt 2) showed the pump mirrors at 21 ps, the switch pairs at 15 ps and the PFD cells at 13 ps.
+
+Closed-loop bandwidth and phase margin over every band (bench blocks, model), against 2 to 5 MHz and 55 degrees:
+
+1. Pump fixed at code 00 on the second oscillator cut with its tank re-centred: 1.54 to 3.69 MHz and 53.3 degrees at tt.
+2. The varactor C-V spread, so that Kvco in the band the search keeps stays within 140 to 279 MHz/V, with the pump fixed at code 01: 2.10 to 5.65 MHz and 59.5 degrees at tt. Bands 0 and 1 at mid-range vtune run at 313 to 321 MHz/V.
+3. The pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15): 2.50 to 4.93 MHz and 63.0 degrees at tt; at ss_hot band 1 reaches 5.0 GHz at vtune 0.485 V, where Kvco is 98 MHz/V at 79 uA, and gives 1.20 MHz; at ff_cold bands 11 and 12 give up to 6.21 MHz and 54.6 degrees. No band-to-code table meets all three corners, because Kvco spans about 3:1 inside one band.
