@@ -46,14 +46,11 @@ for corner in ("tt", "ff_cold"):
     CASES += [(f"drift_cold_to_hot_edge_{corner}", "drift_cold_to_hot", corner, ["edge=0"]),
               (f"drift_hot_to_cold_edge_{corner}", "drift_hot_to_cold", corner, ["edge=0"])]
 
-# Cases that fail today and stay in the run, counted apart from the failures. The drift cases fail because
-# the tank drifts further with supply and temperature than the fine range covers once the codes are frozen
-# (pending drift_hold), and the ss_hot cold start because its flag rises with 51 ps of phase error (pending
-# reuna:spec:cold_start).
+# Cases that fail today and stay in the run, counted apart from the failures. They fail because the tank
+# drifts further with supply and temperature than the fine range covers once the codes are frozen (pending
+# drift_hold).
 LISTED_MISSES = {
-    "cold_start_ss_hot",
     "drift_cold_to_hot_ss_hot",
-    "drift_hot_to_cold_ss_hot",
     "drift_cold_to_hot_ff_cold",
     "drift_cold_to_hot_edge_tt",
     "drift_cold_to_hot_edge_ff_cold",

@@ -274,3 +274,10 @@ description of these changes, and worked cases through them by arithmetic. Each 
        reach 2.9 to 3.2% against +/-3%.
      - The mismatch row runs at tt, where the specification places it. The ss_hot case is listed.
      - Row duty_cycle_mismatch; pending duty_mismatch_ss_hot.
+   * - V7
+     - serious
+     - Found by the cold-start run, not by the reviewer: with the plan's 128 reference cycles of in_window,
+       the lock flag rose at ss_hot at 13.89 us with 51.4 ps of model phase error, because the detector's
+       window is 0.69 ns wide at ss_hot.
+     - LOCKCFG defaults to 96 clk_logic cycles, 192 reference cycles. The cold start grows by 0.4 us.
+     - Row cold_start at every corner (bench blocks); logic bench cold-start cases.

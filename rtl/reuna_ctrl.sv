@@ -473,7 +473,7 @@ module reuna_ctrl (
       reg_band      <= BandStart;
       reg_bias      <= BiasTop;
       reg_icp       <= IcpDefault;
-      lock_cycles   <= 8'd64;
+      lock_cycles   <= 8'd96;
       margin        <= 3'd1;
     end else begin
       recal_request <= 1'b0;

@@ -40,19 +40,19 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 | bandwidth_low, every band | at least 2 MHz | 2.50 | **1.20** | 2.22 | blocks, model |
 | bandwidth_high, every band | at most 5 MHz | 4.93 | 4.11 | **6.21** | blocks, model |
 | phase_margin, every band | at least 55 degrees | 63.0 | 55.7 | **54.6** | blocks, model |
-| cold_start, reset to lock flag | at most 20 us | 14.25 | **no lock** (printed as 40, the run's length; the flag rose at 13.89 us with 51.4 ps) | 14.11 | blocks, model with the RTL |
+| cold_start, reset to lock flag | at most 20 us | 14.66 | 14.30 | 14.52 | `bench/rnm.py cold-start` on the parameters that bench blocks fitted, model with the RTL |
 | reference_spur (stretch -45) | at most -42 dBc | -68.4 | -78.7 | -69.7 | pump, schematic |
 | static_phase_error, 10 samples at tt | at most 50 ps | **6.6 to 55.2** | | | pump, schematic |
 | duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | buffer, schematic |
-| duty_cycle_mismatch, 10 samples at tt | 47 to 53% | run by CI | | | buffer, schematic |
+| duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.47 to 50.30 | | | buffer, schematic |
 | power in lock, buffer and logic included (stretch 20) | at most 36 mW | 11.46 | 11.15 | 12.00 | loop, schematic plus the logic's estimate |
 | lock_typical, lock_every_corner | at most 50 ps | 17.6 | 23.9 | 23.4 | loop, settling run |
 | model_agreement, first ten cycles | at most 20% of the step | 2.7 | 2.3 | 6.6 | loop, model against transistors |
-| logic_bench, failed checks | 0 | 0 (6 listed misses) | | | logic, model with the RTL |
+| logic_bench, failed checks | 0 | 0 (4 listed misses) | | | logic, model with the RTL |
 | logic_reset, unknown outputs | 0 | 0 | | | logic, Icarus |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, 0 ns, 0 ns | not built yet | | | flow |
 
-Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur at tt is at pump code 01, with -65.7 dBc as the worst of the four codes; at ss_hot and ff_cold it was measured at code 00, before the code followed the band. The static phase error at tt is 11.5 ps without mismatch. The six listed misses of the logic bench are the cold start with ss_hot parameters and five of the supply and temperature drift cases, which are pending as cold_start and drift_hold.
+Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur at tt is at pump code 01, with -65.7 dBc as the worst of the four codes; at ss_hot and ff_cold it was measured at code 00, before the code followed the band. The static phase error at tt is 11.5 ps without mismatch. The four listed misses of the logic bench are drift cases from cold to hot, pending as drift_hold. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
 
 The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
 

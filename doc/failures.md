@@ -70,6 +70,7 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Icarus reads `"\r"` in a string literal as the letter r, so the parameter reader split words wrongly. Blank characters are compared as byte codes.
 - Stepping the oscillator model once a cycle took 11 s for a 40 us cold start. It reports once every 16 cycles and integrates the phase in between, and the run takes 0.7 s.
 - The filter model never saw cal when it was already high at time 0, so vtune stayed at 0 V. The filter sets its mode once at time 0.
+- With the plan's lock qualification of 128 reference cycles in_window, the model's lock flag rose at ss_hot at 13.89 us with 51.4 ps of phase error, which counts as no lock, because the in_window window there is 0.69 ns wide. LOCKCFG now defaults to 96 clk_logic cycles (192 reference cycles): 14.66, 14.30 and 14.52 us at tt, ss_hot and ff_cold, with at most 9.9 ps at the flag.
 
 ## Noise budget
 

@@ -52,7 +52,7 @@ After a failure the codes stay where they were, cal and hold stay high and the l
 
 The lock flag is set when all of these hold:
 
-- in_window has been high for LOCKCFG clk_logic cycles in a row (64 by default, 128 reference cycles; in_window is sampled on clk_logic, so only every second reference cycle is seen);
+- in_window has been high for LOCKCFG clk_logic cycles in a row (96 by default, 192 reference cycles; in_window is sampled on clk_logic, so only every second reference cycle is seen);
 - vt_low and vt_high are both low;
 - the feedback count is consistent, that is, the last window did not read zero, the open window is within one count of its elapsed cycles, and the sum of the last four window errors is within one count.
 
@@ -82,7 +82,7 @@ Writes take effect on the clk_logic edge where reg_we is high. Reads are combina
 | 2 | BIAS | [4:0] bias in use; a write sets the manual bias | 31 | read/write |
 | 3 | ICP | [1:0] pump code in use (read); override in manual mode (write). Outside manual mode the code follows the band: 0 for bands 0 to 2, 1 for bands 3 to 10, 2 for bands 11 to 15 | 1 | read/write |
 | 4 | STATUS | [0] lock, [1] sticky loss of lock, [2] cal_done, [3] cal_fail, [5:4] failure reason, [6] no feedback, [7] amp_ok | 0 | read; write 1 to bit 1 to clear it |
-| 5 | LOCKCFG | [7:0] in_window run needed for lock, in clk_logic cycles | 64 | read/write |
+| 5 | LOCKCFG | [7:0] in_window run needed for lock, in clk_logic cycles | 96 | read/write |
 | 6 | MARGIN | [2:0] bias codes added after the trim | 1 | read/write |
 | 7 | EVENTS | [0] vt_low, [1] vt_high, [2] sticky reference stopped, [7:4] sequencer state | 0 | read; write 1 to bit 2 to clear it |
 
