@@ -29,7 +29,7 @@ The follower and the primary capacitors go beyond the plan. doc/design_review.rs
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet, and names the bench that made it in one run of `signoff sim` on this tree. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below is from the schematic, since no block is drawn yet, and names the bench that made it. The blocks and pump figures come from `signoff run signoff/reuna.toml` in a fresh clone of this tree. The loop figures come from `signoff sim signoff/reuna.toml loop` made before the pump's up hold switch was widened and the loop decks got their 1 Gohm node shunts, and the duty and logic figures from `signoff sim` runs of the buffer and logic benches. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 | bandwidth_high, every band | at most 5 MHz | 4.93 | 4.11 | **6.21** | blocks, model |
 | phase_margin, every band | at least 55 degrees | 63.0 | 55.7 | **54.6** | blocks, model |
 | cold_start, reset to lock flag | at most 20 us | 14.66 | 14.30 | 14.52 | `bench/rnm.py cold-start` on the parameters that bench blocks fitted, model with the RTL |
-| reference_spur (stretch -45) | at most -42 dBc | -68.4 | -78.7 | -69.7 | pump, schematic |
+| reference_spur (stretch -45) | at most -42 dBc | -67.7 | -74.0 | -65.4 | pump, schematic |
 | static_phase_error, 10 samples at tt | at most 50 ps | **6.6 to 55.2** | | | pump, schematic |
 | duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | buffer, schematic |
 | duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.47 to 50.30 | | | buffer, schematic |
@@ -52,7 +52,7 @@ Every figure below is from the schematic, since no block is drawn yet, and names
 | logic_reset, unknown outputs | 0 | 0 | | | logic, Icarus |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, 0 ns, 0 ns | not built yet | | | flow |
 
-Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur at tt is at pump code 01, with -65.7 dBc as the worst of the four codes; at ss_hot and ff_cold it was measured at code 00, before the code followed the band. The static phase error at tt is 11.5 ps without mismatch. The four listed misses of the logic bench are drift cases from cold to hot, pending as drift_hold. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
+Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur is at pump code 01, the code of band 8 where the pump bench measures Kvco, with -67.1, -71.6 and -64.1 dBc as the worst of the four codes. Without mismatch the static phase error is 10.4, 33.5 and 17.5 ps at tt, ss_hot and ff_cold. The four listed misses of the logic bench are drift cases from cold to hot, pending as drift_hold. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
 
 The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
 
@@ -64,7 +64,7 @@ The loop rows come from bench loop, which runs two simulations at each corner, b
 
 These come from one `signoff sim signoff/reuna.toml loop` per corner on an 8-core machine with other benches running beside it. The loop deck holds 565 MOS instances (737 device units); the pump went from 183 to 118 instances. The analog power at tt is 10.16 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree).
 
-The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. On the previous oscillator cut it gave 42.7 ps after 0.8 us, with 46.1 minutes of ngspice in the loop deck, and its error was still drifting at the end. On this tree it runs 1.2 us; its run was started at tt and is not recorded here yet.
+The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. On the previous oscillator cut it gave 42.7 ps after 0.8 us, with 46.1 minutes of ngspice in the loop deck, and its error was still drifting at the end. On this tree it was run once at tt for 1.2 us (`signoff sim signoff/reuna.toml loop_full --corner tt`, before the 1 Gohm node shunts and the wider up hold switch went in): its worst error over the last 32 cycles was 2.3 ps, with 0.4 ps of drift, against the settling run's 17.6 ps, and the error fell from 274 to 69 ps over the first ten cycles. The loop deck took 64.2 minutes of one core, so the two-run path stays at every corner.
 
 The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency. In the band that the search keeps, Kvco stays within 140 to 279 MHz/V at every corner, and the loop rows meet there. The bandwidth rows fail where a band far from the search's choice reaches 5.0 GHz at the foot of its C-V curve (ss_hot, band 1, 98 MHz/V) or runs at its steepest (ff_cold, bands 11 and 12).
 
@@ -89,7 +89,7 @@ On a fresh machine two commands do the whole set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make` | runs the closed loop (bench loop) and bench blocks at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 35 minutes) |
+| `make` | runs the closed loop (bench loop) and bench blocks at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 50 minutes: in a fresh clone on a loaded 8-core machine the loop bench took 38 minutes, and bench blocks takes 8 to 17) |
 | `make test` | the unit tests of the project's own measurement code, then `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
 
 Other targets:
@@ -97,7 +97,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make loop CORNER=ss_hot` | bench loop at another corner |
-| `make loop-full` | the whole loop on transistors for 1.2 us at tt (bench loop_full, over an hour) |
+| `make loop-full` | the whole loop on transistors for 1.2 us at tt (bench loop_full, about 75 minutes) |
 | `make noise` | the noise budget at tt and `doc/phase_noise_tt.png` |
 | `make params` | bench blocks at the three corners, then the committed model parameters in `model/rnm/params/` |
 | `make behavioural` | the behavioural loop around the planned filter, in a few seconds |
