@@ -339,6 +339,14 @@ def vtune_at(wave, moments):
     return np.interp(moments, wave["time"], wave["vtune"])
 
 
+def held_high(amp_ok, vdd):
+    """amp_ok rose and never fell again; the detector starts low until its first clocked decision."""
+    high = np.asarray(amp_ok) > vdd / 2
+    if not high.any():
+        return False
+    return bool(high[int(np.argmax(high)):].all())
+
+
 def trimmed(corner):
     """Bias code that the controller's trim finds at this corner, measured on the loaded tank."""
     import tank
@@ -401,7 +409,7 @@ def run_two(corner):
     counts = measure.cycles_between(wave["time"], wave["s1"] - wave["s2"], feedback)
     rise = vtune_at(wave, reference[TRANSISTOR_CYCLES - 1]) - vtune_at(wave, reference[0])
     analog = measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[0])
-    amp_ok = float(np.min(wave["amp_ok"][wave["time"] >= reference[0]])) > corner["vdd"] / 2
+    amp_ok = held_high(wave["amp_ok"], corner["vdd"])
 
     # settling from the same step on the fitted model
     first_feedback = 20e-9
@@ -440,7 +448,7 @@ def run_two(corner):
         problems.append(f"the transistors did not correct the step (error {errors[0] * 1e12:.0f} to "
                         f"{errors[TRANSISTOR_CYCLES - 1] * 1e12:.0f} ps, vtune {rise * 1e3:+.1f} mV)")
     if not amp_ok:
-        problems.append("amp_ok fell during the transistor run")
+        problems.append("amp_ok fell during the transistor run, or never rose")
     if problems:
         print_figures(figures)
         raise measure.MeasureError("; ".join(problems))
@@ -471,9 +479,9 @@ def run_full(corner):
         "analog_power_mw": measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[-LAST_CYCLES]) * 1e3,
         "loop_minutes": wave["seconds"] / 60,
     }
-    if float(np.min(wave["amp_ok"][wave["time"] >= reference[0]])) < corner["vdd"] / 2:
+    if not held_high(wave["amp_ok"], corner["vdd"]):
         print_figures(figures)
-        raise measure.MeasureError("amp_ok fell during the loop run")
+        raise measure.MeasureError("amp_ok fell during the loop run, or never rose")
     worst = check_lock(errors, figures)
     figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, errors)
     figures["logic_power_mw"] = logic_power()

@@ -19,3 +19,11 @@ def test_pump_table_matches_the_controller():
 def test_pump_code_rises_with_the_band_code():
     low, high = blocks.BAND_LOW_PUMP, blocks.BAND_HIGH_PUMP
     assert [blocks.pump_code(band) for band in (0, low, low + 1, high - 1, high, 15)] == [0, 0, 1, 1, 2, 2]
+
+
+def test_amp_ok_may_start_low_but_never_fall():
+    import numpy as np
+    assert blocks.held_high(np.array([0, 0, 1.8, 1.8, 1.8]), 1.8)
+    assert not blocks.held_high(np.array([0, 1.8, 1.8, 0, 1.8]), 1.8)
+    assert not blocks.held_high(np.zeros(5), 1.8)
+    assert not blocks.held_high(np.array([1.8, 1.8, 1.8, 1.8, 0]), 1.8)

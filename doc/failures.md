@@ -86,6 +86,7 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Even so, a probe at ss_hot stalled at 5e-24 s on a reference edge at 12.8 ns. A tera-ohm shunt on every node (`rshunt`) cured that case but made an ff_cold probe crawl (14 ns unfinished after 400 s). A tighter truncation bound (`trtol=1`) cures both at about the same speed.
 - The settling run's fitted oscillator comes from 25 ns probes, so it misses a drift of about 1 MHz that the transistor tank shows over the first half microsecond in closed loop. The fitted and transistor runs agree within 11 ps over the first ten cycles, and the whole transistor run settles to 42.7 ps against the fitted run's 31.7 ps at tt.
 - The settling run of 0.8 us ended while the error still drifted by 12 ps over the last 32 cycles, because the filter zero leaves a 240 ns tail. The run lasts 1.2 us and the bench fails where the drift passes 5 ps.
+- The check that amp_ok stays high during the transistor run read the detector's start-up state at ss_hot, where the first reference edge came before its first clocked decision, and refused a run with 0.93 V of amplitude. The bench now requires amp_ok to rise and never fall again.
 - Probes at ss_hot and ff_cold stalled in the operating point for over ten minutes after every stepping method failed. The same decks converged at once in a plain shell, and stalled again with the sign-off tool's `.spiceinit` (ngbehavior=hsa). A 1 Gohm shunt on every node (`rshunt=1e9`) lets the operating point converge without stepping, and gives the same frequency to 0.2 MHz at ff_cold. A run that still stalls is started once more after six minutes.
 
 ## Benches
