@@ -68,6 +68,13 @@ The whole loop on transistors at tt is bench loop_full (`make loop-full`), outsi
 
 The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency. In the band that the search keeps, Kvco stays within 140 to 279 MHz/V at every corner, and the loop rows meet there. The bandwidth rows fail where a band far from the search's choice reaches 5.0 GHz at the foot of its C-V curve (ss_hot, band 1, 98 MHz/V) or runs at its steepest (ff_cold, bands 11 and 12).
 
+Two faults are planted as patches in `tests/faults/`, and `signoff run` applies each to a copy and reruns its row at every corner:
+
+| Fault | What it damages | Row that must fail | Status |
+|---|---|---|---|
+| filter_resistor_half | the filter resistor at half its length | bandwidth_low | open: the row fails at ss_hot without the fault, so the fault cannot show; listed in `signoff/pending` |
+| band_search_reversed | the band search's comparison reversed | logic_bench | caught |
+
 The bench osc figures of the oscillator are the following:
 
 | Figure | tt | ss_hot | ff_cold |
