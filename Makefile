@@ -4,28 +4,28 @@ CONFIG := signoff/reuna.toml
 CORNER ?= tt
 RUNS := build/signoff/reuna.sim
 
-.PHONY: all loop loop-full blocks noise params plots test unit signoff behavioural pending clean
+.PHONY: all loop loop-full blocks noise params plots test unit signoff behavioural pending clean layout bank-picture
 
 all: loop blocks plots
 
 # closed loop at one corner: settling on the fitted oscillator, ten cycles on transistors
-loop:
+loop: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(RUNS).loop
 
 # whole settling run on transistors
-loop-full:
+loop-full: layout
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER) --out $(RUNS).loop_full
 
 # tuning, loop model, noise budget and cold start
-blocks:
+blocks: layout
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out $(RUNS).blocks
 
-noise:
+noise: layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --out $(RUNS).noise
 	python3 model/loop.py plot build/noise/phase_noise_$(CORNER).txt doc/phase_noise_$(CORNER).png
 
 # model parameters of every corner, from bench blocks
-params:
+params: layout
 	$(SIGNOFF) sim $(CONFIG) blocks --corner tt,ss_hot,ff_cold --out $(RUNS).params
 	for corner in tt ss_hot ff_cold; do cp $(RUNS).params/spec/blocks/$$corner/params.txt model/rnm/params/$$corner.txt; done
 
@@ -38,12 +38,25 @@ behavioural:
 	cd build/behavioural && ngspice -b ../../bench/loop_behavioural.sp > run.log
 	python3 bench/pll_measure.py build/behavioural/loop_behavioural.txt 1.8
 
+# drawn bank from the kit's generators, and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/bank.gds
+	cd build/layout && { magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bank.tcl < /dev/null > magic.log 2>&1; status=$$?; grep -e '^bank:' -e 'Error' magic.log; test $$status -eq 0 && test -s bank.gds; }
+
+bank-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/bank.gds doc/bank_layout.png
+
 test: unit signoff pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/bank.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

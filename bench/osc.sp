@@ -38,8 +38,8 @@ xfbp fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xfbn fb_b fb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * wire estimates as in the top
-cw_s1 s1 0 15f
-cw_s2 s2 0 15f
+cw_s1 s1 0 5f
+cw_s2 s2 0 5f
 cw_d2 d2 0 5f
 cw_fb fb 0 10f
 cw_vtune vtune 0 5f

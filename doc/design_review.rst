@@ -281,3 +281,45 @@ description of these changes, and worked cases through them by arithmetic. Each 
        window is 0.69 ns wide at ss_hot.
      - LOCKCFG defaults to 96 clk_logic cycles, 192 reference cycles. The cold start grows by 0.4 us.
      - Row cold_start at every corner (bench blocks); logic bench cold-start cases.
+
+The drawn bank
+--------------
+
+The bank is drawn by ``layout/bank.tcl`` from the kit's device generators, and every bench that holds it now
+simulates Magic's capacitance extraction of it. No change of topology came with the drawing: the netlist
+holds the same devices at the same sizes, and LVS matches them. The cases below were found by running the
+extracted bank through bench bank and bench blocks at the three corners, not by a separate reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - The extracted bank adds 13 to 21 fF of differential capacitance (switch and capacitor bottom-plate
+       nodes, varactor wells, the s1/s2 lines). With the schematic's coils, tuning_high fell to 5.095 GHz at
+       tt.
+     - The coils are scaled by 0.922, keeping their Q. The s1/s2 wire estimates of the top fall from 15 to
+       5 fF, because the drawn s1/s2 lines (10.75 fF each) are now in the extraction.
+     - Rows tuning_low, tuning_high and band_overlap on the extracted bank (bench blocks).
+   * - B2
+     - serious
+     - The varactor nodes' own capacitance divides the varactors' swing: 10.3 fF on the extracted bank
+       against 12.9 fF on the schematic at tt. The worst band keeps 39 to 43 MHz of fine range above
+       vt_hold, less than the search's 52 MHz residual, so a residual at the top end leaves the loop at the
+       varactors' flat top.
+     - Not fixed in this cut. The next attempt is larger varactors with larger coupling capacitors, with
+       the pump codes moved to hold the bandwidth.
+     - Pending fine_range_all_bands, bandwidth_low and phase_margin.
+   * - B3
+     - minor
+     - The segment whose body sits at 0.8 VDD reaches accumulation near vtune 1.4 V, so the C-V curve turns
+       back above about 1.2 V at tt and ff_cold (Kvco -26 to -42 MHz/V at the window end).
+     - Not fixed. Lock points stay below 0.9 V at every corner, and the loop is judged at the window end
+       where a residual reaches it.
+     - bench bank table; bench blocks' band table.

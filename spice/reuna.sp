@@ -25,8 +25,8 @@ xlpf vtune vt_hold cal vdd vss lpf
 xbuf s1 s2 clk_p clk_n en ib_buf vdd vss cml_buf
 
 * wire estimates
-cw_s1 s1 vss 15f
-cw_s2 s2 vss 15f
+cw_s1 s1 vss 5f ; stubs outside the drawn bank
+cw_s2 s2 vss 5f ; stubs outside the drawn bank
 cw_d2 d2 vss 5f
 cw_fb fb vss 10f
 cw_ref ref_in vss 10f

@@ -2,15 +2,15 @@
 .subckt xfmr p1 p2 s1 s2 sct vss
 
 * primary coil
-lpri p1a p2a 1.654n ; centres the band plan on 5 GHz with the primary capacitors
-rpri1 p1 p1a 2.598 tc1=3.5e-3 ; Q1 = 10, top metal tc
-rpri2 p2a p2 2.598 tc1=3.5e-3 ; Q1 = 10, top metal tc
+lpri p1a p2a 1.525n ; centres the band plan on 5 GHz with the primary capacitors
+rpri1 p1 p1a 2.395 tc1=3.5e-3 ; Q1 = 10, top metal tc
+rpri2 p2a p2 2.395 tc1=3.5e-3 ; Q1 = 10, top metal tc
 
 * secondary coil as two coupled halves
-lsec1 s1a sct 2.065n ; half of 6.61 nH, 1:2 turns
-lsec2 sct s2a 2.065n ; half of 6.61 nH, 1:2 turns
-rsec1 s1 s1a 6.518 tc1=3.5e-3 ; Q2 = 12, top metal tc
-rsec2 s2a s2 6.518 tc1=3.5e-3 ; Q2 = 12, top metal tc
+lsec1 s1a sct 1.904n ; half of 6.09 nH, 1:2 turns
+lsec2 sct s2a 1.904n ; half of 6.09 nH, 1:2 turns
+rsec1 s1 s1a 6.010 tc1=3.5e-3 ; Q2 = 12, top metal tc
+rsec2 s2a s2 6.010 tc1=3.5e-3 ; Q2 = 12, top metal tc
 
 * coupling
 kpri1 lpri lsec1 0.6708 ; gives km = 0.75 overall

@@ -5,7 +5,7 @@ Reuna is a 5.0 GHz integer-N charge-pump PLL for the transmitter of a 10 Gb/s ha
 ```
  ref_in ─►pfd──up/dn──►cp──►lpf──vtune──┐        xfmr (pi model, not drawn)
    │       ▲   in_window  vt_low/high   ▼          ┌──────────────┐
-   │       │ fb 156.25 MHz        bank (4-bit MIM + AC-coupled pfet varactor)
+   │       │ fb 156.25 MHz        bank (drawn: 4-bit MIM + pfet varactor)  
    │       │                            │          │              │
    │   div16 (4 × tspc_div2)◄─cml_div2◄─┴─osc_core─┴──► cml_buf ──► clk_p/clk_n
    │       │                              ▲   ▲                     (serializer
@@ -26,6 +26,15 @@ The netlist `spice/osc_core.sp` holds exactly this core:
 | primary capacitors | 300 fF MIM on each primary node | |
 
 The follower and the primary capacitors go beyond the plan. doc/design_review.rst records why, and the findings of a review of that change.
+
+The bank is the one drawn block. `layout/bank.tcl` places the kit's generated devices in Magic and paints the wires, with the s1 and s2 halves mirrored about the centre line and each bit's two capacitors side by side (`doc/bank_layout.png`, drawn by `layout/render.py`). `make layout` writes `build/layout/bank.gds`, which is never committed. `signoff run signoff/bank.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and a capacitance-only extraction at every corner, with the planted layout fault caught by LVS. The bank covers 5,215 um² (LVS run), and the extraction adds 255 fF of wiring capacitance. Every bench that holds the bank simulates that extraction, while the coils stay a pi model outside the drawn cell.
+
+| Bank figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| bank_overlap, largest code step over the varactors' swing (at most 1) | 0.431 | 0.385 | 0.473 | bench bank, extracted |
+| the same, schematic bank | 0.269 | 0.285 | 0.285 | bench bank, schematic |
+| varactors' differential swing, vtune 0.4 to 1.4 V | 10.3 fF | 11.5 fF | 9.2 fF | bench bank, extracted |
+| differential capacitance, code 0 to 15 | 45.5 to 101.6 fF | 48.9 to 113.5 fF | 42.4 to 90.2 fF | bench bank, extracted |
 
 ## Results
 

@@ -31,6 +31,14 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - A trim that read amp_ok 11 ns after start came before the detector's gate bias settled and landed 3 codes high. The trim reads the second clock edge.
 - Ripple of +/-30 mV at twice the oscillation frequency on vtune corrupted the tuning points and the capacitance read from the ramp. vtune is averaged over each period, and the capacitance comes from a 50 mV step from a stiff source with the charge averaged over 3 ns.
 
+## Bank layout
+
+- Magic's `load bank` found an unrelated memory cell of the same name on the kit's search path, and the first GDS held a whole memory array. The script clears the search path before it loads the cell, and never saves .mag files.
+- The MIM generator widens any side under 2 um to 2 um with only a warning, so the 1.91 um LSB capacitors came out 4.7% large and failed LVS. The script passes the generator a 1.9 um minimum, which rule capm.1 allows.
+- Magic counts a resistor's bend as less than one square, so snaked resistors of l/nx a segment extracted short (54 um drawn as 4 segments read 50.23 um). Each segment length is set so that the extraction matches the schematic within 0.1%.
+- The first DRC run found a 0.05 um metal1 gap at a vss via stack, unused gate heads under the metal1 minimum area, and metal2 notches between via pads. The stack moved onto the vss spine, the heads were widened and the pads merged into bars.
+- The extracted bank adds 13 to 21 fF of differential capacitance, mostly the switches' and capacitors' bottom-plate nodes and the varactor wells, and tuning_high fell to 5.095 GHz at tt. The coils were scaled by 0.922 and the s1/s2 wire estimates of the top cut from 15 to 5 fF, since the bank now draws its share of those lines.
+
 ## Dividers
 
 - With 1 um fingers, 0.7 mA tails and the clock inputs biased at 1.0 V, the CML tail sat at 0.07 V and the latches ran at 0.3 mA, because the narrow nfet's threshold is near 0.75 V with body effect. The pairs now use 5 um fingers, the tail is 25 x 5 um at L 0.25, and the inputs are biased near 1.3 V.
@@ -113,3 +121,4 @@ Closed-loop bandwidth and phase margin over every band (bench blocks, model), ag
 1. Pump fixed at code 00 on the second oscillator cut with its tank re-centred: 1.54 to 3.69 MHz and 53.3 degrees at tt.
 2. The varactor C-V spread, so that Kvco in the band the search keeps stays within 140 to 279 MHz/V, with the pump fixed at code 01: 2.10 to 5.65 MHz and 59.5 degrees at tt. Bands 0 and 1 at mid-range vtune run at 313 to 321 MHz/V.
 3. The pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15): 2.50 to 4.93 MHz and 63.0 degrees at tt; at ss_hot band 1 reaches 5.0 GHz at vtune 0.485 V, where Kvco is 98 MHz/V at 79 uA, and gives 1.20 MHz; at ff_cold bands 11 and 12 give up to 6.21 MHz and 54.6 degrees. No band-to-code table meets all three corners, because Kvco spans about 3:1 inside one band.
+4. The drawn bank extracted, with the coils scaled by 0.922 to re-centre the tank: bandwidth_high is met (at most 4.84 MHz, ff_cold). Every band at mid-range vtune gives 2.04 to 4.37 MHz and at least 56.0 degrees, but the varactors' swing fell by a fifth, and the search's +52 MHz residual reaches the flat top of the C-V curve: 0.53 MHz and 26.3 degrees at tt.
