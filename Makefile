@@ -4,7 +4,7 @@ CONFIG := signoff/reuna.toml
 CORNER ?= tt
 RUNS := build/signoff/reuna.sim
 
-.PHONY: all loop loop-full blocks noise params plots test unit signoff behavioural pending clean layout bank-picture
+.PHONY: all loop loop-full blocks noise params plots test unit signoff behavioural pending clean layout bank-picture crossings datasheet
 
 all: loop blocks plots
 
@@ -59,9 +59,23 @@ signoff: layout
 	$(SIGNOFF) run signoff/bank.toml
 	$(SIGNOFF) run $(CONFIG)
 
+# crossed corners, outside CI: each block's shortest bench, the drawn bank and the loop model
+crossings: CROSSINGS := slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+crossings: layout
+	status=0; \
+	$(SIGNOFF) sim bench/crossings_bank.toml bank --corner $(CROSSINGS) -j 3 --out build/crossings/bank || status=1; \
+	$(SIGNOFF) sim bench/crossings.toml bias osc ampdet cml_div2 div16 pfd cp buffer --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/benches || status=1; \
+	$(SIGNOFF) sim bench/crossings.toml blocks --corner $(CROSSINGS) -j 1 --out build/crossings/model || status=1; \
+	exit $$status
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 clean:
 	rm -rf build
+
+# datasheet from the last sign-off run
+RUN_NAME ?= the last signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	python3 doc/datasheet.py build/signoff "$(RUN_NAME)"

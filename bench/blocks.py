@@ -214,7 +214,7 @@ def load_deck(corner, band, vtune, common, amplitude, hertz):
     return "\n".join(lines + control("load", LOAD_STOP, 2e-12, saves)) + "\n"
 
 
-def simulate(corner, name, text, names, minutes=6):
+def simulate(corner, name, text, names, minutes=15):
     """Run one deck in the corner's folder, with a second attempt after a stall, and read its waveforms."""
     _, elapsed = run_deck(corner["folder"], name, text, minutes, attempts=2)
     columns = measure.read_wrdata(corner["folder"] / f"{name}.txt", names)
@@ -543,6 +543,8 @@ def run_blocks(corner):
     loop_model.print_rows(rows, figures=False)
     for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
         figures[name] = rows[name]
+    figures["model_bandwidth_mid_min_mhz"] = rows["parts"]["mid"]["bandwidth_min_mhz"]
+    figures["model_phase_margin_mid_deg"] = rows["parts"]["mid"]["phase_margin_deg"]
 
     # noise budget at the band that the search would keep
     lock = min((row for row in rows["table"] if row["point"] == "lock"),
@@ -555,7 +557,8 @@ def run_blocks(corner):
 
     # cold start with the controller and the real-number models
     path = corner["folder"] / "params.txt"
-    params.write_params(path, fitted, origin=f"bench/blocks.py, bench blocks at {corner['corner']} (schematic)")
+    source = "extracted bank" if "extracted by Magic" in Path(corner["netlist"]).read_text() else "schematic"
+    params.write_params(path, fitted, origin=f"bench/blocks.py, bench blocks at {corner['corner']} ({source})")
     start = rnm.cold_start(path, corner["folder"] / "rnm")
 
     # a flag raised while the model's phase error exceeds 50 ps counts as no lock within the whole run

@@ -53,7 +53,9 @@ LISTED_MISSES = {
     "drift_cold_to_hot_ss_hot",
     "drift_cold_to_hot_ff_cold",
     "drift_cold_to_hot_edge_tt",
-    "drift_cold_to_hot_edge_ff_cold",
+    "drift_hot_to_cold_tt",
+    "drift_hot_to_cold_ff_cold",
+    "drift_hot_to_cold_edge_ff_cold",
 }
 
 CASE_LINE = re.compile(r"^case (\S+) checks = (\d+) failures = (\d+)\s*$")

@@ -323,3 +323,9 @@ extracted bank through bench bank and bench blocks at the three corners, not by 
      - Not fixed. Lock points stay below 0.9 V at every corner, and the loop is judged at the window end
        where a residual reaches it.
      - bench bank table; bench blocks' band table.
+   * - B4
+     - serious
+     - With the extracted bank and the scaled coils, the top bias code at ff_cold put 1.896 V on the core
+       devices (row oscillator_stress, at most 1.89 V), where the schematic bank had given exactly 1.89 V.
+     - The follower's gate divider moved from 0.78 to 0.77 VDD, which lowers the swing at every code.
+     - Row oscillator_stress at every corner (bench osc).

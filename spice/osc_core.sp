@@ -14,10 +14,10 @@ xcpa da vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 ; 300 fF, sinks the upper
 xcpb db vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 ; matches xcpa
 
 * core supply from a follower
-* The upper pair's drains sit near 0.78 VDD minus an lvt threshold, because from the
+* The upper pair's drains sit near 0.77 VDD minus an lvt threshold, because from the
 * full supply the cold fast corner swings the secondary far past the gate rating.
 xrft vdd vg vss sky130_fd_pr__res_high_po w=0.35 l=29 ; upper leg
-xrfb vg vgsw vss sky130_fd_pr__res_high_po w=0.35 l=100 ; lower leg, vg at 0.78 VDD
+xrfb vg vgsw vss sky130_fd_pr__res_high_po w=0.35 l=97 ; lower leg, vg at 0.77 VDD
 xmfsw vgsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider off with en
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, supply filter
 xmf vdd vg vd vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; lvt, 2 mA at low drop

@@ -21,7 +21,7 @@ The netlist `spice/osc_core.sp` holds exactly this core:
 |---|---|---|
 | lower pair M1, M2 | nfet_01v8, 12 um / 0.15 um, sources on vss | gates on the secondary ends, drains on the primary ends |
 | upper pair M3, M4 | nfet_01v8, 48 um / 0.15 um | gates on the secondary ends, sources on the primary ends, drains on the node `vd` |
-| core supply `vd` | lvt nfet follower, gate at 0.78 VDD, 1.8 pF decoupling | a low-impedance supply, not a current source; it keeps the ff_cold swing under the gate rating |
+| core supply `vd` | lvt nfet follower, gate at 0.77 VDD, 1.8 pF decoupling | a low-impedance supply, not a current source; it keeps the ff_cold swing under the gate rating |
 | VB (secondary centre tap) | one-sixth replica of the upper-over-lower stack, fed with four times the 5-bit trimmed DAC current | the trim and the capped top code act on the core current through VB |
 | primary capacitors | 300 fF MIM on each primary node | |
 
@@ -77,12 +77,16 @@ The whole loop on transistors at tt is bench loop_full (`make loop-full`), outsi
 
 The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency. In the band that the search keeps, Kvco stays within 140 to 279 MHz/V at every corner, and the loop rows meet there. The bandwidth rows fail where a band far from the search's choice reaches 5.0 GHz at the foot of its C-V curve (ss_hot, band 1, 98 MHz/V) or runs at its steepest (ff_cold, bands 11 and 12).
 
-Two faults are planted as patches in `tests/faults/`, and `signoff run` applies each to a copy and reruns its row at every corner:
+Four faults are planted as patches in `tests/faults/`. `signoff run` applies each to a copy of the project and reruns the row it names at every corner, and the row must fail.
 
-| Fault | What it damages | Row that must fail | Status |
+| Fault | Configuration | What it damages | Row that catches it |
 |---|---|---|---|
-| filter_resistor_half | the filter resistor at half its length | bandwidth_low | open: the row fails at ss_hot without the fault, so the fault cannot show; listed in `signoff/pending` |
-| band_search_reversed | the band search's comparison reversed | logic_bench | caught |
+| filter_resistor_half | reuna | the filter resistor drawn at half its length | phase_margin_mid, every band at mid-range vtune (model) |
+| replica_segment_swapped | reuna | the pump replica's larger up segment driven from the smaller segment's gate line | pump_match (bench cp, schematic) |
+| band_search_reversed | reuna | the band search's comparison reversed | logic_bench |
+| bank_switch_half | bank | bit 3's switch drawn with four fingers instead of eight | LVS of the drawn bank |
+
+The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own rows bandwidth_mid_low and phase_margin_mid. These hold the part of each row that is met, every band at mid-range vtune, and fail CI if it is ever missed.
 
 The bench osc figures of the oscillator are the following:
 
@@ -99,14 +103,14 @@ The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is a tool that this project needs and does not contain. Only a run of `signoff run signoff/reuna.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is a tool that this project needs and does not contain. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off, on `signoff/bank.toml` (the drawn bank) and on `signoff/reuna.toml` (the whole IP). SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine two commands do the whole set-up and run:
 
 | Command | What it does |
 |---|---|
 | `make` | runs the closed loop (bench loop) and bench blocks at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 50 minutes: in a fresh clone on a loaded 8-core machine the loop bench took 38 minutes, and bench blocks takes 8 to 17) |
-| `make test` | the unit tests of the project's own measurement code, then `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
+| `make test` | the unit tests of the project's own measurement code, then `make layout`, `signoff run signoff/bank.toml` and `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
 
 Other targets:
 
@@ -117,6 +121,10 @@ Other targets:
 | `make noise` | the noise budget at tt and `doc/phase_noise_tt.png` |
 | `make params` | bench blocks at the three corners, then the committed model parameters in `model/rnm/params/` |
 | `make behavioural` | the behavioural loop around the planned filter, in a few seconds |
+| `make layout` | draws the bank into `build/layout/bank.gds` (seconds); `make bank-picture` renders `doc/bank_layout.png` |
+| `make crossings` | each block's shortest bench, the drawn bank and bench blocks at the four crossed corners, outside CI (52 minutes; `doc/crossings.md`) |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` in `build/signoff/` |
+| `python3 flow/run_flow.py` | the controller through the stock OpenROAD flow alone (bench flow, about 8 minutes) |
 
 ## Layout of the repository
 
@@ -124,8 +132,10 @@ Other targets:
 |---|---|
 | `spice/` | one subcircuit a block, and `reuna.sp`, the analog top |
 | `rtl/` | the controller reuna_ctrl and its user guide (`rtl/README.md`) |
+| `layout/` | `bank.tcl`, the Magic script that draws the bank, and `render.py`, which draws its picture |
+| `flow/` | the controller's OpenROAD flow script, its configuration and SDC, and its user guide (`flow/README.md`) |
 | `model/` | `loop.py`, the loop model with its noise budget; `rnm/`, the real-number models, their parameter files and user guide |
 | `bench/` | an ngspice testbench a block, `blocks.py` (bench blocks, loop and loop_full), `tank.py`, `pump.py`, `pump_fit.py`, `noise.py`, `rnm.py`, `logic.py` and the logic testbench, and the measurement code `pll_measure.py` |
-| `signoff/` | `reuna.toml`, the locked `reuna.limits.toml` and `bank.limits.toml`, and `pending` |
+| `signoff/` | `reuna.toml` and `bank.toml`, the locked `reuna.limits.toml` and `bank.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement code and the models, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, design failures and plots |
+| `doc/` | the datasheet and its generator `datasheet.py`, the integration notes, the crossed corners, the design review table, design failures and plots |

@@ -38,6 +38,15 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Magic counts a resistor's bend as less than one square, so snaked resistors of l/nx a segment extracted short (54 um drawn as 4 segments read 50.23 um). Each segment length is set so that the extraction matches the schematic within 0.1%.
 - The first DRC run found a 0.05 um metal1 gap at a vss via stack, unused gate heads under the metal1 minimum area, and metal2 notches between via pads. The stack moved onto the vss spine, the heads were widened and the pads merged into bars.
 - The extracted bank adds 13 to 21 fF of differential capacitance, mostly the switches' and capacitors' bottom-plate nodes and the varactor wells, and tuning_high fell to 5.095 GHz at tt. The coils were scaled by 0.922 and the s1/s2 wire estimates of the top cut from 15 to 5 fF, since the bank now draws its share of those lines.
+- With the extracted bank and the scaled coils the top bias code at ff_cold put 1.896 V on the core devices, over the 1.89 V rating. The follower's gate divider was moved from 0.78 to 0.77 VDD.
+
+## Crossed corners
+
+Found by `make crossings` (doc/crossings.md) and not mended yet.
+
+- At ff, 1.71 V and 125 C the top bias code drives the secondary to 1.946 V above ground, so the core pairs see 1.946 V gate to bulk. Low-corner resistors let even code 0 give amp_ok, but calibration starts at code 31. The fix is to cap the top code by the DAC current at the corner, or to start the trim lower.
+- At ss, 1.71 V and -40 C the varactors' C-V step moves down, and every band's frequency peaks at vtune 1.0 to 1.2 V and falls 14 to 28 MHz by 1.4 V. Bands with bit 1 set keep only 17 to 60 MHz/V at 0.9 V, and above the peak the loop gain changes sign.
+- At ff and 125 C the lvt up hold switch and its neighbours leak 15.3 uA into vtune with hold asserted, so hold cannot keep the frequency there. Pump code 00 mismatches by 2.46% at vtune 0.4 V at the same crossing.
 
 ## Dividers
 
@@ -79,6 +88,8 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - Stepping the oscillator model once a cycle took 11 s for a 40 us cold start. It reports once every 16 cycles and integrates the phase in between, and the run takes 0.7 s.
 - The filter model never saw cal when it was already high at time 0, so vtune stayed at 0 V. The filter sets its mode once at time 0.
 - With the plan's lock qualification of 128 reference cycles in_window, the model's lock flag rose at ss_hot at 13.89 us with 51.4 ps of phase error, which counts as no lock, because the in_window window there is 0.69 ns wide. LOCKCFG now defaults to 96 clk_logic cycles (192 reference cycles): 14.66, 14.30 and 14.52 us at tt, ss_hot and ff_cold, with at most 9.9 ps at the flag.
+
+- The controller missed setup at the flow's slow corner. With the stock adder map, the kit's full-adder cells made ripple chains from the Gray decoder through the window count, which missed 12.8 ns by 0.18 ns after clock tree synthesis and by 0.75 ns after global routing, and repair could not close it. The flow's adder map is turned off, so ABC maps the adders, and the slow corner's setup slack is now +1.03 ns.
 
 ## Noise budget
 

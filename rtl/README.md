@@ -90,7 +90,7 @@ The failure reasons are 1 (no bias code gives amp_ok), 2 (band search ended on c
 
 ## Timing constraints
 
-clk_logic and fb are asynchronous to each other, so declare them as asynchronous clock groups. Give the ten-bit Gray bus from the fb domain to its synchroniser (reuna_sync sync_gray) a maximum delay of one fb period, 6.4 ns, to avoid two bits of one count arriving in different clk_logic cycles. Note that lock is the AND of a clk_logic flop and an fb-domain flop, and reg_rdata is combinational from reg_addr.
+clk_logic and fb are asynchronous to each other. Bound every path between them to one fb period, 6.4 ns, with `set_max_delay -ignore_clock_latency`, and drop their hold checks. Do not declare asynchronous clock groups, because they remove that bound, and the ten-bit Gray bus into its synchroniser (reuna_sync sync_gray) needs it so that no two bits of one count arrive in different clk_logic cycles. `flow/reuna_ctrl.sdc` holds these constraints. Note that lock is the AND of a clk_logic flop and an fb-domain flop, and reg_rdata is combinational from reg_addr.
 
 ## Verification
 
