@@ -32,6 +32,7 @@ TRANSISTOR_CYCLES = 10
 LAST_CYCLES = 32
 BAND_START = 8
 BAND_STEP = 0.012
+NEAR_SPAN = 0.05
 # pump code by band, as reuna_ctrl's pump_code(): the low codes are the high frequencies, where Kvco is largest
 BAND_LOW_PUMP = 2
 BAND_HIGH_PUMP = 11
@@ -296,9 +297,18 @@ def preset(corner):
     slope = float(np.polyval(np.polyder(fit), vtune))
     if not 0.3 < vtune < 1.5:
         raise measure.MeasureError(f"band {band} reaches {TARGET_HZ / 1e9} GHz only at vtune {vtune:.2f} V")
-    print(f"  preset: band {band}, vtune {vtune:.4f} V, Kvco {slope / 1e6:.1f} MHz/V, vt_hold {vt_hold:.3f} V", flush=True)
-    return {"band": band, "vtune": vtune, "slope": slope, "vt_hold": vt_hold, "fit": fit,
-            "curve": list(zip(points, found))}
+
+    # pin the curve near the lock point, where the wide quadratic misses the local Kvco by up to a quarter
+    near = [max(0.4, vtune - NEAR_SPAN), min(1.4, vtune + NEAR_SPAN)]
+    with ThreadPoolExecutor(2) as pool:
+        close = list(pool.map(lambda point: probe(corner, band, point)["hertz"], near))
+    local = (close[1] - close[0]) / (near[1] - near[0])
+    print(f"  preset: band {band}, vtune {vtune:.4f} V, Kvco {local / 1e6:.1f} MHz/V "
+          f"({slope / 1e6:.1f} from the wide fit), vt_hold {vt_hold:.3f} V", flush=True)
+    curve = sorted(zip(points, found))
+    curve += [(point, hertz) for point, hertz in zip(near, close) if min(abs(point - known) for known in points) > 0.01]
+    curve.sort()
+    return {"band": band, "vtune": vtune, "slope": local, "vt_hold": vt_hold, "fit": fit, "curve": curve}
 
 
 def varactor_load(corner, start):

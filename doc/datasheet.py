@@ -109,11 +109,31 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def source_text(row, records):
+def bank_benches(config):
+    """Benches whose decks hold the drawn bank, and so simulate its extraction."""
+    data = tomllib.loads((ROOT / config).read_text())
+    found = set()
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            if re.search(r"^x\S+ .* bank\s*$", (ROOT / bench["deck"]).read_text(), re.M):
+                found.add(bench["name"])
+        elif "bank" in bench.get("cell", []):
+            found.add(bench["name"])
+    return found
+
+
+def source_text(row, records, with_bank):
     netlists = sorted({record[3] for record in records})
+    if row["figure"].startswith("flow."):
+        return "the controller routed by the stock flow"
     if netlists == ["configured"]:
         return "RTL with the real-number models"
-    drawn = "extracted bank" if "layout" in netlists else "schematic" if "schematic" in netlists else ", ".join(netlists)
+    if "layout" in netlists:
+        drawn = "extracted bank"
+    elif "schematic" in netlists:
+        drawn = "schematic with the extracted bank" if row["figure"].split(".")[0] in with_bank else "schematic"
+    else:
+        drawn = ", ".join(netlists)
     about = row.get("about", "")
     if "model estimate" in about:
         return f"model estimate, blocks from the {drawn}"
@@ -136,7 +156,7 @@ def corner_cells(records):
     return cells
 
 
-def rows_table(rows, values, status, bench_of):
+def rows_table(rows, values, status, bench_of, with_bank):
     lines = ["| Row | Limit | tt | ss_hot | ff_cold | Source | Bench | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         records = values.get(row["name"], [])
@@ -146,7 +166,7 @@ def rows_table(rows, values, status, bench_of):
             lines.append(f"| {row['name']} | {limit_text(row)} | | | | | {bench} | {state or 'not measured'} |")
             continue
         cells = corner_cells(records)
-        lines.append(f"| {row['name']} | {limit_text(row)} | {' | '.join(cells)} | {source_text(row, records)} | {bench} | {state} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {' | '.join(cells)} | {source_text(row, records, with_bank)} | {bench} | {state} |")
     return lines
 
 
@@ -201,9 +221,10 @@ def build(run, name):
                "(1.89 V, -40 C, passives low). A range in a cell spans the mismatch samples or temperatures of that corner. "
                "A row listed in `signoff/pending` is open, with its reason there.")
     out.append("")
-    out += rows_table(reuna_rows, reuna_values, status, bench_text)
+    with_bank = bank_benches("signoff/reuna.toml")
+    out += rows_table(reuna_rows, reuna_values, status, bench_text, with_bank)
     out.append("")
-    out += rows_table(bank_rows, bank_values, status, bench_text)
+    out += rows_table(bank_rows, bank_values, status, bench_text, with_bank)
 
     out += ["", "## Plots", ""]
     for title, name in PLOTS:
@@ -231,7 +252,8 @@ def build(run, name):
         figures = bench_figures(run / "reuna/spec" / bench / "tt")
         if name not in figures:
             raise DatasheetError(f"bench {bench} printed no {name} at tt")
-        out.append(f"| {title} | {figures[name]:.3f} mW | {bench}, schematic |")
+        source = "schematic with the extracted bank" if bench in with_bank else "schematic"
+        out.append(f"| {title} | {figures[name]:.3f} mW | {bench}, {source} |")
     loop = bench_figures(run / "reuna/spec/loop/tt")
     for name in ("analog_power_mw", "logic_power_mw", "power_mw"):
         if name not in loop:

@@ -107,6 +107,7 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - The settling run of 0.8 us ended while the error still drifted by 12 ps over the last 32 cycles, because the filter zero leaves a 240 ns tail. The run lasts 1.2 us and the bench fails where the drift passes 5 ps.
 - The check that amp_ok stays high during the transistor run read the detector's start-up state at ss_hot, where the first reference edge came before its first clocked decision, and refused a run with 0.93 V of amplitude. The bench now requires amp_ok to rise and never fall again.
 - Probes at ss_hot and ff_cold stalled in the operating point for over ten minutes after every stepping method failed. The same decks converged at once in a plain shell, and stalled again with the sign-off tool's `.spiceinit` (ngbehavior=hsa). A 1 Gohm shunt on every node (`rshunt=1e9`) lets the operating point converge without stepping, and gives the same frequency to 0.2 MHz at ff_cold. A run that still stalls is started once more after six minutes.
+- With the tank re-centred for the drawn bank, ff_cold locked in band 10, and the real-number loop corrected the 300 ps step 1.6 times faster than the transistors (model_agreement 20.05%). The model's tuning curve was a cubic through three probes 0.25 V apart. Two more probes, 50 mV either side of the lock point, now pin the curve there (16.6% at ff_cold, 7.4% at tt and 6.3% at ss_hot in one `signoff sim` of bench loop).
 
 ## Benches
 
