@@ -14,6 +14,14 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
 
 
+def source(folder):
+    """Which bank the run simulated, read from the cells it was given."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"plots.py: no cells.spice in {folder}")
+    return "extracted bank" if "extracted by Magic" in cells.read_text() else "schematic"
+
+
 def tuning(corner="tt", folder=None):
     """Frequency of every bank code against vtune, from the tuning curves that bench blocks wrote."""
     folder = Path(folder) if folder else RUNS / "reuna.sim.blocks" / "spec" / "blocks" / corner
@@ -31,7 +39,7 @@ def tuning(corner="tt", folder=None):
     axis.axhspan(4.9, 5.1, color="0.9", zorder=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves, 16 bank codes, loaded tank, schematic, {corner}", fontsize=9)
+    axis.set_title(f"Tuning curves, 16 bank codes, loaded tank, {source(folder)}, {corner}", fontsize=9)
     axis.legend(fontsize=5, ncol=2, title="code", title_fontsize=6, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"tuning_{corner}.png")
@@ -54,7 +62,7 @@ def lock(corner="tt", folder=None):
     upper.axhline(50, color="0.6", linewidth=0.8)
     upper.axhline(-50, color="0.6", linewidth=0.8)
     upper.set_ylabel("fb - ref edge (ps)")
-    upper.set_title(f"Loop after a 300 ps step, schematic, {corner}", fontsize=9)
+    upper.set_title(f"Loop after a 300 ps step, {source(folder)}, {corner}", fontsize=9)
     upper.legend(fontsize=7)
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time (us)")

@@ -237,7 +237,7 @@ def build(run, name):
     area = bank_report["figures"].get("bank.area_um2")
     if area is None:
         raise DatasheetError("the bank's run reports no area")
-    flow = bench_figures(run / "reuna/spec/flow")
+    flow = bench_figures(run / "reuna/spec/flow/tt")
     out.append("| Block | Area | Source |")
     out.append("|---|---|---|")
     out.append(f"| bank | {area:,.0f} um² | LVS of the drawn bank |")

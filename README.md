@@ -38,44 +38,52 @@ The bank is the one drawn block. `layout/bank.tcl` places the kit's generated de
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet, and names the bench that made it. The blocks and pump figures come from `signoff run signoff/reuna.toml` in a fresh clone of this tree. The loop figures come from `signoff sim signoff/reuna.toml loop` made before the pump's up hold switch was widened and the loop decks got their 1 Gohm node shunts, and the duty and logic figures from `signoff sim` runs of the buffer and logic benches. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures come from `.ci/run` in a fresh clone of commit 474ea3b (CI run of 2026-12-21, about 60 minutes on an 8-core machine). The run of the commit before, b4ed0ee, gave the same figures except model_agreement, which reached 20.05% at ff_cold before the model's tuning curve gained two probes beside the lock point. The column "schematic bank" gives the figure of the same row before the bank was drawn (fresh-clone CI run of a259a59), where it moved.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
-|---|---|---|---|---|---|
-| tuning_low, lowest frequency | at most 4.9 GHz | 4.503 | 4.296 | 4.719 | blocks, schematic |
-| tuning_high, highest frequency | at least 5.1 GHz | 5.478 | 5.286 | 5.649 | blocks, schematic |
-| band_overlap | above 0 MHz | 96.6 | 91 | 95.5 | blocks, schematic |
-| random_jitter, 10 kHz to 100 MHz | at most 1.5 ps rms | 0.30 | 0.38 | 0.23 | blocks, model estimate |
-| bandwidth_low, every band | at least 2 MHz | 2.50 | **1.20** | 2.22 | blocks, model |
-| bandwidth_high, every band | at most 5 MHz | 4.93 | 4.11 | **6.21** | blocks, model |
-| phase_margin, every band | at least 55 degrees | 63.0 | 55.7 | **54.6** | blocks, model |
-| cold_start, reset to lock flag | at most 20 us | 14.66 | 14.30 | 14.52 | `bench/rnm.py cold-start` on the parameters that bench blocks fitted, model with the RTL |
-| reference_spur (stretch -45) | at most -42 dBc | -67.7 | -74.0 | -65.4 | pump, schematic |
-| static_phase_error, 10 samples at tt | at most 50 ps | **6.6 to 55.2** | | | pump, schematic |
-| duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | buffer, schematic |
-| duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.47 to 50.30 | | | buffer, schematic |
-| power in lock, buffer and logic included (stretch 20) | at most 36 mW | 11.46 | 11.15 | 12.00 | loop, schematic plus the logic's estimate |
-| lock_typical, lock_every_corner | at most 50 ps | 17.6 | 23.9 | 23.4 | loop, settling run |
-| model_agreement, first ten cycles | at most 20% of the step | 2.7 | 2.3 | 6.6 | loop, model against transistors |
-| logic_bench, failed checks | 0 | 0 (4 listed misses) | | | logic, model with the RTL |
-| logic_reset, unknown outputs | 0 | 0 | | | logic, Icarus |
-| logic_route, logic_slack_slow, logic_slack_fast | 0, 0 ns, 0 ns | not built yet | | | flow |
+| Row | Limit | tt | ss_hot | ff_cold | Schematic bank, worst | Bench, source |
+|---|---|---|---|---|---|---|
+| tuning_low, lowest frequency | at most 4.9 GHz | 4.588 | 4.385 | 4.799 | 4.719 | blocks, extracted bank |
+| tuning_high, highest frequency | at least 5.1 GHz | 5.395 | 5.205 | 5.562 | 5.286 | blocks, extracted bank |
+| band_overlap | above 0 MHz | 51.4 | 54.6 | 46.4 | 90.7 | blocks, extracted bank |
+| random_jitter, 10 kHz to 100 MHz | at most 1.5 ps rms | 0.27 | 0.36 | 0.22 | 0.38 | blocks, model estimate |
+| bandwidth_low, every band | at least 2 MHz | **0.53** | **1.13** | **1.17** | 1.20 | blocks, model |
+| bandwidth_high, every band | at most 5 MHz | 3.71 | 3.12 | 4.83 | 6.21 | blocks, model |
+| phase_margin, every band | at least 55 degrees | **26.2** | **54.1** | **38.2** | 54.6 | blocks, model |
+| bandwidth_mid_low, every band at mid-range vtune (own row) | at least 2 MHz | 2.23 | 2.04 | 2.42 | | blocks, model |
+| phase_margin_mid, every band at mid-range vtune (own row) | at least 55 degrees | 61.0 | 64.6 | 56.1 | | blocks, model |
+| cold_start, reset to lock flag | at most 20 us | 14.23 | 14.79 | 14.60 | 14.66 | blocks, model with the RTL |
+| reference_spur (stretch -45) | at most -42 dBc | -70.9 | -77.3 | -67.9 | -65.4 | pump, extracted bank |
+| static_phase_error, 10 samples at tt | at most 50 ps | **9.0 to 60.1** | | | 60.1 | pump, extracted bank |
+| duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | 50.00 | buffer, extracted bank |
+| duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.89 to 50.72 | | | 49.47 | buffer, extracted bank |
+| power in lock, buffer and logic included (stretch 20) | at most 36 mW | 11.51 | 11.33 | 11.98 | 11.47 | loop, transistor run plus the logic's estimate |
+| lock_typical, lock_every_corner | at most 50 ps | 25.8 | 27.6 | 22.9 | 28.2 | loop, settling run |
+| model_agreement, first ten cycles | at most 20% of the step | 7.4 | 6.3 | 16.6 | 10.2 | loop, model against transistors |
+| logic_bench, failed checks | 0 | 0 (6 listed misses) | | | | logic, model with the RTL |
+| logic_reset, unknown outputs | 0 | 0 | | | | logic, Icarus |
+| logic_route, route violations | 0 | 0 | | | | flow, routed controller |
+| logic_slack_slow, logic_slack_fast | at least 0 ns | 0.306, 0.114 | | | | flow, routed controller with a 5% derate |
+| oscillator_stress, top bias code | at most 1.89 V | 1.80 | 1.71 | 1.89 | 1.89 | osc, extracted bank |
+| amplitude_margin (own row) | at least 2 codes | 22 | 12 | 31 | 16 | osc, extracted bank |
+| bank_overlap, code step over the varactors' swing | at most 1 | 0.431 | 0.385 | 0.474 | 0.285 (bench bank on the schematic) | bank, extracted bank |
 
-In the fresh-clone `signoff run`, bench loop at ss_hot refused its transistor run because amp_ok was still low from start-up when the first reference edge came (the detector starts low until its first clocked decision, and the amplitude was 0.93 V against a threshold near 0.72 V). The bench now requires amp_ok to rise and never fall again; that check was tried on the refused run's waveform, and the loop bench was not rerun at ss_hot after it. Figures in bold miss their limit and stand in `signoff/pending` with the records of three attempts in `doc/failures.md`. The spur is at pump code 01, the code of band 8 where the pump bench measures Kvco, with -67.1, -71.6 and -64.1 dBc as the worst of the four codes. Without mismatch the static phase error is 10.4, 33.5 and 17.5 ps at tt, ss_hot and ff_cold. The four listed misses of the logic bench are drift cases from cold to hot, pending as drift_hold. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
+Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The drawn bank adds 13 to 21 fF to the tank, so the coils were scaled by 0.922 to re-centre it, and its varactor nodes cut the varactors' swing by a fifth. The fine range left above vt_hold (39 to 43 MHz in the worst band) is now smaller than the band search's 52 MHz residual, so a residual at the top end leaves the loop on the varactors' flat top, which sets bandwidth_low and phase_margin (design review B2). The same shrinking makes six drift cases of the logic bench listed misses (drift_hold). The spur is at pump code 01, with -70.2, -74.8 and -67.4 dBc as the worst of the four codes. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
 
-The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
+The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok rising and staying high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
 
-| Corner | Bias code | Band, pump code | vtune at 5.0 GHz | Kvco | Varactor load | Transistor run, first to tenth error | Drift, last 32 cycles | Bench time |
+| Corner | Bias code | Band, pump code | vtune at 5.0 GHz | Kvco beside the lock point | Varactor load | Transistor run, first to tenth error | Drift, last 32 cycles | Bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 | 6, 01 | 0.790 V | 293 MHz/V | 120 fF | 274 to 62 ps | 0.4 ps | 25.0 min |
-| ss_hot | 18 | 3, 01 | 0.902 V | 281 MHz/V | 112 fF | 274 to 65 ps | 1.1 ps | 28.8 min |
-| ff_cold | 1 | 10, 01 | 0.788 V | 282 MHz/V | 121 fF | 274 to 66 ps | 0.1 ps | 33.9 min |
+| tt | 11 | 7, 01 | 0.886 V | 223 MHz/V | 143 fF | 274 to 102 ps | 0.2 ps | 26.9 min |
+| ss_hot | 22 | 3, 01 | 0.931 V | 224 MHz/V | 147 fF | 274 to 114 ps | 1.8 ps | 26.1 min |
+| ff_cold | 1 | 10, 01 | 0.643 V | 243 MHz/V | 191 fF | 275 to 129 ps | 0.0 ps | 27.9 min |
 
-These come from one `signoff sim signoff/reuna.toml loop` per corner on an 8-core machine with other benches running beside it. The loop deck holds 565 MOS instances (737 device units); the pump went from 183 to 118 instances. The analog power at tt is 10.16 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree).
+These come from the same CI run of 474ea3b. The analog power at tt is 10.21 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
 
-The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. On the previous oscillator cut it gave 42.7 ps after 0.8 us, with 46.1 minutes of ngspice in the loop deck, and its error was still drifting at the end. On this tree it was run once at tt for 1.2 us (`signoff sim signoff/reuna.toml loop_full --corner tt`, before the 1 Gohm node shunts and the wider up hold switch went in): its worst error over the last 32 cycles was 2.3 ps, with 0.4 ps of drift, against the settling run's 17.6 ps, and the error fell from 274 to 69 ps over the first ten cycles. The loop deck took 64.2 minutes of one core, so the two-run path stays at every corner.
+The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. It was run once, before the bank was drawn, for 1.2 us at tt: its worst error over the last 32 cycles was 2.3 ps, with 0.4 ps of drift, against that tree's settling run of 17.6 ps, and the loop deck took 64.2 minutes of one core. It has not been run with the extracted bank.
 
-The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency. In the band that the search keeps, Kvco stays within 140 to 279 MHz/V at every corner, and the loop rows meet there. The bandwidth rows fail where a band far from the search's choice reaches 5.0 GHz at the foot of its C-V curve (ss_hot, band 1, 98 MHz/V) or runs at its steepest (ff_cold, bands 11 and 12).
+The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency.
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd at 78.125 MHz (`flow/`, bench flow): 1,665 cells on a 34,628 um² core, routed with no violation, with 0.306 ns of worst slack at the slow corner and 0.114 ns at the fast corner, both with a 5% derate. The flow's `make lvs` fails as installed and is left out (`flow/README.md`).
 
 Four faults are planted as patches in `tests/faults/`. `signoff run` applies each to a copy of the project and reruns the row it names at every corner, and the row must fail.
 
@@ -88,18 +96,18 @@ Four faults are planted as patches in `tests/faults/`. `signoff run` applies eac
 
 The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own rows bandwidth_mid_low and phase_margin_mid. These hold the part of each row that is met, every band at mid-range vtune, and fail CI if it is ever missed.
 
-The bench osc figures of the oscillator are the following:
+The bench osc figures of the oscillator, on the extracted bank, from the same CI run of 474ea3b, are the following:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest bias code with amp_ok, band 8 | 7 | 15 | 0 |
-| codes above it (row amplitude_margin, at least 2) | 24 | 16 | 31 |
+| lowest bias code with amp_ok, band 8 | 9 | 19 | 0 |
+| codes above it (row amplitude_margin, at least 2) | 22 | 12 | 31 |
 | stress, largest terminal or gate-to-bulk voltage at the top code (row oscillator_stress, at most 1.89 V) | 1.80 V | 1.71 V | 1.89 V |
-| core current at the trimmed code | 0.73 mA | 1.04 mA | 0.61 mA |
-| secondary amplitude, code 0 to 31 | 0.50 to 1.36 V | 0.20 to 0.92 V | 0.89 to 1.79 V |
-| frequency drift from 1.71 to 1.89 V, codes frozen | 14.3 MHz | 10.4 MHz | 21.1 MHz |
+| core current at the trimmed code | 0.76 mA | 1.13 mA | 0.59 mA |
+| secondary amplitude, code 0 to 31 | 0.45 to 1.32 V | 0.11 to 0.87 V | 0.87 to 1.78 V |
+| frequency drift from 1.71 to 1.89 V, codes frozen | 12.7 MHz | 11.1 MHz | 19.7 MHz |
 
-The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin 504 ohm and A0 2.29), the impulse sensitivity function from 20 charge kicks and the pump's noise over its 0.40 ns reset overlap are in `doc/phase_noise_tt.png`, from `make noise`. Every jitter figure is an estimate.
+The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin 504 ohm and A0 2.29), the impulse sensitivity function from 20 charge kicks and the pump's noise over its 0.40 ns reset overlap are in `doc/phase_noise_tt.png`, from `make noise` on the schematic bank; it was not rerun with the extracted bank. Every jitter figure is an estimate.
 
 ## Set-up
 

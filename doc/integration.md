@@ -32,7 +32,7 @@ Release `rst_n` once the reference runs. The controller then enables the analog 
 | Amplitude re-check | bias raised until amp_ok holds in the chosen band | 0.2 to 1.0 µs |
 | Acquisition | cal released, then hold; the loop settles and the lock flag follows | about 2 µs, at most 4 µs |
 
-The lock flag rises 13.9 to 14.5 µs after reset release at the three corners (row cold_start, the controller's RTL around the real-number models fitted at each corner, bench blocks on the extracted bank). The specification allows 20 µs. Wait for `lock` (or STATUS bit 0) before you start the serializer. If calibration fails, STATUS shows cal_fail and a reason, the lock flag stays low, and the codes stay where they were. Write recal, or clear and set enable, to try again.
+The lock flag rises 14.2 to 14.8 µs after reset release at the three corners (row cold_start, the controller's RTL around the real-number models fitted at each corner, bench blocks on the extracted bank). The specification allows 20 µs. Wait for `lock` (or STATUS bit 0) before you start the serializer. If calibration fails, STATUS shows cal_fail and a reason, the lock flag stays low, and the codes stay where they were. Write recal, or clear and set enable, to try again.
 
 ## Modes
 
