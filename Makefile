@@ -4,13 +4,19 @@ CONFIG := signoff/reuna.toml
 CORNER ?= tt
 RUNS := build/signoff/reuna.sim
 
-.PHONY: all loop loop-full blocks noise params plots test unit signoff behavioural pending clean layout bank-picture crossings datasheet
+.PHONY: all loop loop-full blocks noise params plots missed test unit signoff behavioural pending clean layout bank-picture crossings datasheet
 
-all: loop blocks plots
+all: loop blocks plots missed
+
+# A missed row does not stop make, so the plots are drawn whatever the rows give. A bench that could not
+# run leaves its rows "not measured" (or none at all) in its table, and stops make.
+RAN = awk -F'|' 'NR > 2 { rows++; if ($$9 ~ /not measured/) { print "  " $$2 "not measured"; bad++ } } \
+	END { exit !(rows > 0 && bad == 0) }'
 
 # closed loop at one corner: settling on the fitted oscillator, ten cycles on transistors
 loop: layout
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(RUNS).loop
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(RUNS).loop || true
+	@$(RAN) $(RUNS).loop/spec/table.md || { echo "bench loop could not run"; exit 1; }
 
 # whole settling run on transistors
 loop-full: layout
@@ -18,7 +24,8 @@ loop-full: layout
 
 # tuning, loop model, noise budget and cold start
 blocks: layout
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out $(RUNS).blocks
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out $(RUNS).blocks || true
+	@$(RAN) $(RUNS).blocks/spec/table.md || { echo "bench blocks could not run"; exit 1; }
 
 noise: layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --out $(RUNS).noise
@@ -31,6 +38,11 @@ params: layout
 
 plots:
 	python3 bench/plots.py
+
+# rows that the loop and blocks runs missed
+missed:
+	@echo "rows missed at $(CORNER):"
+	@grep -h '| missed' $(RUNS).loop/spec/table.md $(RUNS).blocks/spec/table.md || echo "  none"
 
 # behavioural loop, the basis of a two-run path
 behavioural:

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model"), str(ROOT / "model" / "rnm")]
 
 import pll_measure as measure  # noqa: E402
-from spice_run import run_deck  # noqa: E402
+from spice_run import cpu_minutes, run_deck, workers  # noqa: E402
 
 TARGET_HZ = 5.0e9
 DIVIDE = 32
@@ -223,68 +223,56 @@ def simulate(corner, name, text, names, minutes=15):
     return columns
 
 
-def probe(corner, band, vtune, stop=PROBE_STOP, name=None, known={}):
-    """Frequency, swing and feedback edges of the tank with the pump held and vtune parked."""
-    name = name or f"probe_b{band}_v{vtune:.3f}"
-    if name in known:
-        return known[name]
-    saves = ["v(xdut.s1)", "v(xdut.s2)", "v(fb)", "v(xdut.vt_hold)", "v(xdut.sct)", "v(amp_ok)"]
-    text = top_deck(corner, name, band, vtune, stop, stop + 1e-9, 0.0, saves)
-    wave = simulate(corner, name, text, ["s1", "s2", "fb", "vt_hold", "sct", "amp_ok"])
-    swing = wave["s1"] - wave["s2"]
-    hertz = measure.frequency(wave["time"], swing, 0.0, SETTLE)
-    edges = measure.crossings(wave["time"], wave["fb"], corner["vdd"] / 2)
-    late = wave["time"] >= SETTLE
-    found = {
-        "hertz": hertz,
-        "edges": edges,
-        "vt_hold": float(wave["vt_hold"][-1]),
-        "amplitude": float(np.max(np.abs(swing[late]))),
-        "common": float(np.mean((wave["s1"][late] + wave["s2"][late]) / 2)),
-        "amp_ok": float(wave["amp_ok"][-1]) > corner["vdd"] / 2,
-        "startup": startup(wave, swing),
-    }
-    print(f"  {name}: {hertz / 1e9:.4f} GHz, {found['amplitude']:.3f} V, vt_hold {found['vt_hold']:.3f} V", flush=True)
-    known[name] = found
-    return found
+def edges_run(corner, band, vtune):
+    """Feedback edges of the whole top with the pump held and vtune parked, to time the reference."""
+    saves = ["v(xdut.s1)", "v(xdut.s2)", "v(fb)"]
+    text = top_deck(corner, "edges", band, vtune, EDGE_RUN_STOP, EDGE_RUN_STOP + 1e-9, 0.0, saves)
+    wave = simulate(corner, "edges", text, ["s1", "s2", "fb"])
+    hertz = measure.frequency(wave["time"], wave["s1"] - wave["s2"], 0.0, SETTLE)
+    print(f"  edges: {hertz / 1e9:.4f} GHz on the whole top", flush=True)
+    return measure.crossings(wave["time"], wave["fb"], corner["vdd"] / 2)
 
 
-def startup(wave, swing):
-    """Bias settling (vt_hold within 2% of its end value) and the oscillator's start after it (half its swing)."""
-    hold = wave["vt_hold"]
-    away = np.nonzero(np.abs(hold - hold[-1]) > 0.02 * abs(hold[-1]))[0]
-    settled = float(wave["time"][away[-1] + 1]) if away.size else float(wave["time"][0])
-    grown = np.nonzero(np.abs(swing) >= 0.5 * np.max(np.abs(swing)))[0]
-    started = float(wave["time"][grown[0]])
-    return {"bias_settle_s": settled, "osc_start_s": max(started - settled, 0.0)}
+def point(corner, band, vtune=None, above_hold=None, name=None, known={}):
+    """A static point of the loaded tank at the corner's bias code, measured once a run folder."""
+    import tank
+
+    if name is None:
+        where = f"v{vtune:.3f}" if vtune is not None else f"h{above_hold:+.3f}"
+        name = f"point_b{band}_{where}"
+    key = (str(corner["folder"]), name)
+    if key not in known:
+        known[key] = tank.static_point(corner, band, corner["bias"], name, vtune=vtune, above_hold=above_hold)
+    return known[key]
 
 
 def choose_band(corner):
     """Band whose frequency at vt_hold lies nearest the target, stepping from the middle code."""
-    found = probe(corner, BAND_START, 0.8)
+    found = point(corner, BAND_START, above_hold=0.0)
     vt_hold = found["vt_hold"]
-    tried = {}
+    tried = {BAND_START: found["hertz"]}
     band = BAND_START
     hertz = found["hertz"]
     for _ in range(6):
         # higher codes add capacitance, so the frequency falls as the code rises
         move = round((hertz - TARGET_HZ) / (TARGET_HZ * BAND_STEP))
         following = min(15, max(0, band + move))
-        if following in tried or following == band and band in tried:
+        if following in tried:
             break
         band = following
-        hertz = probe(corner, band, vt_hold)["hertz"]
+        hertz = point(corner, band, vt_hold)["hertz"]
         tried[band] = hertz
     best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
-    return best, vt_hold
+    return best, vt_hold, tried[best]
 
 
 def preset(corner):
     """Band and vtune that give the target frequency at this corner, and the band's tuning curve."""
-    band, vt_hold = choose_band(corner)
+    band, vt_hold, at_hold = choose_band(corner)
     points = [max(0.4, vt_hold - 0.25), vt_hold, min(1.4, vt_hold + 0.25)]
-    with ThreadPoolExecutor(3) as pool:
-        found = list(pool.map(lambda vtune: probe(corner, band, vtune)["hertz"], points))
+    with ThreadPoolExecutor(workers(2)) as pool:
+        below, above = pool.map(lambda vtune: point(corner, band, vtune)["hertz"], (points[0], points[2]))
+    found = [below, at_hold, above]
     guess, _ = measure.solve_linear(list(zip(points, found)), TARGET_HZ)
     fit = np.polyfit(points, found, 2)
 
@@ -300,8 +288,8 @@ def preset(corner):
 
     # pin the curve near the lock point, where the wide quadratic misses the local Kvco by up to a quarter
     near = [max(0.4, vtune - NEAR_SPAN), min(1.4, vtune + NEAR_SPAN)]
-    with ThreadPoolExecutor(2) as pool:
-        close = list(pool.map(lambda point: probe(corner, band, point)["hertz"], near))
+    with ThreadPoolExecutor(workers(2)) as pool:
+        close = list(pool.map(lambda vtune: point(corner, band, vtune)["hertz"], near))
     local = (close[1] - close[0]) / (near[1] - near[0])
     print(f"  preset: band {band}, vtune {vtune:.4f} V, Kvco {local / 1e6:.1f} MHz/V "
           f"({slope / 1e6:.1f} from the wide fit), vt_hold {vt_hold:.3f} V", flush=True)
@@ -311,21 +299,26 @@ def preset(corner):
     return {"band": band, "vtune": vtune, "slope": local, "vt_hold": vt_hold, "fit": fit, "curve": curve}
 
 
-def varactor_load(corner, start):
-    """Capacitance that the bank's varactor gates put on vtune at the lock point, swung as in oscillation."""
-    state = probe(corner, start["band"], start["vtune"], name="lock_point")
-    text = load_deck(corner, start["band"], start["vtune"], state["common"], state["amplitude"], state["hertz"])
+def load_capacitance(corner, band, vtune, state):
+    """Capacitance that the bank's varactor gates put on vtune, the bank swung as a static point prints."""
+    text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"])
     wave = simulate(corner, "load", text, ["vtune", "ivt"])
     slope = LOAD_RAMP / (LOAD_STOP - LOAD_START)
     # ngspice gives a source's current as flowing into its positive node, so the gates draw its negative
     farads = measure.ramp_capacitance(wave["time"], -wave["ivt"], slope, LOAD_START + 2e-9, LOAD_STOP)
     print(f"  varactor load: {farads * 1e15:.1f} fF on vtune", flush=True)
-    return farads, state
+    return farads
+
+
+def varactor_load(corner, start):
+    """Capacitance that the bank's varactor gates put on vtune at the lock point, swung as in oscillation."""
+    state = point(corner, start["band"], start["vtune"], name="lock_point")
+    return load_capacitance(corner, start["band"], start["vtune"], state), state
 
 
 def align(corner, start):
     """Reference timing that leads the open-loop feedback edges by the phase step."""
-    edges = probe(corner, start["band"], start["vtune"], EDGE_RUN_STOP, "edges")["edges"]
+    edges = edges_run(corner, start["band"], start["vtune"])
     edges = edges[edges > FIRST_EDGE_AFTER]
     if edges.size < 1:
         raise measure.MeasureError("the feedback divider gave no edge with the loop open")
@@ -365,7 +358,9 @@ def trimmed(corner):
     if not found["amp_ok"]:
         raise measure.MeasureError(f"amp_ok is low at the trimmed bias code {found['code']}")
     corner["bias"] = found["code"]
-    print(f"  trim: bias code {found['code']}, {found['amplitude_v']:.3f} V", flush=True)
+    how = "two-run bracket" if found["bracketed"] else "full search"
+    print(f"  trim: bias code {found['code']}, lowest passing code {found['lowest']} at {found['amplitude_v']:.3f} V "
+          f"({how})", flush=True)
     return found
 
 
@@ -381,15 +376,13 @@ def check_lock(errors, figures):
     return abs(worst)
 
 
-def model_comparison(corner, trim, start, varactor, errors):
+def model_comparison(corner, trim, start, varactor, pump, errors):
     """The real-number loop from the same preset and step, against the transistor errors."""
     import fits
     import params
-    import pump_fit
     import rnm
 
-    pump = pump_fit.pump_fit(corner)
-    startup = probe(corner, start["band"], start["vtune"], name="lock_point")["startup"]
+    startup = point(corner, start["band"], start["vtune"], name="lock_point")["startup"]
     path = corner["folder"] / "params.txt"
     params.write_params(path, fits.loop_fits(corner, trim, start, pump, varactor, startup),
                      origin=f"bench loop at {corner['corner']} (schematic; band {start['band']} measured alone)")
@@ -407,12 +400,24 @@ def logic_power():
 
 def run_two(corner):
     """The settling run on the fitted oscillator model, and ten reference cycles on transistors alone."""
+    import pump_fit
+
     trim = trimmed(corner)
     start = preset(corner)
     varactor, _ = varactor_load(corner, start)
 
+    # the transistor run beside the settling run and the pump fit, which need only the preset
+    first_feedback = 20e-9
+    first_reference = first_feedback - PHASE_STEP
+    text = settling_deck(corner, start["band"], start["fit"], start["vtune"], first_feedback, first_reference % PERIOD,
+                         first_reference - PERIOD / 2, varactor)
+    with ThreadPoolExecutor(workers(2)) as pool:
+        settling = pool.submit(simulate, corner, "settling", text, ["ref", "fb", "vtune"], 30)
+        wave, reference, errors = transistor_run(corner, start, TRANSISTOR_CYCLES, "transistors")
+        pump = pump_fit.pump_fit(corner)
+        settling = settling.result()
+
     # ten cycles on transistors: the divider's count and the sign of the correction
-    wave, reference, errors = transistor_run(corner, start, TRANSISTOR_CYCLES, "transistors")
     if errors.size < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"the transistor run paired {errors.size} edges, {TRANSISTOR_CYCLES} needed")
     feedback = reference[:TRANSISTOR_CYCLES] + errors[:TRANSISTOR_CYCLES]
@@ -422,11 +427,6 @@ def run_two(corner):
     amp_ok = held_high(wave["amp_ok"], corner["vdd"])
 
     # settling from the same step on the fitted model
-    first_feedback = 20e-9
-    first_reference = first_feedback - PHASE_STEP
-    text = settling_deck(corner, start["band"], start["fit"], start["vtune"], first_feedback, first_reference % PERIOD,
-                         first_reference - PERIOD / 2, varactor)
-    settling = simulate(corner, "settling", text, ["ref", "fb", "vtune"], 30)
     model_reference, model_errors = measure.lock_errors(settling, corner["vdd"] / 2, first_reference - 1e-12)
     gap = np.max(np.abs(errors[:TRANSISTOR_CYCLES] - model_errors[:TRANSISTOR_CYCLES]))
     write_errors(corner["folder"] / "phase_error.txt", model_reference, model_errors, settling)
@@ -464,7 +464,7 @@ def run_two(corner):
         raise measure.MeasureError("; ".join(problems))
 
     worst = check_lock(model_errors, figures)
-    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, errors[:TRANSISTOR_CYCLES])
+    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, pump, errors[:TRANSISTOR_CYCLES])
     figures["logic_power_mw"] = logic_power()
     figures["power_mw"] = figures["analog_power_mw"] + figures["logic_power_mw"]
     figures["phase_error_ps"] = worst * 1e12
@@ -473,6 +473,8 @@ def run_two(corner):
 
 def run_full(corner):
     """The whole loop on transistors for the full settling time."""
+    import pump_fit
+
     trim = trimmed(corner)
     start = preset(corner)
     varactor, _ = varactor_load(corner, start)
@@ -493,26 +495,26 @@ def run_full(corner):
         print_figures(figures)
         raise measure.MeasureError("amp_ok fell during the loop run, or never rose")
     worst = check_lock(errors, figures)
-    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, errors)
+    figures["model_error_pct"] = model_comparison(corner, trim, start, varactor, pump_fit.pump_fit(corner), errors)
     figures["logic_power_mw"] = logic_power()
     figures["power_mw"] = figures["analog_power_mw"] + figures["logic_power_mw"]
     figures["phase_error_ps"] = worst * 1e12
     return figures
 
 
-def drift_probes(corner):
+def drift_probes(corner, jobs):
     """Frequency at band 8 and vt_hold at both supply ends and 40 degrees above the corner, codes frozen."""
-    nominal = probe(corner, BAND_START, 0.8)
+    nominal = point(corner, BAND_START, above_hold=0.0)
     vt_hold = nominal["vt_hold"]
     low, high = dict(corner, vdd=1.71), dict(corner, vdd=1.89)
     warm = dict(corner, temp=corner["temp"] + 40)
-    with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(probe, case, BAND_START, vt_hold, PROBE_STOP, name, {})
-                for case, name in ((low, "drift_1v71"), (high, "drift_1v89"), (warm, "drift_warm"))]
-        low_hz, high_hz, warm_hz = (run.result()["hertz"] for run in runs)
+    cases = ((low, "drift_1v71"), (high, "drift_1v89"), (warm, "drift_warm"))
+    with ThreadPoolExecutor(jobs) as pool:
+        low_hz, high_hz, warm_hz = pool.map(lambda case: point(case[0], BAND_START, vt_hold, name=case[1])["hertz"],
+                                            cases)
     return {
         "supply_drift_hz_per_v": (high_hz - low_hz) / (1.89 - 1.71),
-        "temp_drift_hz_per_c": (warm_hz - probe(corner, BAND_START, vt_hold)["hertz"]) / 40,
+        "temp_drift_hz_per_c": (warm_hz - nominal["hertz"]) / 40,
     }, nominal["startup"]
 
 
@@ -527,12 +529,11 @@ def run_blocks(corner):
     import tank
 
     trim = trimmed(corner)
-    with ThreadPoolExecutor(2) as pool:
+    tuning = tank.tuning(corner, corner["bias"])
+    with ThreadPoolExecutor(workers(2)) as pool:
         pumping = pool.submit(pump_fit.pump_fit, corner)
-        drifting = pool.submit(drift_probes, corner)
-        tuning = tank.tuning(corner, corner["bias"])
+        drift, startup_fit = drift_probes(corner, max(1, workers(3) - 1))
         pump = pumping.result()
-        drift, startup_fit = drifting.result()
     write_tuning(corner["folder"] / "tuning.txt", tuning["curves"])
     figures = {
         "bias_code": corner["bias"],
@@ -633,6 +634,7 @@ def main():
     except failures as error:
         sys.exit(f"blocks.py: {error}")
     figures["bench_minutes"] = (time.time() - started) / 60
+    figures["cpu_minutes"] = cpu_minutes()
     print_figures(figures)
 
 

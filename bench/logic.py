@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model" / "rnm"))
+sys.path.insert(0, str(ROOT / "bench"))
+from spice_run import cpu_minutes  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASE_SECONDS = 150
@@ -245,6 +247,8 @@ def main():
     broken += more
 
     print(f"bench time {time.time() - start:.0f} s", flush=True)
+    print(f"bench_minutes = {(time.time() - start) / 60:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
     if broken:
         print("cases that could not run: " + ", ".join(broken), flush=True)
     for label, failed in sorted(misses.items()):

@@ -53,12 +53,12 @@ rhold vt_hold vtune 1k
 vvt vt_src 0 0.8
 rvt vt_src vtune 1e12
 
-* bias code from 31 down to 0, 12.8 ns a code after the first 22.8 ns
-vbs0 bs0 0 pwl(0 {vdd} 22.8n {vdd} 22.9n 0 35.6n 0 35.7n {vdd} 48.4n {vdd} 48.5n 0 61.2n 0 61.3n {vdd} 74.0n {vdd} 74.1n 0 86.8n 0 86.9n {vdd} 99.6n {vdd} 99.7n 0 112.4n 0 112.5n {vdd} 125.2n {vdd} 125.3n 0 138.0n 0 138.1n {vdd} 150.8n {vdd} 150.9n 0 163.6n 0 163.7n {vdd} 176.4n {vdd} 176.5n 0 189.2n 0 189.3n {vdd} 202.0n {vdd} 202.1n 0 214.8n 0 214.9n {vdd} 227.6n {vdd} 227.7n 0 240.4n 0 240.5n {vdd} 253.2n {vdd} 253.3n 0 266.0n 0 266.1n {vdd} 278.8n {vdd} 278.9n 0 291.6n 0 291.7n {vdd} 304.4n {vdd} 304.5n 0 317.2n 0 317.3n {vdd} 330.0n {vdd} 330.1n 0 342.8n 0 342.9n {vdd} 355.6n {vdd} 355.7n 0 368.4n 0 368.5n {vdd} 381.2n {vdd} 381.3n 0 394.0n 0 394.1n {vdd} 406.8n {vdd} 406.9n 0)
-vbs1 bs1 0 pwl(0 {vdd} 35.6n {vdd} 35.7n 0 61.2n 0 61.3n {vdd} 86.8n {vdd} 86.9n 0 112.4n 0 112.5n {vdd} 138.0n {vdd} 138.1n 0 163.6n 0 163.7n {vdd} 189.2n {vdd} 189.3n 0 214.8n 0 214.9n {vdd} 240.4n {vdd} 240.5n 0 266.0n 0 266.1n {vdd} 291.6n {vdd} 291.7n 0 317.2n 0 317.3n {vdd} 342.8n {vdd} 342.9n 0 368.4n 0 368.5n {vdd} 394.0n {vdd} 394.1n 0)
-vbs2 bs2 0 pwl(0 {vdd} 61.2n {vdd} 61.3n 0 112.4n 0 112.5n {vdd} 163.6n {vdd} 163.7n 0 214.8n 0 214.9n {vdd} 266.0n {vdd} 266.1n 0 317.2n 0 317.3n {vdd} 368.4n {vdd} 368.5n 0)
-vbs3 bs3 0 pwl(0 {vdd} 112.4n {vdd} 112.5n 0 214.8n 0 214.9n {vdd} 317.2n {vdd} 317.3n 0)
-vbs4 bs4 0 pwl(0 {vdd} 214.8n {vdd} 214.9n 0)
+* bias code, set for each run by alter
+vbs0 bs0 0 pwl(0 {vdd} 1n {vdd})
+vbs1 bs1 0 pwl(0 {vdd} 1n {vdd})
+vbs2 bs2 0 pwl(0 {vdd} 1n {vdd})
+vbs3 bs3 0 pwl(0 {vdd} 1n {vdd})
+vbs4 bs4 0 pwl(0 {vdd} 1n {vdd})
 rbs0 bs0 b0 1k
 rbs1 bs1 b1 1k
 rbs2 bs2 b2 1k
@@ -90,12 +90,26 @@ save v(band0) v(band1) v(band2) v(band3)
 let vsup = @vdd[dc]
 let amps = vector(32)*0
 let idds = vector(32)*0
-let oks = vector(32)*0
+let oks = vector(32)*0 - 1
+let amps_above = vector(32)*0 - 1
+let idds_above = vector(32)*0 - 1
 let nbad = 0
 let trim = 32
 let code = 0
-let k = 0
-let tend = 0
+let above = 0
+let expected = -1
+let searching = 0
+let trimming = 1
+let held = 0
+let trims = 0
+let low = 0
+let high = 31
+let ttop = 10e-9
+let ttop_done = ttop + 100e-12
+let tstep = ttop + 3*12.8e-9
+let tstep_done = tstep + 100e-12
+let tend = tstep + 12.8e-9
+let tstop = tend + 1.1e-9
 let tfrom = 0
 let tto = 0
 let tavg = 0
@@ -112,6 +126,16 @@ let oc = 0
 let ar = 0
 let ir = 0
 let pr = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let bit4 = 0
+let above0 = 0
+let above1 = 0
+let above2 = 0
+let above3 = 0
+let above4 = 0
 let rb0 = 0
 let rb1 = 0
 let rb2 = 0
@@ -137,87 +161,220 @@ let drift = 0
 let a1 = 0
 let a2 = 0
 let a3 = 0
-let a4 = 0
+let a5 = 0
+let a6 = 0
+let a7 = 0
+let a8 = 0
+let top_max = 0
+let top_min = 0
+let start_level = 0
 
-* bias staircase at band 8, vtune at vt_hold
-echo "osc bench: bias staircase, 32 codes"
-tran 6p 421.1n 0 6p
-let vs = v(s1) - v(s2)
-let k = 0
-while k lt 32
-  let code = 31 - k
-  let tend = 22.8e-9 + 12.8e-9*k
-  let tfrom = tend - 3.5e-9
-  let tto = tend - 0.5e-9
-  let tavg = tend - 6e-9
-  let tok = tend + 1e-9
-  let a1 = -1e9
-  let a2 = 1e9
-  let a3 = -1e9
-  let a4 = -1e9
-  meas tran a1 max vs from=$&tfrom to=$&tto
-  meas tran a2 min vs from=$&tfrom to=$&tto
-  meas tran a3 avg i(vdd_core) from=$&tavg to=$&tto
-  meas tran a4 find v(amp_ok) at=$&tok
-  if (a1 lt -1e8) | (a2 gt 1e8) | (a3 lt -1e8) | (a4 lt -1e8)
-    let nbad = nbad + 1
-  end
-  let amps[code] = (a1 - a2)/2
-  let idds[code] = -a3*1000
-  let oks[code] = a4 gt vsup/2
-  let k = k + 1
+* expected lowest code from the supply: tt, ss_hot, ff_cold
+* Key the codes of the staircase at 474ea3b on the supply, because a deck cannot see the
+* corner's name; any other supply (the crossed corners) goes straight to the search.
+if abs(vsup - 1.8) lt 1e-3
+  let expected = 9
+end
+if abs(vsup - 1.71) lt 1e-3
+  let expected = 19
+end
+if abs(vsup - 1.89) lt 1e-3
+  let expected = 0
+end
+let code = expected
+if expected lt 0
+  let searching = 1
+  let code = 15
 end
 
-* lowest code that passes with every code above it passing
-let code = 31
-while code ge 0
-  if oks[code] = 0
-    break
+* trim runs at band 8, vtune at vt_hold
+* Start at the top code, hold the code above the one under test for three clock periods, then
+* step down and read amp_ok one period later, as the old staircase read it. The detector's hold
+* capacitor droops slowly, and a code reached straight from the top and left to settle reads a
+* few mV stricter: code 9 then fails at tt.
+while trimming = 1
+  if oks[code] lt 0
+    reset
+    echo "osc bench: trim run at code $&code"
+
+    * supplies, band 8 and vtune at vt_hold
+    alter vdd dc = $&vsup
+    alter vdd_core dc = $&vsup
+    alter ven dc = $&vsup
+    alter vbd3 dc = $&vsup
+    alter rhold 1k
+    alter rvt 1e12
+    alter vvt dc = 0.8
+
+    * top code, the code above, then the code under test
+    let above = code + 1
+    if above gt 31
+      let above = 31
+    end
+    let bit0 = (code - 2*floor(code/2))*vsup
+    let bit1 = (floor(code/2) - 2*floor(code/4))*vsup
+    let bit2 = (floor(code/4) - 2*floor(code/8))*vsup
+    let bit3 = (floor(code/8) - 2*floor(code/16))*vsup
+    let bit4 = floor(code/16)*vsup
+    let above0 = (above - 2*floor(above/2))*vsup
+    let above1 = (floor(above/2) - 2*floor(above/4))*vsup
+    let above2 = (floor(above/4) - 2*floor(above/8))*vsup
+    let above3 = (floor(above/8) - 2*floor(above/16))*vsup
+    let above4 = floor(above/16)*vsup
+    alter @vbs0[pwl] = [ 0 $&vsup $&ttop $&vsup $&ttop_done $&above0 $&tstep $&above0 $&tstep_done $&bit0 ]
+    alter @vbs1[pwl] = [ 0 $&vsup $&ttop $&vsup $&ttop_done $&above1 $&tstep $&above1 $&tstep_done $&bit1 ]
+    alter @vbs2[pwl] = [ 0 $&vsup $&ttop $&vsup $&ttop_done $&above2 $&tstep $&above2 $&tstep_done $&bit2 ]
+    alter @vbs3[pwl] = [ 0 $&vsup $&ttop $&vsup $&ttop_done $&above3 $&tstep $&above3 $&tstep_done $&bit3 ]
+    alter @vbs4[pwl] = [ 0 $&vsup $&ttop $&vsup $&ttop_done $&above4 $&tstep $&above4 $&tstep_done $&bit4 ]
+    tran 6p $&tstop 0 6p
+    let vs = v(s1) - v(s2)
+
+    * settled amplitude and current at the code above
+    let tfrom = tstep - 3.5e-9
+    let tto = tstep - 0.5e-9
+    let tavg = tstep - 6e-9
+    let a5 = -1e9
+    let a6 = 1e9
+    let a7 = -1e9
+    meas tran a5 max vs from=$&tfrom to=$&tto
+    meas tran a6 min vs from=$&tfrom to=$&tto
+    meas tran a7 avg i(vdd_core) from=$&tavg to=$&tto
+    if (a5 lt -1e8) | (a6 gt 1e8) | (a7 lt -1e8)
+      let nbad = nbad + 1
+    end
+    let amps_above[above] = (a5 - a6)/2
+    let idds_above[above] = -a7*1000
+
+    * amplitude, current and decision one code step later
+    let tfrom = tend - 3.5e-9
+    let tto = tend - 0.5e-9
+    let tavg = tend - 6e-9
+    let tok = tend + 1e-9
+    let a1 = -1e9
+    let a2 = 1e9
+    let a3 = -1e9
+    let a8 = -1e9
+    meas tran a1 max vs from=$&tfrom to=$&tto
+    meas tran a2 min vs from=$&tfrom to=$&tto
+    meas tran a3 avg i(vdd_core) from=$&tavg to=$&tto
+    meas tran a8 find v(amp_ok) at=$&tok
+    if (a1 lt -1e8) | (a2 gt 1e8) | (a3 lt -1e8) | (a8 lt -1e8)
+      let nbad = nbad + 1
+    end
+    let amps[code] = (a1 - a2)/2
+    let idds[code] = -a3*1000
+    let oks[code] = a8 gt vsup/2
+
+    * start-up at the top code and vt_hold in the first run
+    if trims = 0
+      let tfrom = ttop - 3.5e-9
+      let tto = ttop - 0.5e-9
+      let top_max = -1e9
+      let top_min = 1e9
+      meas tran top_max max vs from=$&tfrom to=$&tto
+      meas tran top_min min vs from=$&tfrom to=$&tto
+      if (top_max lt -1e8) | (top_min gt 1e8)
+        let nbad = nbad + 1
+      end
+      let start_level = (top_max - top_min)/2*0.9
+      let tstart = -1
+      meas tran tstart when vs=$&start_level rise=1 td=0.2n
+      if tstart lt 0
+        let nbad = nbad + 1
+      end
+      let tstart = tstart*1e9
+      let tfrom = tstep - 12.8e-9
+      let vth = -1
+      meas tran vth avg v(vt_hold) from=$&tfrom to=$&tend
+      if vth lt 0
+        let nbad = nbad + 1
+      end
+    end
+    destroy all
+    let trims = trims + 1
   end
-  let trim = code
-  let code = code - 1
+
+  * bracket: amp_ok at the expected code, none one code lower
+  if searching = 0
+    if code = expected
+      if oks[code] = 0
+        let searching = 1
+      else
+        if code = 0
+          let trim = 0
+          let held = 1
+          let trimming = 0
+        else
+          let code = expected - 1
+        end
+      end
+    else
+      if oks[code] = 0
+        let trim = expected
+        let held = 1
+        let trimming = 0
+      else
+        let searching = 1
+      end
+    end
+    if searching = 1
+      echo "osc bench: bracket at code $&expected failed, binary search"
+      let code = 15
+    end
+  else
+
+    * binary search, with code 31 run only where every code below fails
+    if oks[code] = 1
+      let high = code
+    else
+      let low = code + 1
+    end
+    if low lt high
+      let code = floor((low + high)/2)
+    else
+      if (low = high) & (oks[high] lt 0)
+        let code = high
+      else
+        let trimming = 0
+        if low = high
+          let trim = high
+        end
+      end
+    end
+  end
 end
 
-* table of every code
+* table of the codes run
 let code = 0
 while code lt 32
-  let ac = amps[code]
-  let ic = idds[code]
-  let oc = oks[code]
-  set cs = "$&code"
-  echo "amp_s_code{$cs}_v = $&ac"
-  echo "idd_core_code{$cs}_ma = $&ic"
-  echo "amp_ok_code{$cs} = $&oc"
+  if oks[code] ge 0
+    let ac = amps[code]
+    let ic = idds[code]
+    let oc = oks[code]
+    set cs = "$&code"
+    echo "amp_s_code{$cs}_v = $&ac"
+    echo "idd_core_code{$cs}_ma = $&ic"
+    echo "amp_ok_code{$cs} = $&oc"
+  end
   let code = code + 1
 end
-
-* start-up from the kick at the top code
-let tstart = -1
-let a1 = amps[31]*0.9
-meas tran tstart when vs=$&a1 rise=1 td=0.2n
-if tstart lt 0
-  let nbad = nbad + 1
-end
-let tstart = tstart*1e9
+echo "bracket_held = $&held"
+echo "trim_runs = $&trims"
 echo "startup_ns = $&tstart"
-
-* vt_hold during the staircase
-let vth = -1
-meas tran vth avg v(vt_hold) from=300n to=420n
-if vth lt 0
-  let nbad = nbad + 1
-end
 echo "vt_hold_v = $&vth"
-destroy all
 
+* running code and its settled current
 if trim lt 32
   let margin = 31 - trim
   let run = trim + 1
   if run gt 31
     let run = 31
   end
-  let ar = amps[run]
-  let ir = idds[run]
+  let ar = amps_above[run]
+  let ir = idds_above[run]
+  if ar lt 0
+    let nbad = nbad + 1
+  end
   let pr = ir*vsup
   echo "trim_code = $&trim"
   echo "margin_codes = $&margin"
@@ -229,25 +386,31 @@ else
   echo "osc bench: no bias code gives amp_ok"
   let run = 31
 end
-let rb0 = (run - 2*floor(run/2))*vsup
-let rb1 = (floor(run/2) - 2*floor(run/4))*vsup
-let rb2 = (floor(run/4) - 2*floor(run/8))*vsup
-let rb3 = (floor(run/8) - 2*floor(run/16))*vsup
-let rb4 = floor(run/16)*vsup
+let rb0 = run - 2*floor(run/2)
+let rb1 = floor(run/2) - 2*floor(run/4)
+let rb2 = floor(run/4) - 2*floor(run/8)
+let rb3 = floor(run/8) - 2*floor(run/16)
+let rb4 = floor(run/16)
 
 * terminal stress at the top code, band 0, both ends of vtune
-alter rhold 1e12
-alter rvt 1k
 foreach vtend 0.4 1.4
   reset
   echo "osc bench: stress at vtune $vtend"
+  alter vdd dc = $&vsup
+  alter vdd_core dc = $&vsup
+  alter ven dc = $&vsup
   alter vbd3 dc = 0
+  alter rhold 1e12
+  alter rvt 1k
+  alter vvt dc = $vtend
   alter @vbs0[pwl] = [ 0 $&vsup 1n $&vsup ]
   alter @vbs1[pwl] = [ 0 $&vsup 1n $&vsup ]
   alter @vbs2[pwl] = [ 0 $&vsup 1n $&vsup ]
   alter @vbs3[pwl] = [ 0 $&vsup 1n $&vsup ]
   alter @vbs4[pwl] = [ 0 $&vsup 1n $&vsup ]
-  alter vvt dc = $vtend
+
+  * Keep the full 14 ns: at ff_cold the secondary's peak still rises 1.5 mV after 10 ns and
+  * settles only 2 mV under the limit.
   tran 4p 14n 0 4p
   let sc[0] = vecmax(abs(v(s2)))
   let sc[1] = vecmax(abs(v(s2) - v(da)))
@@ -307,7 +470,7 @@ echo "stress_core_v = $&stress_core"
 echo "stress_bank_v = $&stress_bank"
 echo "stress_max_v = $&stress_max"
 
-* frequency against supply at the running code, band 8, vtune frozen
+* frequency against supply at the running code, band 8, vtune frozen at vt_hold
 foreach vname 1p71 1p80 1p89
   reset
   echo "osc bench: supply $vname"
@@ -315,22 +478,24 @@ foreach vname 1p71 1p80 1p89
   alter vdd dc = $&vn
   alter vdd_core dc = $&vn
   alter ven dc = $&vn
-  alter vvt dc = $&vth
   alter vbd3 dc = $&vn
-  let t0 = rb0/vsup*vn
-  let t1 = rb1/vsup*vn
-  let t2 = rb2/vsup*vn
-  let t3 = rb3/vsup*vn
-  let t4 = rb4/vsup*vn
+  alter rhold 1e12
+  alter rvt 1k
+  alter vvt dc = $&vth
+  let t0 = rb0*vn
+  let t1 = rb1*vn
+  let t2 = rb2*vn
+  let t3 = rb3*vn
+  let t4 = rb4*vn
   alter @vbs0[pwl] = [ 0 $&t0 1n $&t0 ]
   alter @vbs1[pwl] = [ 0 $&t1 1n $&t1 ]
   alter @vbs2[pwl] = [ 0 $&t2 1n $&t2 ]
   alter @vbs3[pwl] = [ 0 $&t3 1n $&t3 ]
   alter @vbs4[pwl] = [ 0 $&t4 1n $&t4 ]
-  tran 4p 14n 0 4p
+  tran 4p 10n 0 4p
   let vs = v(s1) - v(s2)
   let tp = -1
-  meas tran tp trig vs val=0 rise=1 td=8n targ vs val=0 rise=21 td=8n
+  meas tran tp trig vs val=0 rise=1 td=5n targ vs val=0 rise=21 td=5n
   let fv = -1
   if tp gt 0
     let fv = 20/tp/1e9
@@ -350,6 +515,9 @@ end
 let drift = (fhigh - flow)*1000
 echo "supply_drift_mhz = $&drift"
 echo "meas_failures = $&nbad"
+
+* CPU time of the whole run, read by bench/osc_cpu.py
+rusage totalcputime
 echo "osc bench: done"
 .endc
 .end

@@ -1,6 +1,8 @@
 """ngspice runs for the benches"""
 
+import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -40,3 +42,15 @@ def run_deck(folder, name, text, minutes=None, attempts=1):
         raise MeasureError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     print(f"  {name}: done in {(time.time() - started) / 60:.1f} min", flush=True)
     return printed, time.time() - started
+
+
+def workers(wanted):
+    """Parallel runs a bench may start: signoff already runs one bench a core, so a bench takes a quarter of them."""
+    return max(1, min(int(wanted), (os.cpu_count() or 1) // 4))
+
+
+def cpu_minutes():
+    """User and system CPU minutes of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

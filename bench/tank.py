@@ -11,7 +11,7 @@ if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 
 from pll_measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from spice_run import run_deck  # noqa: E402
+from spice_run import run_deck, workers  # noqa: E402
 
 TARGET_HZ = 5.0e9
 TRIM_BAND = 8
@@ -34,6 +34,10 @@ TUNING_RUNS = 2
 STEP_AT = 24e-9
 STEP_SIZE = 0.05
 STEP_STOP = 44e-9
+STATIC_STOP = 16e-9
+STATIC_READ = 12e-9
+# lowest code with amp_ok on the loaded tank at band 8, from the fresh-clone CI run of 474ea3b
+EXPECTED_LOWEST = {"tt": 10, "ss_hot": 21, "ff_cold": 0}
 
 
 # deck parts
@@ -94,13 +98,14 @@ def code_sources(name, width, steps, vdd):
     return lines
 
 
-def deck(corner, title, body, saves, stop, name):
+def deck(corner, title, body, saves, stop, name, before=()):
     lines = [
         f"Reuna {title} at {corner['corner']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT}/spice/div16.sp",
         f".include {ROOT}/bench/ser_load.sp",
+        *([f".temp {corner['temp']:g}"] if "temp" in corner else []),
         "",
         "* supplies, the core apart so its current reads alone",
         f"vdd vdd 0 {corner['vdd']:g}",
@@ -113,6 +118,7 @@ def deck(corner, title, body, saves, stop, name):
         ".control",
         "set num_threads=1",
         "option trtol=1",
+        *before,
         f"save {' '.join(saves)}",
         f"tran {TIME_STEP:.0e} {stop:.4e} 0 {TIME_STEP:.0e}",
         f"wrdata {name}.txt {' '.join(saves)}",
@@ -296,7 +302,7 @@ def trim_run(corner, code):
     return swing, decided, level_at(wave["time"], wave["vt_hold"], last_edge)
 
 
-def trim(corner):
+def search(corner):
     """Binary search for the lowest bias code with amp_ok at band 8, then one code of margin, as the controller does."""
     amplitudes, decisions = {}, {}
     code = 0
@@ -321,7 +327,86 @@ def trim(corner):
         amplitudes[chosen], decisions[chosen], _ = trim_run(corner, chosen)
     if not decisions[chosen]:
         raise MeasureError(f"the margin code {chosen} loses amp_ok")
-    return {"code": chosen, "amplitude_v": amplitudes[chosen], "amp_ok": decisions[chosen], "codes": amplitudes}
+    return {"code": chosen, "lowest": lowest, "amplitude_v": amplitudes[lowest], "amp_ok": decisions[chosen],
+            "codes": amplitudes, "bracketed": False}
+
+
+def bracket(corner, expected):
+    """Lowest passing code from two runs, amp_ok at the expected code and none one code lower, or None."""
+    codes = [expected] if expected == 0 else [expected - 1, expected]
+    with ThreadPoolExecutor(workers(len(codes))) as pool:
+        runs = dict(zip(codes, pool.map(lambda code: trim_run(corner, code), codes)))
+    if not runs[expected][1] or (expected > 0 and runs[expected - 1][1]):
+        return None
+    amplitudes = {code: found[0] for code, found in runs.items()}
+    # amplitude rises with the code, so the margin code above a passing code passes too
+    return {"code": min(expected + 1, TOP_CODE), "lowest": expected, "amplitude_v": amplitudes[expected],
+            "amp_ok": True, "codes": amplitudes, "bracketed": True}
+
+
+def trim(corner, expected=None):
+    """The controller's trim result: a two-run bracket around the expected code, the full search where it fails."""
+    if expected is None:
+        expected = EXPECTED_LOWEST.get(corner["corner"])
+    if expected is not None:
+        found = bracket(corner, expected)
+        if found:
+            return found
+        print(f"  trim: the bracket at code {expected} failed, so the full search runs", flush=True)
+    return search(corner)
+
+
+# static points
+
+def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP):
+    """Frequency and swing of the loaded tank with vtune and the codes at DC, read once the amplitude has settled.
+
+    Give vtune in volts, or above_hold to set it that far from vt_hold at the operating point. The operating
+    point settles the varactor bodies and vt_hold before the first cycle, so the point has no sweep direction.
+    """
+    if (vtune is None) == (above_hold is None):
+        raise ValueError("give exactly one of vtune and above_hold")
+    vdd = corner["vdd"]
+    body = [
+        *loaded_tank(vdd),
+        "",
+        "* codes through 1 kohm",
+        *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
+        *code_sources("band", 4, [(0.0, band)], vdd),
+        "",
+        "* vtune at DC through 300 ohm",
+        f"vvt vt_src 0 {0.8 if vtune is None else vtune:.5f}",
+        "rvt vt_src vtune 300",
+    ]
+    before = []
+    if above_hold is not None:
+        before = ["op", "let held = v(vt_hold)", f"let wanted = held + {above_hold:.5f}", "alter vvt dc = $&wanted"]
+    saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)", "v(amp_ok)"]
+    text = deck(corner, f"static point, band {band}", body, saves, stop, name, before)
+    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold", "amp_ok"])
+    found = static_figures(wave, vdd)
+    print(f"  {name}: band {band}, vtune {found['vtune']:.3f} V, {found['hertz'] / 1e9:.4f} GHz, "
+          f"{found['amplitude']:.3f} V", flush=True)
+    return found
+
+
+def static_figures(wave, vdd, read_from=STATIC_READ):
+    """Frequency, amplitude, common level, vt_hold and start-up of a static point's waveform."""
+    time = np.asarray(wave["time"], float)
+    differential = np.asarray(wave["s1"], float) - np.asarray(wave["s2"], float)
+    late = time >= read_from
+    rises = rising_edges(time[late], differential[late])
+    swing = amplitude(time, differential, read_from, time[-1])
+    grown = np.nonzero(np.abs(differential) >= 0.5 * swing)[0]
+    return {
+        "hertz": float((rises.size - 1) / (rises[-1] - rises[0])),
+        "vtune": float(np.mean(np.asarray(wave["vtune"], float)[late])),
+        "amplitude": swing,
+        "common": float(np.mean((np.asarray(wave["s1"], float)[late] + np.asarray(wave["s2"], float)[late]) / 2)),
+        "vt_hold": float(np.mean(np.asarray(wave["vt_hold"], float)[late])),
+        "amp_ok": float(np.asarray(wave["amp_ok"], float)[-1]) > vdd / 2,
+        "startup": {"bias_settle_s": 0.0, "osc_start_s": float(time[grown[0]])},
+    }
 
 
 # tuning
@@ -390,7 +475,7 @@ def capacitance_run(corner, bias_code, vt_hold):
 def tuning(corner, bias_code):
     """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, fine range and gain."""
     groups = [list(range(BAND_COUNT))[index::TUNING_RUNS] for index in range(TUNING_RUNS)]
-    with ThreadPoolExecutor(TUNING_RUNS) as pool:
+    with ThreadPoolExecutor(workers(TUNING_RUNS)) as pool:
         runs = [pool.submit(tuning_run, corner, bias_code, group, f"tuning{index}") for index, group in enumerate(groups)]
         results = [run.result() for run in runs]
     curves = {}

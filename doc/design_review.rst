@@ -329,3 +329,65 @@ extracted bank through bench bank and bench blocks at the three corners, not by 
        devices (row oscillator_stress, at most 1.89 V), where the schematic bank had given exactly 1.89 V.
      - The follower's gate divider moved from 0.78 to 0.77 VDD, which lowers the swing at every code.
      - Row oscillator_stress at every corner (bench osc).
+
+Review of the CPU budget
+------------------------
+
+Three submissions in a row were refused by CI while a quiet CI run of the landed design already took 251
+CPU-minutes. The plan gained a CPU budget split by bench (architecture, Budgets), and the open work was checked
+against it by reading, at the measured costs. Every bar on CI time is now read as that budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Bars written in wall minutes pass on 8 cores while CI fails on 2, because benches run two or three
+       ngspice processes each beside the sign-off tool's own parallel runs.
+     - At most 160 CPU-minutes in all and 35 wall minutes on 8 quiet cores. ``.ci/run`` prints its wall
+       minutes, CPU minutes and cores last, and every bench that runs several simulations prints
+       ``cpu_minutes`` beside ``bench_minutes``. A bench starts at most a quarter of the cores in parallel
+       runs, one on two cores.
+     - ``.ci/run``'s closing lines and each bench's ``cpu_minutes`` in the fresh-clone run that the README
+       names.
+   * - P2
+     - serious
+     - Settled tuning in both directions by slow ramps or doubled static points costs 16 to 270
+       CPU-minutes a corner against the tuning line's 10.
+     - Each tuning point is its own static run from its own DC operating point, with no direction; one
+       run three times longer at the two smallest-amplitude points confirms the settling once a corner.
+     - Partly built: ``tank.static_point`` is that run, and bench loop, bench pump and bench filter take
+       every oscillator point from it. Bench blocks' tuning curves still come from ramps; the static
+       tuning and its confirmation figure come with the settled tuning curves (rows tuning_low,
+       tuning_high, band_overlap).
+   * - P3
+     - serious
+     - Bandwidth and phase margin at the tracking window's edges in every band need local slopes and a
+       varactor load per band, 16 to 19 CPU-minutes a corner by the old methods.
+     - Five static points a band give the curve and its local slopes, and each band's varactor load comes
+       from the bank-only load deck driven at the swing of its static point; both are checked once against
+       direct runs by a make target outside CI.
+     - Partly built: the bank-only load deck at a static point's swing serves bench loop and bench filter.
+       The five points a band and the check target come with the tracking path's window-edge rows.
+   * - P4
+     - serious
+     - A five- or six-run search for the lowest code with amp_ok in every trim puts bench osc at about 17
+       CPU-minutes a corner against its line of 3.
+     - A trim in a bench is a two-run bracket around an expected code written in the bench (amp_ok at it,
+       none one code lower), with the full search only where the bracket fails.
+     - ``tank.trim`` in bench blocks, loop, pump and filter, and bench osc's own bracket; each prints
+       whether its bracket held.
+   * - P5
+     - serious
+     - A buffer run at the trimmed code in three corner runs and ten samples costs 13 trims, about 29
+       CPU-minutes.
+     - The corner runs bracket the trim, and the samples take the tt code written in the bench; the tt
+       corner run fails if its bracket disagrees.
+     - Not built yet: bench buffer still runs at a fixed bias code and band (pending buffer_preset), and
+       takes ``tank.trim``'s bracket when its preset is built.

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import flow_measure  # noqa: E402
+from spice_run import cpu_minutes  # noqa: E402
 
 FLOW_DIR = os.path.join(ROOT, "flow")
 WORK = os.path.join(ROOT, "build", "flow")
@@ -105,6 +106,7 @@ def run_sta(corner):
 
 
 def main():
+    started = time.time()
     run_flow()
 
     # Time each corner alone
@@ -135,6 +137,8 @@ def main():
     print(f"cell_area_um2 = {design['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {design['core_area_um2']:.1f}")
     print(f"power_mw = {power_w * 1e3:.4f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":

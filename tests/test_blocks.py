@@ -27,3 +27,30 @@ def test_amp_ok_may_start_low_but_never_fall():
     assert not blocks.held_high(np.array([0, 1.8, 1.8, 0, 1.8]), 1.8)
     assert not blocks.held_high(np.zeros(5), 1.8)
     assert not blocks.held_high(np.array([1.8, 1.8, 1.8, 1.8, 0]), 1.8)
+
+
+def fake_points(monkeypatch, frequencies):
+    """Stand in for the loaded tank: each band's frequency at vt_hold, vt_hold at 0.79 V."""
+    tried = []
+
+    def point(corner, band, vtune=None, above_hold=None, name=None):
+        tried.append(band)
+        return {"hertz": frequencies[band], "vt_hold": 0.79}
+
+    monkeypatch.setattr(blocks, "point", point)
+    return tried
+
+
+def test_the_band_choice_keeps_the_nearer_band(monkeypatch):
+    frequencies = {band: 5.0e9 + (7.4 - band) * 60e6 for band in range(16)}
+    tried = fake_points(monkeypatch, frequencies)
+    band, vt_hold, hertz = blocks.choose_band({})
+    assert (band, vt_hold) == (7, 0.79)
+    assert hertz == frequencies[7]
+    assert tried[0] == blocks.BAND_START and len(tried) <= 4
+
+
+def test_the_band_choice_steps_up_when_the_middle_band_runs_slow(monkeypatch):
+    frequencies = {band: 5.0e9 + (11.2 - band) * 60e6 for band in range(16)}
+    fake_points(monkeypatch, frequencies)
+    assert blocks.choose_band({})[0] == 11

@@ -1,5 +1,7 @@
 """ngspice runner tests"""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from pll_measure import MeasureError  # noqa: E402
-from spice_run import run_deck  # noqa: E402
+from spice_run import cpu_minutes, run_deck, workers  # noqa: E402
 
 DIVIDER = """divider
 v1 a 0 1.8
@@ -42,3 +44,18 @@ def test_a_stalled_run_fails_after_its_attempts(tmp_path):
     slow = DIVIDER.replace("op\n", "tran 1p 1m\n")
     with pytest.raises(MeasureError, match="2 attempts"):
         run_deck(tmp_path, "slow", slow, minutes=0.01, attempts=2)
+
+
+def test_cpu_minutes_count_a_waited_child():
+    before = cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+    spent = cpu_minutes() - before
+    assert 0.1 / 60 < spent < 60 / 60
+
+
+def test_workers_take_a_quarter_of_the_cores(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert workers(3) == 2
+    assert workers(1) == 1
+    monkeypatch.setattr(os, "cpu_count", lambda: 2)
+    assert workers(3) == 1

@@ -152,6 +152,66 @@ def test_trim_without_a_passing_code_fails(monkeypatch):
         tank.trim({"corner": "test"})
 
 
+@pytest.mark.parametrize("threshold, expected, runs", [(13, 13, 2), (0, 0, 1)])
+def test_trim_bracket_takes_two_runs(monkeypatch, threshold, expected, runs):
+    tried = []
+
+    def fake_run(corner, code):
+        tried.append(code)
+        return 0.03 * code, code >= threshold, 0.8
+
+    monkeypatch.setattr(tank, "trim_run", fake_run)
+    found = tank.trim({"corner": "test"}, expected)
+    assert found["bracketed"]
+    assert (found["lowest"], found["code"]) == (threshold, threshold + 1)
+    assert sorted(tried) == sorted({expected, max(expected - 1, 0)})
+    assert len(tried) == runs
+
+
+@pytest.mark.parametrize("threshold, expected", [(13, 15), (15, 13), (0, 1), (1, 0)])
+def test_a_failed_bracket_falls_back_to_the_search(monkeypatch, threshold, expected):
+    monkeypatch.setattr(tank, "trim_run", lambda corner, code: (0.03 * code, code >= threshold, 0.8))
+    found = tank.trim({"corner": "test"}, expected)
+    assert not found["bracketed"]
+    assert found["lowest"] == threshold
+
+
+def test_the_corner_names_its_expected_code(monkeypatch):
+    tried = []
+    monkeypatch.setattr(tank, "trim_run", lambda corner, code: tried.append(code) or (0.03 * code, code >= 21, 0.8))
+    assert tank.trim({"corner": "ss_hot"})["code"] == 22
+    assert sorted(tried) == [20, 21]
+
+
+def static_wave(hertz=5.0e9, swing=0.8, span=16e-9, step=2e-12):
+    time = np.arange(0, span, step)
+    envelope = swing * np.minimum(1.0, time / 2e-9)
+    differential = envelope * np.sin(2 * np.pi * hertz * time)
+    return {"time": time, "s1": 1.0 + differential / 2, "s2": 1.0 - differential / 2,
+            "vtune": np.full(time.size, 0.79), "vt_hold": np.full(time.size, 0.79), "amp_ok": np.full(time.size, 1.8)}
+
+
+@pytest.mark.parametrize("hertz", [4.6e9, 5.3e9])
+def test_static_figures_read_the_settled_cycle(hertz):
+    found = tank.static_figures(static_wave(hertz), 1.8)
+    assert found["hertz"] == pytest.approx(hertz, rel=1e-4)
+    assert found["amplitude"] == pytest.approx(0.8, rel=0.01)
+    assert found["common"] == pytest.approx(1.0, abs=0.01)
+    assert found["amp_ok"]
+    assert 0.5e-9 < found["startup"]["osc_start_s"] < 1.5e-9
+
+
+def test_a_static_point_that_never_started_fails():
+    wave = static_wave(swing=0.0)
+    with pytest.raises(MeasureError):
+        tank.static_figures(wave, 1.8)
+
+
+def test_a_static_point_needs_one_vtune():
+    with pytest.raises(ValueError):
+        tank.static_point({"vdd": 1.8}, 8, 10, "both", vtune=0.8, above_hold=0.0)
+
+
 def test_code_sources_step_each_bit():
     lines = tank.code_sources("b", 2, [(0.0, 1), (5e-9, 2)], 1.8)
     assert lines[0].startswith("vb0 b0_src 0 pwl(0.0000e+00 1.8 5.0000e-09 1.8 5.1000e-09 0)")

@@ -118,6 +118,14 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - `>` in a `.control` expression is read as an output redirection, which stopped runs and left stray files. Benches use `gt` and `lt`.
 - A 30 ps clock edge during the bias start-up stopped ngspice with "time step too small". The amplitude detector bench holds en high from the start, and start-up is tested in the bias bench.
 
+## CI time and landings
+
+- Three submissions in a row were refused by CI and did not land. The log of the last refusal keeps only its end: it ran 109 minutes (6,528 s) of the landing's 120 and stopped with exit 2, because the spec check failed and so did the fault check. The fault filter_resistor_half was aimed at an own row, the phase margin at the lock point of the band in use, which failed without the fault at a corner whose lock point sat on a fold of the tuning curve, so the fault could catch nothing. The end of that log does not name the failed spec rows. The two refusals before it left no log in this checkout. Their work is kept apart, unlanded, and lands later in steps.
+- The refused work was timed with a faster ngspice build than the stock one that CI runs, which took about 2.2 times as long for the same tuning deck, so its fresh-clone runs hid that CI needed about 100 to 115 minutes.
+- A quiet fresh-clone CI of the landed design took 48 minutes and 251 CPU-minutes on 8 cores, which is past the landing's 120 minutes on 2 cores. The largest parts were the filter fault, which reran bench blocks at every corner (about 54 CPU-minutes), whole-top probes of 25 to 40 ns (about 3 s of CPU a simulated nanosecond) for the loop's band, vtune and drift, and trims of six or seven runs in every bench. Every oscillator point is now a static point of the loaded tank (16 ns, about 12 s of CPU), every trim a two-run bracket, and the filter fault is caught by bench filter (about 1 CPU-minute a corner). At tt bench loop fell from 27.0 to 13.1 CPU-minutes and bench blocks from 17.8 to 8.3 (one `signoff sim` each).
+- The static points read the loaded tank about 1.2 MHz below the whole top at the same vtune at tt (5.0024 against 5.0036 GHz at 0.893 V, the top's figure from its own edges run). The loop's preset vtune at tt therefore moved from 0.886 to 0.893 V, the transistor run's tenth error from 102 to 90 ps and model_agreement from 7.4 to 4.2%. lock_typical stayed at 25.8 ps, and bench blocks gave every tt figure of the last CI run again to the printed digits.
+- Bench osc's `reset` undid its earlier `alter` of the vtune sources, so its stress runs ran with vtune at vt_hold, not at 0.4 and 1.4 V, and its supply runs let vtune follow vt_hold with the supply. The bench now sets every altered source again after each reset. stress_bank_v at tt rose from 1.467 to 1.671 V while stress_max_v stayed at the supply, and the supply drift with vtune frozen reads -31 MHz over 1.71 to 1.89 V at tt, not +12.7 MHz.
+
 ## Attempts on rows not met
 
 Each attempt below names its change, its run and its figure. All figures are from the schematic.
