@@ -4,9 +4,13 @@ CONFIG := signoff/reuna.toml
 CORNER ?= tt
 RUNS := build/signoff/reuna.sim
 
-.PHONY: all loop loop-full blocks noise params plots missed test unit signoff behavioural pending clean layout bank-picture crossings datasheet
+.PHONY: all setup loop loop-full blocks noise params plots missed test unit signoff behavioural pending clean layout bank-picture crossings datasheet
 
-all: loop blocks plots missed
+all: setup loop blocks plots missed
+
+# the Python packages that the benches and tests import
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # A missed row does not stop make, so the plots are drawn whatever the rows give. A bench that could not
 # run leaves its rows "not measured" (or none at all) in its table, and stops make.
@@ -62,7 +66,7 @@ layout:
 bank-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/bank.gds doc/bank_layout.png
 
-test: unit signoff pending
+test: setup unit signoff pending
 
 unit:
 	python3 -m pytest -q tests

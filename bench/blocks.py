@@ -41,6 +41,7 @@ DRIFT_LIMIT = LOCK_LIMIT / 10
 LOAD_RAMP = 0.1
 LOAD_START = 2e-9
 LOAD_STOP = 12e-9
+LOAD_LIMIT = 2e-12
 COLD_START_RUN_US = 40
 
 
@@ -299,14 +300,27 @@ def preset(corner):
     return {"band": band, "vtune": vtune, "slope": local, "vt_hold": vt_hold, "fit": fit, "curve": curve}
 
 
+def ramp_load(time, current):
+    """Capacitance on vtune from the load deck's ramp, with the current of its vtune source as ngspice gives it."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise measure.MeasureError("the load run needs one current sample at each time")
+    if time[0] > LOAD_START or time[-1] < LOAD_STOP - 1e-12:
+        raise measure.MeasureError(f"the load run stops at {time[-1] * 1e9:.2f} ns, before the ramp ends")
+    slope = LOAD_RAMP / (LOAD_STOP - LOAD_START)
+    # ngspice gives a source's current as flowing into its positive node, so the gates draw its negative
+    farads = measure.ramp_capacitance(time, -current, slope, LOAD_START + 2e-9, LOAD_STOP)
+    if not 0 < farads < LOAD_LIMIT:
+        raise measure.MeasureError(f"vtune load of {farads * 1e15:.0f} fF is out of range")
+    return farads
+
+
 def load_capacitance(corner, band, vtune, state):
     """Capacitance that the bank's varactor gates put on vtune, the bank swung as a static point prints."""
     text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"])
     wave = simulate(corner, "load", text, ["vtune", "ivt"])
-    slope = LOAD_RAMP / (LOAD_STOP - LOAD_START)
-    # ngspice gives a source's current as flowing into its positive node, so the gates draw its negative
-    farads = measure.ramp_capacitance(wave["time"], -wave["ivt"], slope, LOAD_START + 2e-9, LOAD_STOP)
-    print(f"  varactor load: {farads * 1e15:.1f} fF on vtune", flush=True)
+    farads = ramp_load(wave["time"], wave["ivt"])
+    print(f"  varactor load: {farads * 1e15:.1f} fF on vtune at {vtune:.3f} V", flush=True)
     return farads
 
 

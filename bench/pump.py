@@ -6,14 +6,18 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import blocks  # noqa: E402
 import pll_measure as measure  # noqa: E402
+import tank  # noqa: E402
 from pump_fit import DRIVERS, run  # noqa: E402
+from spice_run import cpu_minutes, workers  # noqa: E402
 
 BAND = 8
 # pump code in use, as the controller sets it for the band
@@ -24,19 +28,23 @@ PERIOD = 1 / REFERENCE_HZ
 VTUNES = (0.4, 0.9, 1.4)
 CODES = (0, 1, 2, 3)
 NOMINAL_CURRENT = {0: 100e-6, 1: 150e-6, 2: 200e-6, 3: 250e-6}
-FIRST_EDGE = 2e-9
-OFFSET_CYCLES = 3
-SPUR_CYCLES = 6
+# The circuit rests at its operating point until the first edge, so an earlier edge gives the same waveform.
+FIRST_EDGE = 0.5e-9
+# A run placed within a few ps of zero charge has settled to 0.01 fC by its second cycle, where one placed
+# 70 ps away still drifts by 4% a cycle at its third, so every run is placed near zero charge.
+OFFSET_CYCLES = 2
+SPUR_CYCLES = 4
 RIPPLE_CYCLES = 2
 STEP = 10e-12
 COARSE_STEP = 20e-12
-KVCO_STEP_V = 0.1
-KVCO_SWITCH = 11e-9
-KVCO_STOP = 16e-9
-KVCO_WINDOW = 3e-9
-OSCILLATOR_STEP = 4e-12
+# clock edge to fb's edge at the pins at tt, for the first runs; later runs take it from a run before
+FEEDBACK_DELAY = 0.193e-9
+PAIR_LEAD = 20e-12
+PAIR_SPREAD = 10e-12
+LOCK_SPREAD = 2e-12
+KVCO_SPAN_V = 0.1
 UNIT_MIM_F_PER_UM2 = 2e-15
-TYPICAL_VARACTOR_F = 75e-15
+TYPICAL_VARACTOR_F = 193e-15
 
 
 def spur_dbc(kvco_hz_per_v, ripple_peak_v, reference_hz=REFERENCE_HZ):
@@ -47,8 +55,8 @@ def spur_dbc(kvco_hz_per_v, ripple_peak_v, reference_hz=REFERENCE_HZ):
     return 20 * math.log10(kvco * ripple / (2 * reference_hz))
 
 
-def fundamental(time, value, frequency, start, cycles):
-    """Peak amplitude of value's component at frequency over whole cycles from start.
+def fundamental_phasor(time, value, frequency, start, cycles):
+    """Complex peak amplitude of value's component at frequency over whole cycles from start.
 
     A straight drift is taken out first, from the difference of the first and last cycles' means,
     because a ramp over whole cycles has a component at every harmonic.
@@ -64,7 +72,33 @@ def fundamental(time, value, frequency, start, cycles):
     means = sampled.reshape(cycles, -1).mean(axis=1)
     slope = (means[-1] - means[0]) / ((cycles - 1) * period)
     sampled = sampled - slope * (grid - (start + stop) / 2)
-    return float(2 * abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))))
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def fundamental(time, value, frequency, start, cycles):
+    """Peak amplitude of value's component at frequency over whole cycles from start."""
+    return abs(fundamental_phasor(time, value, frequency, start, cycles))
+
+
+def charge_ripple(first, second):
+    """Change of the ripple phasor per coulomb of net charge a cycle, on the line through two (charge, phasor) points.
+
+    A net charge each cycle steps vtune once a cycle, and the sawtooth left after the drift is taken out
+    adds to the ripple in proportion to the charge, about 0.7 mV a fC here.
+    """
+    (charge_a, phasor_a), (charge_b, phasor_b) = first, second
+    values = (charge_a, charge_b, phasor_a.real, phasor_a.imag, phasor_b.real, phasor_b.imag)
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("a ripple or a charge is not finite")
+    if charge_a == charge_b:
+        raise measure.MeasureError("two different charges are needed to find the ripple at zero charge")
+    return (phasor_b - phasor_a) / (charge_b - charge_a)
+
+
+def zero_charge_ripple(first, second):
+    """Ripple phasor at zero net charge, on the line through two (charge, phasor) points."""
+    charge_a, phasor_a = first
+    return phasor_a - charge_a * charge_ripple(first, second)
 
 
 def zero_charge_offset(first, second):
@@ -143,13 +177,15 @@ def code_lines(code):
 def varactor_lines(capacitance):
     side = math.sqrt(capacitance / UNIT_MIM_F_PER_UM2)
     return [
-        "* varactor gates on vtune, as measured in the oscillator run",
+        "* varactor gates on vtune, as measured on the bank alone",
         f"xvar vtune 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
     ]
 
 
 def lock_deck(corner, name, code, vtune, clock_delay, cycles, varactor_f, step=STEP):
     """Detector, pump and filter with ref and fb at a fixed offset, fb from the divider's last cell."""
+    if not clock_delay > 0:
+        raise measure.MeasureError(f"{name}: a clock delay of {clock_delay * 1e12:.0f} ps falls before the run")
     stop = FIRST_EDGE + (cycles - 0.5) * PERIOD + 0.2e-9
     lines = [
         f"Detector, pump and filter at {corner['corner']}",
@@ -210,6 +246,7 @@ def lock_deck(corner, name, code, vtune, clock_delay, cycles, varactor_f, step=S
         "save v(ref) v(fb) i(vpump) v(vtune) v(vt_hold)",
         f"tran {step:.0e} {stop:.6e} 0 {step:.0e}",
         f"wrdata {name}.txt v(ref) v(fb) i(vpump) v(vtune) v(vt_hold)",
+        "rusage time",
         "quit",
         ".endc",
         ".end",
@@ -218,137 +255,108 @@ def lock_deck(corner, name, code, vtune, clock_delay, cycles, varactor_f, step=S
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, name):
-    """Oscillator with its real loads at band 8 and the trim code, vtune stepped around vt_hold."""
-    vdd = corner["vdd"]
-    bias = corner["bias"]
-    codes = [(f"band{bit}", (BAND >> bit) & 1) for bit in range(4)]
-    codes += [(f"b{bit}", (bias >> bit) & 1) for bit in range(5)]
-    lines = [
-        f"Oscillator gain at {corner['corner']}",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {ROOT}/bench/ser_load.sp",
-        f".param vdd={vdd:g}",
-        "",
-        DRIVERS,
-        "* supplies",
-        "vdd vdd 0 {vdd}",
-        "vdrv vdrv 0 {vdd}",
-        "vcode vcode 0 {vdd}",
-        "ven en 0 {vdd}",
-        "",
-        "* codes through 1 kohm",
-        *[f"r{pin} {pin} {'vcode' if bit else '0'} 1k" for pin, bit in codes],
-        "",
-        "* bias, oscillator, tank and bank as in the top",
-        "xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias",
-        "xlcp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd 0 osc_core",
-        "xxfmr da db s1 s2 sct 0 xfmr",
-        "xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank",
-        "",
-        "* real loads on the secondary",
-        "vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)",
-        "rref ref_src ref_in 50",
-        "xrefdiv ref_in clk_logic clk_logic_b vdd 0 tspc_div2",
-        "xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet",
-        "xdiv2 s1 s2 d2 en ib_div vdd 0 cml_div2",
-        "xdiv d2 q1 q1b vdd 0 tspc_div2",
-        "xbuf s1 s2 clk_p clk_n en ib_buf vdd 0 cml_buf",
-        "xload clk_p clk_n vdd 0 ser_load",
-        "cw_s1 s1 0 5f",
-        "cw_s2 s2 0 5f",
-        "cw_d2 d2 0 5f",
-        "cw_vtune vtune 0 5f",
-        "",
-        "* vtune through a kit resistor, stepped once the oscillator runs",
-        "vvt vt_src 0 pwl(0 0.8 1n 0.8)",
-        "xrvt vt_src vtune 0 sky130_fd_pr__res_high_po w=1.41 l=4",
-        "",
-        ".ic v(da)=0.26 v(db)=0.24",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let held = v(vt_hold)",
-        f"let low = held - {KVCO_STEP_V / 2}",
-        f"let high = held + {KVCO_STEP_V / 2}",
-        f"alter @vvt[pwl] = [ 0 $&low {KVCO_SWITCH:.6e} $&low {KVCO_SWITCH + 0.2e-9:.6e} $&high ]",
-        "echo \"vt_hold = $&held\"",
-        "save v(s1) v(s2) v(vtune) i(vvt)",
-        f"tran {OSCILLATOR_STEP:.0e} {KVCO_STOP:.6e} 0 {OSCILLATOR_STEP:.0e}",
-        f"wrdata {name}.txt v(s1) v(s2) v(vtune) i(vvt)",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+# oscillator gain and vtune load
+
+def static_gain(low, high):
+    """Kvco, lock vtune and the tank's frequency, swing and common level there, from static points below and above."""
+    names = ("hertz", "vtune", "amplitude", "common")
+    try:
+        below, above = (np.array([float(point[name]) for name in names]) for point in (low, high))
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasureError(f"a static point lacks one of {', '.join(names)}") from None
+    if not (np.all(np.isfinite(below)) and np.all(np.isfinite(above))):
+        raise measure.MeasureError("a static point holds a value that is not finite")
+    if min(below[0], above[0], below[2], above[2]) <= 0:
+        raise measure.MeasureError("a static point has no frequency or no swing")
+    span = above[1] - below[1]
+    if span < KVCO_SPAN_V / 2:
+        raise measure.MeasureError(f"vtune rises only {span * 1e3:.1f} mV from the lower static point to the upper")
+    middle = (below + above) / 2
+    return {"kvco": float((above[0] - below[0]) / span), "vtune": float(middle[1]), "frequency": float(middle[0]),
+            "amplitude": float(middle[2]), "common": float(middle[3])}
 
 
 def oscillator_gain(corner):
-    """Kvco around vt_hold, and the charge the varactors draw per volt on vtune."""
-    name = "oscillator"
-    run(corner, name, oscillator_deck(corner, name))
-    wave = measure.read_wrdata(corner["folder"] / f"{name}.txt", ["s1", "s2", "vtune", "isource"])
-    difference = wave["s1"] - wave["s2"]
-    windows = [(KVCO_SWITCH - KVCO_WINDOW, KVCO_SWITCH), (KVCO_STOP - KVCO_WINDOW, KVCO_STOP)]
-    points = []
-    for start, stop in windows:
-        inside = (wave["time"] >= start) & (wave["time"] <= stop)
-        rises = measure.crossings(wave["time"][inside], difference[inside], 0.0)
-        if rises.size < 3:
-            raise measure.MeasureError(f"the oscillator gave {rises.size} cycles from {start * 1e9:.1f} ns")
-        points.append((float(np.mean(wave["vtune"][inside])), (rises.size - 1) / (rises[-1] - rises[0])))
-    (vtune_low, hertz_low), (vtune_high, hertz_high) = points
-    if vtune_high - vtune_low < KVCO_STEP_V / 2:
-        raise measure.MeasureError(f"vtune moved only {(vtune_high - vtune_low) * 1e3:.1f} mV")
-    kvco = (hertz_high - hertz_low) / (vtune_high - vtune_low)
+    """Kvco from two static points of the loaded tank beside vt_hold, and the bank's vtune load between them."""
+    names = ("static_below", "static_above")
+    aside = (-KVCO_SPAN_V / 2, KVCO_SPAN_V / 2)
+    with ThreadPoolExecutor(workers(2)) as pool:
+        low, high = pool.map(lambda name, above: tank.static_point(corner, BAND, corner["bias"], name,
+                                                                   above_hold=above), names, aside)
+    found = static_gain(low, high)
+    print(f"  oscillator: {low['hertz'] / 1e9:.4f} GHz at {low['vtune']:.3f} V, {high['hertz'] / 1e9:.4f} GHz at "
+          f"{high['vtune']:.3f} V, Kvco {found['kvco'] / 1e6:.1f} MHz/V, vt_hold {low['vt_hold']:.3f} V", flush=True)
 
-    # The source current is into its positive node, so the charge drawn by vtune is its negative.
-    charge = -net_charge(wave["time"], wave["isource"], KVCO_SWITCH - 0.5e-9, KVCO_STOP - KVCO_WINDOW)
-    varactor = charge / (vtune_high - vtune_low)
-    print(f"  oscillator: {hertz_low / 1e9:.4f} GHz at {vtune_low:.3f} V, {hertz_high / 1e9:.4f} GHz at "
-          f"{vtune_high:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, vtune load {varactor * 1e15:.0f} fF", flush=True)
-    if not 0 < varactor < 2e-12:
-        raise measure.MeasureError(f"vtune load of {varactor * 1e15:.0f} fF is out of range")
-    return {"kvco": kvco, "varactor": varactor, "vtune": (vtune_low + vtune_high) / 2,
-            "frequency": (hertz_low + hertz_high) / 2}
+    # the bank alone, swung as between the two points
+    swing = {"common": found["common"], "amplitude": found["amplitude"], "hertz": found["frequency"]}
+    found["varactor"] = blocks.load_capacitance(corner, BAND, found["vtune"], swing)
+    print(f"  varactor load: {found['varactor'] * 1e15:.1f} fF at vtune {found['vtune']:.3f} V, swing "
+          f"{found['amplitude']:.3f} V at {found['frequency'] / 1e9:.4f} GHz", flush=True)
+    return found
 
+
+# offsets in lock
 
 def lock_run(corner, name, code, vtune, clock_delay, cycles, varactor, step=STEP):
-    """One run at a fixed offset: the offset at the pins and the net charge over the last whole cycle."""
+    """One run at a fixed offset: the offset at the pins, the net charge over the last whole cycle, and the
+    clock delay that would put fb's edge on ref's."""
     run(corner, name, lock_deck(corner, name, code, vtune, clock_delay, cycles, varactor, step))
     wave = measure.read_wrdata(corner["folder"] / f"{name}.txt", ["ref", "fb", "ipump", "vtune", "vt_hold"])
     last_edge = FIRST_EDGE + (cycles - 1) * PERIOD
     offset, edge = pin_offset(wave, corner["vdd"] / 2, last_edge)
     charge = net_charge(wave["time"], wave["ipump"], last_edge - PERIOD / 2, last_edge + PERIOD / 2)
-    return {"offset": offset, "charge": charge, "edge": edge, "wave": wave}
+    return {"offset": offset, "charge": charge, "edge": edge, "wave": wave, "base": clock_delay - offset}
 
 
-def static_offset(corner, code, vtune, varactor, guess, gain_guess, tag, second=True, step=STEP):
-    """Zero-charge offset at one vtune: a run near the guess, then one at the corrected offset."""
-    delay_base = FIRST_EDGE - 0.12e-9
-    first = lock_run(corner, f"lock_{tag}_a", code, vtune, delay_base + guess, OFFSET_CYCLES, varactor, step)
-    estimate = first["offset"] - first["charge"] / gain_guess
-    if not second:
-        return {"offset": estimate, "runs": [first], "gain": gain_guess,
-                "delay": delay_base + guess + estimate - first["offset"]}
-    delay = delay_base + guess + (estimate - first["offset"])
-    following = lock_run(corner, f"lock_{tag}_b", code, vtune, delay, OFFSET_CYCLES, varactor)
+def following_offset(offset, charge, gain, spread=PAIR_SPREAD):
+    """Offset for a pair's second run: the zero-charge estimate from the first, kept spread from it for the gain."""
+    if not (gain > 0 and math.isfinite(offset) and math.isfinite(charge)):
+        raise measure.MeasureError(f"no estimate from offset {offset!r}, charge {charge!r} and gain {gain!r}")
+    estimate = offset - charge / gain
+    if abs(estimate - offset) < spread:
+        return offset - spread if estimate < offset else offset + spread
+    return estimate
+
+
+def pair_offset(corner, code, vtune, varactor, base, guess, gain_guess, tag, step=STEP):
+    """Zero-charge offset and gain at one vtune: a run just after the guess, then one at its estimate."""
+    first = lock_run(corner, f"lock_{tag}_a", code, vtune, base + guess + PAIR_LEAD, OFFSET_CYCLES, varactor, step)
+    target = following_offset(first["offset"], first["charge"], gain_guess)
+    following = lock_run(corner, f"lock_{tag}_b", code, vtune, first["base"] + target, OFFSET_CYCLES, varactor, step)
     offset, gain = zero_charge_offset((first["offset"], first["charge"]),
                                       (following["offset"], following["charge"]))
-    return {"offset": offset, "runs": [first, following], "gain": gain, "delay": delay + offset - following["offset"]}
+    return {"offset": offset, "gain": gain, "base": following["base"]}
 
 
-def ripple_spur(corner, code, vtune, varactor, delay, kvco, tag, step=STEP):
-    """vtune ripple at the reference frequency in lock, and the spur it gives."""
-    spur = lock_run(corner, f"spur_{tag}", code, vtune, delay, SPUR_CYCLES, varactor, step)
-    wave = spur["wave"]
-    start = spur["edge"] - PERIOD / 2 - (RIPPLE_CYCLES - 1) * PERIOD
-    ripple = fundamental(wave["time"], wave["vtune"], REFERENCE_HZ, start, RIPPLE_CYCLES)
-    return ripple, spur_dbc(kvco, ripple), spur
+def single_offset(corner, code, vtune, varactor, base, guess, gain, tag, step=STEP):
+    """Zero-charge offset from one run placed at the guess, with a known gain."""
+    placed = lock_run(corner, f"lock_{tag}_a", code, vtune, base + guess, OFFSET_CYCLES, varactor, step)
+    return {"offset": placed["offset"] - placed["charge"] / gain, "gain": gain, "base": placed["base"]}
+
+
+def ripple_phasor(placed):
+    """vtune's component at the reference over the last whole cycles of a lock run."""
+    start = placed["edge"] - PERIOD / 2 - (RIPPLE_CYCLES - 1) * PERIOD
+    return fundamental_phasor(placed["wave"]["time"], placed["wave"]["vtune"], REFERENCE_HZ, start, RIPPLE_CYCLES)
+
+
+def lock_point(corner, code, vtune, varactor, base, guess, gain_guess, kvco, tag, step=STEP):
+    """Zero-charge offset, gain, ripple and spur in lock, from a run at the guess and one at its estimate.
+
+    The spur moves by 1.4 dB for 2 ps of misplacement, so the ripple is interpolated to zero charge
+    between the two runs rather than read from one run placed at an estimate.
+    """
+    first = lock_run(corner, f"spur_{tag}_a", code, vtune, base + guess, SPUR_CYCLES, varactor, step)
+    target = following_offset(first["offset"], first["charge"], gain_guess, LOCK_SPREAD)
+    following = lock_run(corner, f"spur_{tag}_b", code, vtune, first["base"] + target, SPUR_CYCLES, varactor, step)
+    offset, gain = zero_charge_offset((first["offset"], first["charge"]),
+                                      (following["offset"], following["charge"]))
+    points = [(first["charge"], ripple_phasor(first)), (following["charge"], ripple_phasor(following))]
+    ripple = abs(zero_charge_ripple(*points))
+    print(f"  spur_{tag}: zero charge at {offset * 1e12:.2f} ps, {ripple * 1e6:.1f} uV of ripple, "
+          f"{spur_dbc(kvco, ripple):.2f} dBc", flush=True)
+    return {"offset": offset, "gain": gain, "base": following["base"], "ripple": ripple,
+            "spur": spur_dbc(kvco, ripple), "per_charge": charge_ripple(*points)}
 
 
 def figure_tag(vtune):
@@ -369,71 +377,110 @@ def main():
             oscillator = None
         else:
             print("progress: bias trim on the loaded tank", flush=True)
-            import tank
-
-            corner["bias"] = tank.trim(corner)["code"]
-            print("progress: oscillator gain", flush=True)
+            trim = tank.trim(corner)
+            corner["bias"] = trim["code"]
+            how = "the bracket" if trim["bracketed"] else "the full search"
+            print(f"  trim: code {trim['code']} in use, {trim['lowest']} the lowest with amp_ok, by {how}", flush=True)
+            figures.update({"bias_code": trim["code"], "trim_bracketed": int(trim["bracketed"])})
+            print("progress: oscillator gain and vtune load", flush=True)
             oscillator = oscillator_gain(corner)
             varactor = oscillator["varactor"]
             figures.update({"kvco_mhz_per_v": oscillator["kvco"] / 1e6, "vtune_load_ff": varactor * 1e15,
                             "kvco_vtune_v": oscillator["vtune"], "kvco_frequency_ghz": oscillator["frequency"] / 1e9})
 
         # static offset at the code in use
-        points = list(VTUNES) if corner["mismatch"] else list(VTUNES) + [oscillator["vtune"]]
-        found = {}
-        # The lock point takes one run from the gain at 0.9 V, since it only places the spur run.
-        for vtune in points:
-            print(f"progress: zero-charge offset at vtune {vtune:.3f} V, code {ICP_CODE}", flush=True)
-            single = vtune not in VTUNES
-            gain = found[VTUNES[1]]["gain"] if single else NOMINAL_CURRENT[ICP_CODE]
-            found[vtune] = static_offset(corner, ICP_CODE, vtune, varactor, 0.0, gain,
-                                         f"c{ICP_CODE}_{figure_tag(vtune)}", second=not single)
+        print(f"progress: zero-charge offsets at vtune {', '.join(f'{vtune:g}' for vtune in VTUNES)} V, "
+              f"code {ICP_CODE}", flush=True)
+        middle = VTUNES[1]
+        found = {middle: pair_offset(corner, ICP_CODE, middle, varactor, FIRST_EDGE - FEEDBACK_DELAY, 0.0,
+                                     NOMINAL_CURRENT[ICP_CODE], f"c{ICP_CODE}_{figure_tag(middle)}")}
+
+        # The other vtunes start from the middle one's clock delay and gain, which lie nearer than the
+        # nominal current: at ss_hot the gain is half of it and the clock delay 45 ps longer than at tt.
+        outer = (VTUNES[0], VTUNES[-1])
+        start, gain = found[middle]["base"], found[middle]["gain"]
+        with ThreadPoolExecutor(workers(len(outer))) as pool:
+            pairs = pool.map(lambda vtune: pair_offset(corner, ICP_CODE, vtune, varactor, start, 0.0, gain,
+                                                       f"c{ICP_CODE}_{figure_tag(vtune)}"), outer)
+            found.update(zip(outer, pairs))
+        for vtune in VTUNES:
             figures[f"phase_offset_ps_{figure_tag(vtune)}"] = found[vtune]["offset"] * 1e12
             figures[f"pump_gain_ua_{figure_tag(vtune)}"] = found[vtune]["gain"] * 1e6
+
+        if not corner["mismatch"]:
+            lock = oscillator["vtune"]
+            points, ends = lock_figures(corner, varactor, oscillator["kvco"], lock, found)
+            figures[f"phase_offset_ps_{figure_tag(lock)}"] = points[ICP_CODE]["offset"] * 1e12
+            figures[f"pump_gain_ua_{figure_tag(lock)}"] = points[ICP_CODE]["gain"] * 1e6
         signed = worst(found[vtune]["offset"] for vtune in VTUNES)
         figures["phase_offset_ps"] = abs(signed) * 1e12
         figures["phase_offset_ps_signed"] = signed * 1e12
 
         if not corner["mismatch"]:
-            # spur in lock at the oscillator's operating point
-            lock = oscillator["vtune"]
-            print(f"progress: ripple in lock at vtune {lock:.3f} V", flush=True)
-            ripple, spur, _ = ripple_spur(corner, ICP_CODE, lock, varactor, found[lock]["delay"],
-                                          oscillator["kvco"], f"c{ICP_CODE}")
-            figures["ripple_uv"] = ripple * 1e6
-            figures["spur_dbc"] = spur
-
-            # The other codes take one run a point at a coarser step, from the gain of the code in use scaled
-            # by the current, and the run at the lock point places their spur runs.
+            figures["ripple_uv"] = points[ICP_CODE]["ripple"] * 1e6
+            figures["spur_dbc"] = points[ICP_CODE]["spur"]
             per_code = {ICP_CODE: signed}
-            spurs = {ICP_CODE: spur}
             for code in CODES:
-                if code == ICP_CODE:
-                    continue
-                offsets = []
-                for vtune in (VTUNES[0], lock, VTUNES[-1]):
-                    print(f"progress: zero-charge offset at vtune {vtune:.3f} V, code {code}", flush=True)
-                    nearest = min(found, key=lambda point: abs(point - vtune))
-                    gain = found[nearest]["gain"] * NOMINAL_CURRENT[code] / NOMINAL_CURRENT[ICP_CODE]
-                    result = static_offset(corner, code, vtune, varactor, found[nearest]["offset"], gain,
-                                           f"c{code}_{figure_tag(vtune)}", second=False, step=COARSE_STEP)
-                    offsets.append(result["offset"])
-                    if vtune == lock:
-                        placed = result
-                per_code[code] = worst(offsets)
-                figures[f"phase_offset_ps_code{code >> 1}{code & 1}"] = per_code[code] * 1e12
-                print(f"progress: ripple in lock at vtune {lock:.3f} V, code {code}", flush=True)
-                _, spurs[code], _ = ripple_spur(corner, code, lock, varactor, placed["delay"], oscillator["kvco"],
-                                                f"c{code}", step=COARSE_STEP)
-                figures[f"spur_dbc_code{code >> 1}{code & 1}"] = spurs[code]
+                if code != ICP_CODE:
+                    per_code[code] = worst([ends[code, VTUNES[0]], points[code]["offset"], ends[code, VTUNES[-1]]])
+                    figures[f"phase_offset_ps_code{code >> 1}{code & 1}"] = per_code[code] * 1e12
+                    figures[f"spur_dbc_code{code >> 1}{code & 1}"] = points[code]["spur"]
             code_worst = worst(per_code.values())
             figures["phase_offset_ps_worst_code"] = abs(code_worst) * 1e12
             figures["phase_offset_ps_worst_code_signed"] = code_worst * 1e12
-            figures["spur_dbc_worst_code"] = max(spurs.values())
+            figures["spur_dbc_worst_code"] = max(point["spur"] for point in points.values())
     except measure.MeasureError as error:
-        print_figures(figures)
+        finish(figures, started)
         sys.exit(f"pump.py: {error}")
+    finish(figures, started)
+
+
+def lock_figures(corner, varactor, kvco, lock, found):
+    """Every code at the lock point, and the other codes at vtune 0.4 and 1.4 V.
+
+    The code in use takes two runs at the lock point, starting from its offset interpolated between its
+    vtunes. The other codes take one run a point at the coarser step, placed at the code in use's offset
+    there, with its gain scaled by the current.
+    """
+    nearest = min(VTUNES, key=lambda vtune: abs(vtune - lock))
+    guess = float(np.interp(lock, VTUNES, [found[vtune]["offset"] for vtune in VTUNES]))
+    others = [code for code in CODES if code != ICP_CODE]
+    outer = (VTUNES[0], VTUNES[-1])
+    ends = [(code, vtune) for code in others for vtune in outer]
+
+    def scaled(code, vtune):
+        return found[vtune]["gain"] * NOMINAL_CURRENT[code] / NOMINAL_CURRENT[ICP_CODE]
+
+    def at_end(code, vtune):
+        print(f"progress: zero-charge offset at vtune {vtune:.3f} V, code {code}", flush=True)
+        return single_offset(corner, code, vtune, varactor, found[vtune]["base"], found[vtune]["offset"],
+                             scaled(code, vtune), f"c{code}_{figure_tag(vtune)}", COARSE_STEP)["offset"]
+
+    # The other codes' ripple is taken to zero charge along the code in use's change of ripple with
+    # charge, which is the filter's, within 1.2 dB of their own two-run figure at the three corners.
+    def at_lock(code, in_use):
+        print(f"progress: lock at vtune {lock:.3f} V, code {code}", flush=True)
+        placed = lock_run(corner, f"spur_c{code}", code, lock, in_use["base"] + in_use["offset"], SPUR_CYCLES,
+                          varactor, COARSE_STEP)
+        ripple = abs(ripple_phasor(placed) - in_use["per_charge"] * placed["charge"])
+        print(f"  spur_c{code}: {placed['charge'] * 1e15:.3f} fC at {placed['offset'] * 1e12:.2f} ps, "
+              f"{ripple * 1e6:.1f} uV of ripple at zero charge, {spur_dbc(kvco, ripple):.2f} dBc", flush=True)
+        return {"offset": placed["offset"] - placed["charge"] / scaled(code, nearest), "ripple": ripple,
+                "spur": spur_dbc(kvco, ripple)}
+
+    with ThreadPoolExecutor(workers(2)) as pool:
+        print(f"progress: lock at vtune {lock:.3f} V, code {ICP_CODE}", flush=True)
+        in_use = pool.submit(lock_point, corner, ICP_CODE, lock, varactor, found[nearest]["base"], guess,
+                             found[nearest]["gain"], kvco, f"c{ICP_CODE}")
+        offsets = dict(zip(ends, pool.map(lambda end: at_end(*end), ends)))
+        points = {ICP_CODE: in_use.result()}
+        points.update(zip(others, pool.map(lambda code: at_lock(code, points[ICP_CODE]), others)))
+    return points, offsets
+
+
+def finish(figures, started):
     figures["bench_minutes"] = (time.time() - started) / 60
+    figures["cpu_minutes"] = cpu_minutes()
     print_figures(figures)
 
 

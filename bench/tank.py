@@ -381,17 +381,20 @@ def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, sto
     before = []
     if above_hold is not None:
         before = ["op", "let held = v(vt_hold)", f"let wanted = held + {above_hold:.5f}", "alter vvt dc = $&wanted"]
-    saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)", "v(amp_ok)"]
+    saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)"]
     text = deck(corner, f"static point, band {band}", body, saves, stop, name, before)
-    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold", "amp_ok"])
-    found = static_figures(wave, vdd)
+    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold"])
+    found = static_figures(wave)
     print(f"  {name}: band {band}, vtune {found['vtune']:.3f} V, {found['hertz'] / 1e9:.4f} GHz, "
           f"{found['amplitude']:.3f} V", flush=True)
     return found
 
 
-def static_figures(wave, vdd, read_from=STATIC_READ):
-    """Frequency, amplitude, common level, vt_hold and start-up of a static point's waveform."""
+def static_figures(wave, read_from=STATIC_READ):
+    """Frequency, amplitude, common level, vt_hold and start-up of a static point's waveform.
+
+    amp_ok is not read here, because a 16 ns run holds only the detector's first clocked decision.
+    """
     time = np.asarray(wave["time"], float)
     differential = np.asarray(wave["s1"], float) - np.asarray(wave["s2"], float)
     late = time >= read_from
@@ -404,7 +407,6 @@ def static_figures(wave, vdd, read_from=STATIC_READ):
         "amplitude": swing,
         "common": float(np.mean((np.asarray(wave["s1"], float)[late] + np.asarray(wave["s2"], float)[late]) / 2)),
         "vt_hold": float(np.mean(np.asarray(wave["vt_hold"], float)[late])),
-        "amp_ok": float(np.asarray(wave["amp_ok"], float)[-1]) > vdd / 2,
         "startup": {"bias_settle_s": 0.0, "osc_start_s": float(time[grown[0]])},
     }
 

@@ -4,9 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import blocks  # noqa: E402
+from pll_measure import MeasureError  # noqa: E402
 
 
 def test_pump_table_matches_the_controller():
@@ -54,3 +58,31 @@ def test_the_band_choice_steps_up_when_the_middle_band_runs_slow(monkeypatch):
     frequencies = {band: 5.0e9 + (11.2 - band) * 60e6 for band in range(16)}
     fake_points(monkeypatch, frequencies)
     assert blocks.choose_band({})[0] == 11
+
+
+def load_wave(farads, stop=blocks.LOAD_STOP, step=2e-12):
+    """The vtune source's current as ngspice gives it, for gates of a given capacitance on the load deck's ramp."""
+    time = np.arange(0, stop + step / 2, step)
+    slope = blocks.LOAD_RAMP / (blocks.LOAD_STOP - blocks.LOAD_START)
+    ramping = (time >= blocks.LOAD_START) & (time <= blocks.LOAD_STOP)
+    swing = 2e-6 * np.sin(2 * np.pi * 4.9e9 * time)
+    return time, -(farads * slope * ramping) + swing
+
+
+def test_ramp_load():
+    print("190 fF on the ramp reads 190 fF, and 380 fF twice as much")
+    assert blocks.ramp_load(*load_wave(190e-15)) * 1e15 == pytest.approx(190, rel=0.01)
+    assert blocks.ramp_load(*load_wave(380e-15)) * 1e15 == pytest.approx(380, rel=0.01)
+
+
+def test_ramp_load_refuses_bad_runs():
+    time, current = load_wave(190e-15)
+    print("the current's sign swapped gives a negative load")
+    with pytest.raises(MeasureError):
+        blocks.ramp_load(time, -current)
+    print("a run cut off before the ramp ends")
+    with pytest.raises(MeasureError):
+        blocks.ramp_load(*load_wave(190e-15, stop=8e-9))
+    print("currents that do not match the times")
+    with pytest.raises(MeasureError):
+        blocks.ramp_load(time, current[:-5])

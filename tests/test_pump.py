@@ -84,8 +84,8 @@ def test_net_charge():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where((time > 2e-9) & (time < 2.4e-9), 100e-6, 0.0)
     print("a 100 uA pulse of 0.4 ns carries 40 fC")
-    assert pump.net_charge(time, current, 0.0, 5e-9) == pytest.approx(40e-15, rel=0.03)
-    assert pump.net_charge(time, -current, 0.0, 5e-9) == pytest.approx(-40e-15, rel=0.03)
+    assert pump.net_charge(time, current, 0.0, 5e-9) * 1e15 == pytest.approx(40, rel=0.03)
+    assert pump.net_charge(time, -current, 0.0, 5e-9) * 1e15 == pytest.approx(-40, rel=0.03)
     print("a window past the end fails")
     with pytest.raises(MeasureError):
         pump.net_charge(time, current, 5e-9, 12e-9)
@@ -118,3 +118,86 @@ def test_worst_keeps_the_sign():
     assert pump.worst([-3.0, 5.0]) == 5.0
     with pytest.raises(MeasureError):
         pump.worst([])
+
+
+def static_point(hertz, vtune, amplitude=0.86, common=0.91):
+    return {"hertz": hertz, "vtune": vtune, "amplitude": amplitude, "common": common, "vt_hold": 0.79}
+
+
+def test_static_gain():
+    print("4.900 GHz at 0.743 V and 4.925 GHz at 0.843 V give 250 MHz/V about 0.793 V")
+    found = pump.static_gain(static_point(4.900e9, 0.743, 0.85), static_point(4.925e9, 0.843, 0.87))
+    assert found["kvco"] / 1e6 == pytest.approx(250.0)
+    assert found["vtune"] == pytest.approx(0.793)
+    assert found["frequency"] == pytest.approx(4.9125e9)
+    assert found["amplitude"] == pytest.approx(0.86)
+    print("a frequency that falls with vtune gives a negative gain")
+    found = pump.static_gain(static_point(4.925e9, 0.743), static_point(4.900e9, 0.843))
+    assert found["kvco"] / 1e6 == pytest.approx(-250.0)
+
+
+@pytest.mark.parametrize("low, high", [
+    (static_point(4.925e9, 0.843), static_point(4.900e9, 0.743)),
+    (static_point(4.900e9, 0.793), static_point(4.925e9, 0.803)),
+    ({"hertz": 4.9e9, "vtune": 0.743, "amplitude": 0.86}, static_point(4.925e9, 0.843)),
+    (static_point(float("nan"), 0.743), static_point(4.925e9, 0.843)),
+    (static_point(4.900e9, 0.743, amplitude=0.0), static_point(4.925e9, 0.843)),
+    (static_point("4.9 GHz", 0.743), static_point(4.925e9, 0.843)),
+])
+def test_static_gain_refuses_bad_points(low, high):
+    print(f"static points {low} and {high}")
+    with pytest.raises(MeasureError):
+        pump.static_gain(low, high)
+
+
+def test_following_offset():
+    print("20 ps and 2 fC at 100 uA place the second run at 0 ps, on either side")
+    assert pump.following_offset(20e-12, 2e-15, 100e-6) * 1e12 == pytest.approx(0.0, abs=1e-6)
+    assert pump.following_offset(-20e-12, -2e-15, 100e-6) * 1e12 == pytest.approx(0.0, abs=1e-6)
+    print("40 ps and 2 fC at 100 uA place it at 20 ps")
+    assert pump.following_offset(40e-12, 2e-15, 100e-6) * 1e12 == pytest.approx(20.0)
+    print("an estimate nearer than the spread is pushed out to it, towards the estimate")
+    assert pump.following_offset(5e-12, 0.3e-15, 100e-6, 10e-12) * 1e12 == pytest.approx(-5.0)
+    assert pump.following_offset(5e-12, -0.3e-15, 100e-6, 10e-12) * 1e12 == pytest.approx(15.0)
+    print("no gain or a charge that is not a number")
+    with pytest.raises(MeasureError):
+        pump.following_offset(20e-12, 2e-15, 0.0)
+    with pytest.raises(MeasureError):
+        pump.following_offset(20e-12, float("nan"), 100e-6)
+
+
+def test_zero_charge_ripple():
+    intrinsic, per_charge = complex(-300e-6, 250e-6), complex(-540e-6, 420e-6) / 1e-15
+    point = lambda charge: (charge, intrinsic + per_charge * charge)
+    print("points at -0.2 and +0.3 fC give the ripple at zero charge, in either order")
+    microvolts = intrinsic * 1e6
+    assert pump.zero_charge_ripple(point(-0.2e-15), point(0.3e-15)) * 1e6 == pytest.approx(microvolts, abs=1e-6)
+    assert pump.zero_charge_ripple(point(0.3e-15), point(-0.2e-15)) * 1e6 == pytest.approx(microvolts, abs=1e-6)
+    print("both on one side extrapolate to it")
+    assert pump.zero_charge_ripple(point(0.1e-15), point(0.5e-15)) * 1e6 == pytest.approx(microvolts, abs=1e-6)
+    print("the change of ripple with charge, 690 uV a fC, in either order")
+    assert pump.charge_ripple(point(-0.2e-15), point(0.3e-15)) * 1e-9 == pytest.approx(per_charge * 1e-9)
+    assert pump.charge_ripple(point(0.3e-15), point(-0.2e-15)) * 1e-9 == pytest.approx(per_charge * 1e-9)
+    assert abs(per_charge) * 1e-9 == pytest.approx(684.1, abs=0.1)
+    print("one charge twice, or a ripple that is not a number")
+    with pytest.raises(MeasureError):
+        pump.charge_ripple(point(0.1e-15), point(0.1e-15))
+    with pytest.raises(MeasureError):
+        pump.zero_charge_ripple(point(0.1e-15), point(0.1e-15))
+    with pytest.raises(MeasureError):
+        pump.zero_charge_ripple(point(0.1e-15), (0.3e-15, complex(float("nan"), 0)))
+
+
+def test_fundamental_phasor():
+    print("100 uV as a cosine at the reference is real and positive, as a sine it lags by 90 degrees")
+    time = np.linspace(0, 4 * PERIOD, 16000)
+    cosine = pump.fundamental_phasor(time, 0.8 + 100e-6 * np.cos(2 * np.pi * time / PERIOD), 1 / PERIOD, PERIOD, 2)
+    sine = pump.fundamental_phasor(time, 0.8 + 100e-6 * np.sin(2 * np.pi * time / PERIOD), 1 / PERIOD, PERIOD, 2)
+    assert cosine * 1e6 == pytest.approx(complex(100, 0), abs=0.1)
+    assert sine * 1e6 == pytest.approx(complex(0, -100), abs=0.1)
+
+
+def test_a_clock_before_the_run_fails():
+    print("a clock delay below zero")
+    with pytest.raises(MeasureError):
+        pump.lock_deck({"corner": "tt"}, "early", 1, 0.9, -5e-12, 2, 190e-15)

@@ -142,7 +142,6 @@ def test_trim_search_matches_the_controller(monkeypatch, threshold, chosen):
     monkeypatch.setattr(tank, "trim_run", fake_run)
     found = tank.trim({"corner": "test"})
     assert found["code"] == chosen
-    assert found["amp_ok"]
     assert len(tried) <= 8
 
 
@@ -188,23 +187,22 @@ def static_wave(hertz=5.0e9, swing=0.8, span=16e-9, step=2e-12):
     envelope = swing * np.minimum(1.0, time / 2e-9)
     differential = envelope * np.sin(2 * np.pi * hertz * time)
     return {"time": time, "s1": 1.0 + differential / 2, "s2": 1.0 - differential / 2,
-            "vtune": np.full(time.size, 0.79), "vt_hold": np.full(time.size, 0.79), "amp_ok": np.full(time.size, 1.8)}
+            "vtune": np.full(time.size, 0.79), "vt_hold": np.full(time.size, 0.79)}
 
 
 @pytest.mark.parametrize("hertz", [4.6e9, 5.3e9])
 def test_static_figures_read_the_settled_cycle(hertz):
-    found = tank.static_figures(static_wave(hertz), 1.8)
+    found = tank.static_figures(static_wave(hertz))
     assert found["hertz"] == pytest.approx(hertz, rel=1e-4)
     assert found["amplitude"] == pytest.approx(0.8, rel=0.01)
     assert found["common"] == pytest.approx(1.0, abs=0.01)
-    assert found["amp_ok"]
     assert 0.5e-9 < found["startup"]["osc_start_s"] < 1.5e-9
 
 
 def test_a_static_point_that_never_started_fails():
     wave = static_wave(swing=0.0)
     with pytest.raises(MeasureError):
-        tank.static_figures(wave, 1.8)
+        tank.static_figures(wave)
 
 
 def test_a_static_point_needs_one_vtune():

@@ -89,23 +89,23 @@ Four faults are planted as patches in `tests/faults/`. `signoff run` applies eac
 
 | Fault | Configuration | What it damages | Row that catches it |
 |---|---|---|---|
-| filter_resistor_half | reuna | the filter resistor drawn at half its length | phase_margin_mid, every band at mid-range vtune (model) |
+| filter_resistor_half | reuna | the filter resistor drawn at half its length | filter_phase_margin, band 8 at vt_hold (bench filter, model) |
 | replica_segment_swapped | reuna | the pump replica's larger up segment driven from the smaller segment's gate line | pump_match (bench cp, schematic) |
 | band_search_reversed | reuna | the band search's comparison reversed | logic_bench |
 | bank_switch_half | bank | bit 3's switch drawn with four fingers instead of eight | LVS of the drawn bank |
 
-The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own rows bandwidth_mid_low and phase_margin_mid. These hold the part of each row that is met, every band at mid-range vtune, and fail CI if it is ever missed.
+The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own row filter_phase_margin of bench filter, which takes about a CPU-minute a corner. The bench trims the bias, reads the oscillator's gain from two static points of the loaded tank at band 8, 50 mV either side of vt_hold, takes the varactors' load from the bank alone driven at that swing, measures R, C1 and C2 from the filter's impedance and the pump's currents at code 01, and runs the loop model. One `signoff sim` of it at each corner gave 66.0, 68.3 and 64.9 degrees at tt, ss_hot and ff_cold, and 49.2 degrees at tt with the fault. The own rows bandwidth_mid_low and phase_margin_mid (every band at mid-range vtune, bench blocks) still hold the part of each specification row that is met, and fail CI if it is ever missed.
 
-The bench osc figures of the oscillator, on the extracted bank, from the same CI run of 474ea3b, are the following:
+Bench osc trims as a two-run bracket around the lowest code that it expects at the corner (amp_ok at that code, none one code lower), with the full search only where the bracket fails, and reads each code one logic clock after a step down from the code above, as its earlier staircase of all 32 codes did. Its figures, on the extracted bank, from one `signoff sim` of the bracket deck at each corner, are the following:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | lowest bias code with amp_ok, band 8 | 9 | 19 | 0 |
 | codes above it (row amplitude_margin, at least 2) | 22 | 12 | 31 |
 | stress, largest terminal or gate-to-bulk voltage at the top code (row oscillator_stress, at most 1.89 V) | 1.80 V | 1.71 V | 1.89 V |
-| core current at the trimmed code | 0.76 mA | 1.13 mA | 0.59 mA |
-| secondary amplitude, code 0 to 31 | 0.45 to 1.32 V | 0.11 to 0.87 V | 0.87 to 1.78 V |
-| frequency drift from 1.71 to 1.89 V, codes frozen | 12.7 MHz | 11.1 MHz | 19.7 MHz |
+| core power at the run code, one above the lowest | 1.42 mW | 1.98 mW | 1.18 mW |
+| frequency drift from 1.71 to 1.89 V, codes and vtune frozen | -31.1 MHz | -26.1 MHz | -27.0 MHz |
+| ngspice time of the bench, one thread | 1.55 min | 1.36 min | 1.19 min |
 
 The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin 504 ohm and A0 2.29), the impulse sensitivity function from 20 charge kicks and the pump's noise over its 0.40 ns reset overlap are in `doc/phase_noise_tt.png`, from `make noise` on the schematic bank; it was not rerun with the extracted bank. Every jitter figure is an estimate.
 
@@ -117,8 +117,8 @@ On a fresh machine two commands do the whole set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make` | runs the closed loop (bench loop) and bench blocks at tt, then draws `doc/tuning_tt.png` and `doc/lock_tt.png` (about 50 minutes: in a fresh clone on a loaded 8-core machine the loop bench took 38 minutes, and bench blocks takes 8 to 17) |
-| `make test` | the unit tests of the project's own measurement code, then `make layout`, `signoff run signoff/bank.toml` and `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
+| `make` | installs the Python packages, runs the closed loop (bench loop) and bench blocks at tt, draws `doc/tuning_tt.png` and `doc/lock_tt.png`, and prints the rows that missed; a missed row does not stop it, and only a bench that cannot run does (13.5 minutes and 23.9 CPU-minutes in a fresh clone of eb55abf with an empty HOME, on 8 cores with two other benches running beside it) |
+| `make test` | installs the Python packages, runs the unit tests of the project's own measurement code, then `make layout`, `signoff run signoff/bank.toml` and `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
 
 Other targets:
 
@@ -143,7 +143,7 @@ Other targets:
 | `layout/` | `bank.tcl`, the Magic script that draws the bank, and `render.py`, which draws its picture |
 | `flow/` | the controller's OpenROAD flow script, its configuration and SDC, and its user guide (`flow/README.md`) |
 | `model/` | `loop.py`, the loop model with its noise budget; `rnm/`, the real-number models, their parameter files and user guide |
-| `bench/` | an ngspice testbench a block, `blocks.py` (bench blocks, loop and loop_full), `tank.py`, `pump.py`, `pump_fit.py`, `noise.py`, `rnm.py`, `logic.py` and the logic testbench, and the measurement code `pll_measure.py` |
+| `bench/` | an ngspice testbench a block, `blocks.py` (bench blocks, loop and loop_full), `tank.py` (trim brackets, static points and tuning of the loaded tank), `pump.py`, `filter.py`, `pump_fit.py`, `noise.py`, `rnm.py`, `logic.py` and the logic testbench, and the measurement code `pll_measure.py` |
 | `signoff/` | `reuna.toml` and `bank.toml`, the locked `reuna.limits.toml` and `bank.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement code and the models, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its generator `datasheet.py`, the integration notes, the crossed corners, the design review table, design failures and plots |
