@@ -124,5 +124,8 @@ if failed = 0
 else
   echo "ampdet bench incomplete: $&failed measures failed"
 end
+
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 .endc
 .end

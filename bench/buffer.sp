@@ -195,6 +195,9 @@ else
   echo "a measure found nothing"
   echo "duty_pct = failed"
 end
+
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 .endc
 
 .end

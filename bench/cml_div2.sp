@@ -151,5 +151,8 @@ echo "div16_current_at_2g5_ua = $id16"
 echo "input_cap_ff = $cin_ff"
 echo "min_amp_v = $amin"
 echo "off_current_ua = $&ioff"
+
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 .endc
 .end

@@ -220,5 +220,8 @@ alter ven = 0
 op
 let ioff = -i(vsup)*1e6
 echo "supply_off_ua = $&ioff"
+
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 .endc
 .end

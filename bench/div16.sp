@@ -115,5 +115,8 @@ echo "ref_div_ratio = $&ref_ratio"
 echo "ref_div_duty_pct = $&ref_duty"
 echo "ref_div_current_ua = $&iref_ua"
 echo "ref_div_hold_droop_mv = $&droop"
+
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 .endc
 .end

@@ -516,8 +516,8 @@ let drift = (fhigh - flow)*1000
 echo "supply_drift_mhz = $&drift"
 echo "meas_failures = $&nbad"
 
-* CPU time of the whole run, read by bench/osc_cpu.py
-rusage totalcputime
+* CPU time of the whole run
+shell python3 $ROOT/bench/ngspice_cpu.py
 echo "osc bench: done"
 .endc
 .end

@@ -38,7 +38,7 @@ The bank is the one drawn block. `layout/bank.tcl` places the kit's generated de
 
 ## Results
 
-Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures come from `.ci/run` in a fresh clone of commit 474ea3b (CI run of 2026-12-21, about 60 minutes on an 8-core machine). The run of the commit before, b4ed0ee, gave the same figures except model_agreement, which reached 20.05% at ff_cold before the model's tuning curve gained two probes beside the lock point. The column "schematic bank" gives the figure of the same row before the bank was drawn (fresh-clone CI run of a259a59), where it moved.
+Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures come from `.ci/run` in a fresh clone of commit cdc9efd (CI run of 2026-12-22, 20.6 minutes on 8 cores). Against the CI run of 474ea3b, the rows of bench pump and bench loop moved, because their oscillator points became static points of the loaded tank and the pump's lock runs are now placed either side of zero charge (`doc/failures.md`, CI time and landings); every other figure is the same to the printed digits. The column "schematic bank" gives the figure of the same row before the bank was drawn (fresh-clone CI run of a259a59), where it moved.
 
 | Row | Limit | tt | ss_hot | ff_cold | Schematic bank, worst | Bench, source |
 |---|---|---|---|---|---|---|
@@ -51,14 +51,15 @@ Every figure below names the bench that made it and its source. The bank is draw
 | phase_margin, every band | at least 55 degrees | **26.2** | **54.1** | **38.2** | 54.6 | blocks, model |
 | bandwidth_mid_low, every band at mid-range vtune (own row) | at least 2 MHz | 2.23 | 2.04 | 2.42 | | blocks, model |
 | phase_margin_mid, every band at mid-range vtune (own row) | at least 55 degrees | 61.0 | 64.6 | 56.1 | | blocks, model |
+| filter_phase_margin, band 8 at vt_hold (own row) | at least 55 degrees | 66.0 | 68.3 | 64.9 | | filter, model |
 | cold_start, reset to lock flag | at most 20 us | 14.23 | 14.79 | 14.60 | 14.66 | blocks, model with the RTL |
-| reference_spur (stretch -45) | at most -42 dBc | -70.9 | -77.3 | -67.9 | -65.4 | pump, extracted bank |
-| static_phase_error, 10 samples at tt | at most 50 ps | **9.0 to 60.1** | | | 60.1 | pump, extracted bank |
+| reference_spur (stretch -45) | at most -42 dBc | -70.1 | -79.4 | -67.0 | -65.4 | pump, extracted bank |
+| static_phase_error, 10 samples at tt | at most 50 ps | **8.5 to 51.6** | | | 60.1 | pump, extracted bank |
 | duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | 50.00 | buffer, extracted bank |
 | duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.89 to 50.72 | | | 49.47 | buffer, extracted bank |
 | power in lock, buffer and logic included (stretch 20) | at most 36 mW | 11.51 | 11.33 | 11.98 | 11.47 | loop, transistor run plus the logic's estimate |
-| lock_typical, lock_every_corner | at most 50 ps | 25.8 | 27.6 | 22.9 | 28.2 | loop, settling run |
-| model_agreement, first ten cycles | at most 20% of the step | 7.4 | 6.3 | 16.6 | 10.2 | loop, model against transistors |
+| lock_typical, lock_every_corner | at most 50 ps | 25.9 | 27.5 | 23.4 | 28.2 | loop, settling run |
+| model_agreement, first ten cycles | at most 20% of the step | 4.2 | 4.1 | 10.4 | 10.2 | loop, model against transistors |
 | logic_bench, failed checks | 0 | 0 (6 listed misses) | | | | logic, model with the RTL |
 | logic_reset, unknown outputs | 0 | 0 | | | | logic, Icarus |
 | logic_route, route violations | 0 | 0 | | | | flow, routed controller |
@@ -67,17 +68,17 @@ Every figure below names the bench that made it and its source. The bank is draw
 | amplitude_margin (own row) | at least 2 codes | 22 | 12 | 31 | 16 | osc, extracted bank |
 | bank_overlap, code step over the varactors' swing | at most 1 | 0.431 | 0.385 | 0.474 | 0.285 (bench bank on the schematic) | bank, extracted bank |
 
-Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The drawn bank adds 13 to 21 fF to the tank, so the coils were scaled by 0.922 to re-centre it, and its varactor nodes cut the varactors' swing by a fifth. The fine range left above vt_hold (39 to 43 MHz in the worst band) is now smaller than the band search's 52 MHz residual, so a residual at the top end leaves the loop on the varactors' flat top, which sets bandwidth_low and phase_margin (design review B2). The same shrinking makes six drift cases of the logic bench listed misses (drift_hold). The spur is at pump code 01, with -70.2, -74.8 and -67.4 dBc as the worst of the four codes. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
+Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The drawn bank adds 13 to 21 fF to the tank, so the coils were scaled by 0.922 to re-centre it, and its varactor nodes cut the varactors' swing by a fifth. The fine range left above vt_hold (39 to 43 MHz in the worst band) is now smaller than the band search's 52 MHz residual, so a residual at the top end leaves the loop on the varactors' flat top, which sets bandwidth_low and phase_margin (design review B2). The same shrinking makes six drift cases of the logic bench listed misses (drift_hold). The spur is at pump code 01, with -69.0 dBc at tt as the worst of the four codes. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
 
-The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok rising and staying high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok.
+The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok rising and staying high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok, as a two-run bracket around the code it expects at the corner. It finds the band and the lock vtune from static points of the loaded tank (vtune and codes held at DC, 16 ns each), so the operating point settles the varactor bodies before the first cycle.
 
 | Corner | Bias code | Band, pump code | vtune at 5.0 GHz | Kvco beside the lock point | Varactor load | Transistor run, first to tenth error | Drift, last 32 cycles | Bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 7, 01 | 0.886 V | 223 MHz/V | 143 fF | 274 to 102 ps | 0.2 ps | 26.9 min |
-| ss_hot | 22 | 3, 01 | 0.931 V | 224 MHz/V | 147 fF | 274 to 114 ps | 1.8 ps | 26.1 min |
-| ff_cold | 1 | 10, 01 | 0.643 V | 243 MHz/V | 191 fF | 275 to 129 ps | 0.0 ps | 27.9 min |
+| tt | 11 | 7, 01 | 0.893 V | 224 MHz/V | 142 fF | 274 to 90 ps | 0.2 ps | 11.7 min |
+| ss_hot | 22 | 3, 01 | 0.936 V | 225 MHz/V | 147 fF | 274 to 105 ps | 1.7 ps | 11.6 min |
+| ff_cold | 1 | 10, 01 | 0.652 V | 244 MHz/V | 189 fF | 275 to 109 ps | 0.0 ps | 12.1 min |
 
-These come from the same CI run of 474ea3b. The analog power at tt is 10.21 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
+These come from the same CI run of cdc9efd. The static points read the loaded tank about 1.2 MHz below the whole top at the same vtune, so the preset vtune sits 5 to 9 mV above the whole-top probes' of the CI run of 474ea3b, and the tenth error of the transistor run is 9 to 20 ps smaller. The analog power at tt is 10.21 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
 
 The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. It was run once, before the bank was drawn, for 1.2 us at tt: its worst error over the last 32 cycles was 2.3 ps, with 0.4 ps of drift, against that tree's settling run of 17.6 ps, and the loop deck took 64.2 minutes of one core. It has not been run with the extracted bank.
 
@@ -108,6 +109,26 @@ Bench osc trims as a two-run bracket around the lowest code that it expects at t
 | ngspice time of the bench, one thread | 1.55 min | 1.36 min | 1.19 min |
 
 The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin 504 ohm and A0 2.29), the impulse sensitivity function from 20 charge kicks and the pump's noise over its 0.40 ns reset overlap are in `doc/phase_noise_tt.png`, from `make noise` on the schematic bank; it was not rerun with the extracted bank. Every jitter figure is an estimate.
+
+## CI time
+
+CI runs `.ci/run`, which installs what it needs and runs `make test`, and prints its wall minutes, its CPU minutes (user and system time of every process it started) and the number of cores as its last lines. The plan's budget is 160 CPU-minutes in all, split by bench, and at most 35 minutes of wall time on 8 quiet cores. The fresh-clone `.ci/run` of cdc9efd (CI=true, an empty HOME, 8 cores and no other work) took 20.6 minutes and 142.3 CPU-minutes, by GNU time around the script, because that commit's closing lines printed 0.0 CPU-minutes (the shell's `times` ran in a subshell there). The spec check took 18.1 minutes and the faults 2.2.
+
+Every bench that runs several simulations prints `cpu_minutes` beside `bench_minutes`, and the ngspice decks print their own run's CPU time from `bench/ngspice_cpu.py`. A bench starts at most a quarter of the cores in parallel runs of its own, and one on two cores, because the sign-off tool already runs one bench a core. The load still reached 12 on 8 cores in that run, and a bench measured alone takes about a fifth less CPU than beside the others.
+
+| Bench | CPU-minutes, CI run of cdc9efd | Budget line | Alone, one `signoff sim` at tt |
+|---|---|---|---|
+| blocks | 10.5, 9.8, 11.2 at tt, ss_hot, ff_cold | 14 a corner | 8.3 |
+| loop | 16.2, 16.2, 16.8 | 18 a corner | 13.1 |
+| pump, corner runs | 3.3, 3.4, 3.3 (**over**) | 3 a corner | 2.4 |
+| pump, ten samples at tt | 0.55 to 0.82 each, 6.8 in all | 1.2 a sample | |
+| osc | at most 3.1, 2.8, 2.5 (its own elapsed time, one thread) | 3 a corner | 1.4 |
+| filter | 1.3, 1.3, 1.1 | none: paid for by the cuts in blocks and loop | |
+| logic and flow | 2.0 and 7.6 (**over**) | 8 | |
+| ampdet, cml_div2, div16, cp, buffer | not printed in that run; about 18 from their runs alone (ampdet 1.1 a run at two temperatures, buffer 0.6 a run in 13 runs) (**over**) | 8 in all | |
+| faults, bank sign-off, unit tests, layout | the rest, under 8 | 10 and 1 | |
+
+Three lines are over and stand in `signoff/pending` (cpu_budget_lines), while the total and the wall time are inside the budget.
 
 ## Set-up
 
