@@ -112,7 +112,7 @@ The oscillator's phase noise, the book's noise factor F (5.36 dB at tt, with Rin
 
 ## CI time
 
-CI runs `.ci/run`, which installs what it needs and runs `make test`, and prints its wall minutes, its CPU minutes (user and system time of every process it started) and the number of cores as its last lines. The plan's budget is 160 CPU-minutes in all, split by bench, and at most 35 minutes of wall time on 8 quiet cores. The fresh-clone `.ci/run` of cdc9efd (CI=true, an empty HOME, 8 cores and no other work) took 20.6 minutes and 142.3 CPU-minutes, by GNU time around the script, because that commit's closing lines printed 0.0 CPU-minutes (the shell's `times` ran in a subshell there). The spec check took 18.1 minutes and the faults 2.2.
+CI runs `.ci/run`, which installs what it needs and runs `make test`, and prints its wall minutes, its CPU minutes (user and system time of every process it started) and the number of cores as its last lines. The plan's budget is 160 CPU-minutes in all, split by bench, and at most 35 minutes of wall time on 8 quiet cores. The fresh-clone `.ci/run` of cdc9efd (CI=true, an empty HOME, 8 cores and no other work) took 20.6 minutes and 142.3 CPU-minutes, by GNU time around the script, because that commit's closing lines printed 0.0 CPU-minutes (the shell's `times` ran in a subshell there). The spec check took 18.1 minutes and the faults 2.2. The next commit's fresh-clone `.ci/run`, of 0458d7e as the landing runs it, printed 18.6 wall minutes and 126.3 CPU-minutes on 8 cores in its own closing lines.
 
 Every bench that runs several simulations prints `cpu_minutes` beside `bench_minutes`, and the ngspice decks print their own run's CPU time from `bench/ngspice_cpu.py`. A bench starts at most a quarter of the cores in parallel runs of its own, and one on two cores, because the sign-off tool already runs one bench a core. The load still reached 12 on 8 cores in that run, and a bench measured alone takes about a fifth less CPU than beside the others.
 
