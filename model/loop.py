@@ -25,6 +25,11 @@ class Loop:
     c2: float = 0.25e-12      # F
     delay: float = 3.2e-9     # s, half a reference period
 
+    def __post_init__(self):
+        # Refuse a gain that is not positive, since its magnitude would read as a stable loop on a fold.
+        if not self.kvco > 0:
+            raise ValueError(f"oscillator gain {self.kvco / 1e6:.1f} MHz/V is not positive, so the loop does not close")
+
     def filter(self, s):
         series = self.c1 * self.c2 / (self.c1 + self.c2)
         return (1 + s * self.resistor * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.resistor * series))
@@ -192,34 +197,81 @@ def judge(loop):
         return 0.0, 0.0
 
 
+def check_window(window, supply):
+    """A vtune window as (low, high), refused unless 0 <= low < high <= supply."""
+    try:
+        low, high = (float(value) for value in window)
+    except (TypeError, ValueError):
+        raise ValueError(f"the vtune window {window!r} is not a pair of numbers") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0 <= low < high <= supply):
+        raise ValueError(f"the vtune window {low} to {high} V is not a window inside 0 to {supply} V")
+    return low, high
+
+
+def check_loads(loads, bands):
+    """Each band's whole vtune load in farads, refused where a band is missing or a load is not a positive number."""
+    missing = [band for band in bands if band not in loads]
+    if missing:
+        raise ValueError(f"the vtune loads lack band {', '.join(str(band) for band in missing)}")
+    checked = {}
+    for band in bands:
+        try:
+            farads = float(loads[band])
+        except (TypeError, ValueError):
+            raise ValueError(f"the vtune load of band {band} is not a number: {loads[band]!r}") from None
+        if not (math.isfinite(farads) and 0 < farads < 1e-9):
+            raise ValueError(f"the vtune load of band {band}, {farads!r} F, is not a sane capacitance")
+        checked[band] = farads
+    return checked
+
+
 def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TARGET_HZ, window=WINDOW,
-              divide=32, reference=REFERENCE_HZ):
+              divide=32, reference=REFERENCE_HZ, loads=None, supply=1.8):
     """Closed-loop bandwidth and phase margin at mid-range vtune in every band, and at the lock point and
-    both ends of the search residual in every band that reaches the target inside the window."""
-    names = ["r_ohm", "c1_f", "c2_f", "c_vtune_f"]
+    both ends of the search residual in every band that reaches the target inside the window.
+
+    loads maps each band to its whole vtune load in farads (varactor and pump), added to C2. Without it
+    every band takes loop_filter["c_vtune_f"]. A point whose gain is zero or negative lies on a fold, where
+    the loop pushes vtune away from lock, so it reads zero bandwidth and zero phase margin and is marked.
+    A band whose curve ends inside the window is searched and railed only over its measured span, and the
+    result lists it under "clipped"."""
+    names = ["r_ohm", "c1_f", "c2_f"] + ([] if loads is not None else ["c_vtune_f"])
     missing = [name for name in names if name not in loop_filter]
     if missing:
         raise ValueError(f"the filter lacks {', '.join(missing)}")
     if not tuning:
         raise ValueError("no tuning curves")
+    window = check_window(window, supply)
+    if loads is not None:
+        loads = check_loads(loads, sorted(tuning))
     middle = (window[0] + window[1]) / 2
     table = []
+    clipped = {}
     for band in sorted(tuning):
         curve = Curve(tuning[band])
         current = pump_current(icp, band)
+        load = loads[band] if loads is not None else float(loop_filter["c_vtune_f"])
+
+        # keep the search on the measured curve
+        span = (max(window[0], curve.vtune[0]), min(window[1], curve.vtune[-1]))
+        if not span[0] <= middle <= span[1]:
+            raise ValueError(f"band {band}'s curve covers {curve.vtune[0]} to {curve.vtune[-1]} V, "
+                             f"not the window's middle {middle:.4f} V")
+        if span != window:
+            clipped[band] = span
 
         # list the points of this band
         points = [("mid", middle, True)]
-        lock = curve.solve(target, vt_hold, window)
+        lock = curve.solve(target, vt_hold, span)
         if lock is not None:
             points.append(("lock", lock, True))
             held = curve.frequency(vt_hold)
             for name, offset in (("residual_low", residual[0]), ("residual_high", residual[1])):
-                vtune = curve.solve(held + offset, vt_hold, window)
+                vtune = curve.solve(held + offset, vt_hold, span)
                 if vtune is None:
                     # Judge the loop at the window end that it rails against, since the residual
                     # lies beyond the fine range.
-                    ends = [window[0], window[1]]
+                    ends = [span[0], span[1]]
                     vtune = min(ends, key=lambda end: abs(curve.frequency(end) - held - offset))
                     points.append((name, vtune, False))
                 else:
@@ -228,12 +280,16 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
         # judge each point
         for name, vtune, reached in points:
             kvco = curve.gain(vtune)
-            loop = Loop(icp=current, kvco=abs(kvco), divide=divide, resistor=loop_filter["r_ohm"],
-                        c1=loop_filter["c1_f"], c2=loop_filter["c2_f"] + loop_filter["c_vtune_f"], delay=0.5 / reference)
-            hertz, margin = judge(loop)
-            table.append({"band": band, "point": name, "vtune_v": vtune, "reached": reached,
+            fold = not kvco > 0
+            if fold:
+                hertz, margin = 0.0, 0.0
+            else:
+                loop = Loop(icp=current, kvco=kvco, divide=divide, resistor=loop_filter["r_ohm"],
+                            c1=loop_filter["c1_f"], c2=loop_filter["c2_f"] + load, delay=0.5 / reference)
+                hertz, margin = judge(loop)
+            table.append({"band": band, "point": name, "vtune_v": vtune, "reached": reached, "fold": fold,
                           "frequency_hz": curve.frequency(vtune), "kvco_hz_per_v": kvco, "icp_a": current,
-                          "bandwidth_hz": hertz, "phase_margin_deg": margin})
+                          "c_vtune_f": load, "bandwidth_hz": hertz, "phase_margin_deg": margin})
 
     # take the worst of each part and of both
     parts = {}
@@ -248,6 +304,7 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
             "narrowest": min(rows, key=lambda row: row["bandwidth_hz"]),
             "widest": max(rows, key=lambda row: row["bandwidth_hz"]),
             "least_margin": min(rows, key=lambda row: row["phase_margin_deg"]),
+            "folds": sum(row["fold"] for row in rows),
         }
     if "lock" not in parts:
         raise ValueError(f"no band reaches {target / 1e9:g} GHz inside vtune {window[0]} to {window[1]} V")
@@ -255,43 +312,84 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
         "model_bandwidth_min_mhz": min(part["bandwidth_min_mhz"] for part in parts.values()),
         "model_bandwidth_max_mhz": max(part["bandwidth_max_mhz"] for part in parts.values()),
         "model_phase_margin_deg": min(part["phase_margin_deg"] for part in parts.values()),
+        "window_v": window,
+        "clipped": clipped,
         "parts": parts,
         "table": table,
     }
 
 
-def fits_rows(fits, icp_code=0, **options):
-    """band_rows from a corner's fits, the pump at one code or a code for each band."""
-    for key in ("tuning", "icp", "filter", "vt_hold_v"):
+def fits_rows(fits, icp_code=0, scalar_load=False, **options):
+    """band_rows from a corner's fits, the pump at one code or a code for each band.
+
+    The window is the comparators' measured thresholds, fits["vt_low_v"] to fits["vt_high_v"], and must lie
+    inside 0 to fits["vdd"]. Each band takes its whole vtune load from fits["c_vtune_by_band"] ({band: F}),
+    which must hold every band of the tuning curves. Fits without it, such as the parameter files and the
+    loop bench's fits, are refused unless scalar_load is true, and then every band takes filter c_vtune_f."""
+    for key in ("tuning", "icp", "filter", "vt_hold_v", "vt_low_v", "vt_high_v", "vdd"):
         if key not in fits:
             raise ValueError(f"the fits lack {key}")
+    if "window" in options or "loads" in options or "supply" in options:
+        raise ValueError("fits_rows takes the window, the loads and the supply from the fits")
+    try:
+        supply = float(fits["vdd"])
+    except (TypeError, ValueError):
+        raise ValueError(f"the fits' supply {fits['vdd']!r} is not a number") from None
+    if not (math.isfinite(supply) and supply > 0):
+        raise ValueError(f"the fits' supply {supply} V is not positive")
+    window = check_window((fits["vt_low_v"], fits["vt_high_v"]), supply)
+
+    # take each band's load, or the scalar where the caller asks for it
+    if "c_vtune_by_band" in fits:
+        loads = check_loads(fits["c_vtune_by_band"], sorted(fits["tuning"]))
+    elif scalar_load:
+        loads = None
+    else:
+        raise ValueError("the fits carry no vtune load per band (c_vtune_by_band); "
+                         "pass scalar_load to use filter c_vtune_f in every band")
+
     if isinstance(icp_code, dict):
         icp = {band: fits["icp"][code] for band, code in icp_code.items()}
     else:
         icp = fits["icp"][icp_code]
-    return band_rows(fits["tuning"], icp, fits["filter"], fits["vt_hold_v"], **options)
+    return band_rows(fits["tuning"], icp, fits["filter"], fits["vt_hold_v"], window=window, loads=loads,
+                     supply=supply, **options)
 
 
 def loop_at(fits, row, icp_code=0, divide=32, reference=REFERENCE_HZ):
-    """The loop of one row of band_rows, with the pump at a code of the fits."""
+    """The loop of one row of band_rows, with the pump at a code of the fits and the row's own vtune load."""
     if "filter" not in fits or "icp" not in fits:
         raise ValueError("the fits lack the filter or the pump currents")
     if icp_code not in fits["icp"]:
         raise ValueError(f"the fits hold no pump current for code {icp_code}")
+    if "c_vtune_f" not in row:
+        raise ValueError("the row carries no vtune load")
     network = fits["filter"]
-    return Loop(icp=pump_current(fits["icp"][icp_code], row["band"]), kvco=abs(row["kvco_hz_per_v"]), divide=divide,
-                resistor=network["r_ohm"], c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"],
+    return Loop(icp=pump_current(fits["icp"][icp_code], row["band"]), kvco=row["kvco_hz_per_v"], divide=divide,
+                resistor=network["r_ohm"], c1=network["c1_f"], c2=network["c2_f"] + row["c_vtune_f"],
                 delay=0.5 / reference)
 
 
 def print_rows(rows, out=print, figures=True):
     """Each band's points, then the worst of each part and of both, then the figure lines."""
-    out("band point          vtune_v  f_ghz    kvco_mhz_v  icp_ua  bw_mhz  pm_deg")
+    window = rows.get("window_v", WINDOW)
+    out(f"vtune window {window[0]:.4f} to {window[1]:.4f} V")
+    spans = {}
+    for band, span in sorted(rows.get("clipped", {}).items()):
+        spans.setdefault(span, []).append(str(band))
+    for span, bands in spans.items():
+        out(f"curves measured over {span[0]:.4f} to {span[1]:.4f} V only, judged there: band {', '.join(bands)}")
+    out("band point          vtune_v  f_ghz    kvco_mhz_v  icp_ua  load_ff  bw_mhz  pm_deg")
     for row in rows["table"]:
-        note = "" if row["reached"] else "  outside fine range, judged at the window end"
+        notes = []
+        if row.get("fold"):
+            notes.append(f"fold, gain {row['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
+        if not row["reached"]:
+            notes.append("outside fine range, judged at the window end")
+        note = "".join(f"  {text}" for text in notes)
         out(f"{row['band']:4d} {row['point']:<14s} {row['vtune_v']:7.3f}  {row['frequency_hz'] / 1e9:7.4f}  "
-            f"{row['kvco_hz_per_v'] / 1e6:10.1f}  {row['icp_a'] * 1e6:6.1f}  {row['bandwidth_hz'] / 1e6:6.3f}  "
-            f"{row['phase_margin_deg']:6.2f}{note}")
+            f"{row['kvco_hz_per_v'] / 1e6:10.1f}  {row['icp_a'] * 1e6:6.1f}  {row['c_vtune_f'] * 1e15:7.1f}  "
+            f"{row['bandwidth_hz'] / 1e6:6.3f}  {row['phase_margin_deg']:6.2f}{note}")
     for part, title in (("mid", "every band at mid-range vtune"), ("lock", "bands reaching the target, lock and residual ends")):
         if part not in rows["parts"]:
             continue
@@ -299,7 +397,8 @@ def print_rows(rows, out=print, figures=True):
         out(f"{title}: bandwidth {worst['bandwidth_min_mhz']:.3f} (band {worst['narrowest']['band']} "
             f"{worst['narrowest']['point']}) to {worst['bandwidth_max_mhz']:.3f} MHz (band {worst['widest']['band']} "
             f"{worst['widest']['point']}), phase margin {worst['phase_margin_deg']:.2f} deg "
-            f"(band {worst['least_margin']['band']} {worst['least_margin']['point']})")
+            f"(band {worst['least_margin']['band']} {worst['least_margin']['point']})"
+            + (f", {worst['folds']} points on a fold" if worst.get("folds") else ""))
     for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
         if figures:
             out(f"{name} = {rows[name]:.4g}")
@@ -564,17 +663,45 @@ def read_tuning(path):
 
 def bands_command(arguments):
     parser = argparse.ArgumentParser(prog="loop.py bands", description="bandwidth and phase margin over every band")
-    parser.add_argument("tuning", help="file of band, vtune (V) and frequency (Hz) lines")
-    parser.add_argument("--vt-hold", type=float, required=True, help="vtune held during the band search, V")
+    parser.add_argument("tuning", nargs="?", help="file of band, vtune (V) and frequency (Hz) lines")
+    parser.add_argument("--params", help="a model parameter file, read in place of the tuning file and the options below")
+    parser.add_argument("--icp-code", type=int, default=0, help="pump code of every band with --params")
+    parser.add_argument("--vt-hold", type=float, help="vtune held during the band search, V")
     parser.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
     parser.add_argument("--resistor", type=float, default=16e3)
     parser.add_argument("--c1", type=float, default=15e-12)
     parser.add_argument("--c2", type=float, default=0.25e-12)
     parser.add_argument("--c-vtune", type=float, default=0.2e-12, help="varactor and pump capacitance on vtune, F")
+    parser.add_argument("--window", type=float, nargs=2, default=WINDOW, metavar=("LOW", "HIGH"),
+                        help="vtune window, V")
     options = parser.parse_args(arguments)
+
+    # read a parameter file with its own window and one load for every band
+    if options.params:
+        if options.tuning:
+            parser.error("give a tuning file or --params, not both")
+        sys.path.insert(0, str(Path(__file__).resolve().parent / "rnm"))
+        import params
+        try:
+            fits = params.read_params(options.params)
+        except params.ParamsError as error:
+            raise ValueError(str(error)) from None
+        print(f"loop.py bands: {options.params}, pump code {options.icp_code}, vt_hold {fits['vt_hold_v']:.3f} V",
+              flush=True)
+        if "c_vtune_by_band" not in fits:
+            print(f"the file holds one vtune load, {fits['filter']['c_vtune_f'] * 1e15:.1f} fF, taken in every band",
+                  flush=True)
+        if options.icp_code not in fits["icp"]:
+            raise ValueError(f"the file holds no pump current for code {options.icp_code}")
+        print_rows(fits_rows(fits, options.icp_code, scalar_load=True))
+        return
+
+    # read a tuning file with the filter from the options
+    if not options.tuning or options.vt_hold is None:
+        parser.error("give a tuning file with --vt-hold, or --params")
     print(f"loop.py bands: {options.tuning}, Icp {options.icp * 1e6:.1f} uA, vt_hold {options.vt_hold:.3f} V", flush=True)
     network = {"r_ohm": options.resistor, "c1_f": options.c1, "c2_f": options.c2, "c_vtune_f": options.c_vtune}
-    print_rows(band_rows(read_tuning(options.tuning), options.icp, network, options.vt_hold))
+    print_rows(band_rows(read_tuning(options.tuning), options.icp, network, options.vt_hold, window=options.window))
 
 
 def plot_command(arguments):
@@ -623,7 +750,10 @@ def main():
     parser.add_argument("--c1", type=float, default=15e-12)
     parser.add_argument("--c2", type=float, default=0.25e-12, help="C2 plus the varactor and pump capacitance on vtune")
     options = parser.parse_args()
-    loop = Loop(icp=options.icp, kvco=abs(options.kvco), resistor=options.resistor, c1=options.c1, c2=options.c2)
+    try:
+        loop = Loop(icp=options.icp, kvco=options.kvco, resistor=options.resistor, c1=options.c1, c2=options.c2)
+    except ValueError as error:
+        sys.exit(f"loop.py: {error}")
     print(f"crossover_mhz = {crossover(loop) / 1e6:.3f}")
     print(f"bandwidth_mhz = {bandwidth(loop) / 1e6:.3f}")
     print(f"phase_margin_deg = {phase_margin(loop):.2f}")
