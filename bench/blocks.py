@@ -319,7 +319,7 @@ def load_capacitance(corner, band, vtune, state):
     text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"])
     wave = simulate(corner, "load", text, ["vtune", "ivt"])
     farads = ramp_load(wave["time"], wave["ivt"])
-    print(f"  varactor load: {farads * 1e15:.1f} fF on vtune at {vtune:.3f} V", flush=True)
+    print(f"  varactor load: {farads * 1e15:.1f} fF on vtune at {vtune:.3f} V, band {band}", flush=True)
     return farads
 
 
@@ -542,7 +542,10 @@ def run_blocks(corner):
     import tank
 
     trim = trimmed(corner)
+    before = cpu_minutes()
     tuning = tank.tuning(corner, corner["bias"])
+    tuning_minutes = cpu_minutes() - before
+    loads = band_loads(corner, tuning["states"])
     with ThreadPoolExecutor(workers(2)) as pool:
         pumping = pool.submit(pump_fit.pump_fit, corner)
         drift, startup_fit = drift_probes(corner, max(1, workers(3) - 1))
@@ -553,17 +556,25 @@ def run_blocks(corner):
         "f_low_ghz": tuning["f_low_ghz"],
         "f_high_ghz": tuning["f_high_ghz"],
         "band_overlap_mhz": tuning["band_overlap_mhz"],
+        "band_step_min_mhz": tuning["band_step_min_mhz"],
+        "band_step_max_mhz": tuning["band_step_max_mhz"],
         "fine_below_mhz": tuning["fine_below_mhz"],
         "fine_above_mhz": tuning["fine_above_mhz"],
+        "search_residual_low_mhz": tuning["residual_hz"][0] / 1e6,
+        "search_residual_high_mhz": tuning["residual_hz"][1] / 1e6,
+        "tuning_confirm_mhz": tuning["tuning_confirm_mhz"],
+        "tuning_cpu_minutes": tuning_minutes,
         "vt_hold_v": tuning["vt_hold_v"],
-        "varactor_load_ff": tuning["c_vtune_f"] * 1e15,
+        "varactor_load_ff": loads[tank.TRIM_BAND] * 1e15,
+        "varactor_load_min_ff": min(loads.values()) * 1e15,
+        "varactor_load_max_ff": max(loads.values()) * 1e15,
         "supply_drift_mhz_per_v": drift["supply_drift_hz_per_v"] / 1e6,
         "temp_drift_khz_per_c": drift["temp_drift_hz_per_c"] / 1e3,
     }
-    fitted = fits.block_fits(corner, trim, tuning, pump, drift, startup_fit)
+    fitted = fits.block_fits(corner, trim, tuning, loads, pump, drift, startup_fit)
 
     # loop rows over every band
-    rows = loop_model.fits_rows(fitted, {band: pump_code(band) for band in range(16)})
+    rows = loop_model.fits_rows(fitted, {band: pump_code(band) for band in range(16)}, residual=tuning["residual_hz"])
     loop_model.print_rows(rows, figures=False)
     for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
         figures[name] = rows[name]
@@ -574,7 +585,8 @@ def run_blocks(corner):
     lock = min((row for row in rows["table"] if row["point"] == "lock"),
                key=lambda row: abs(row["vtune_v"] - tuning["vt_hold_v"]))
     state = {"band": lock["band"], "bias_code": corner["bias"], "vtune": lock["vtune_v"], "icp_code": pump_code(lock["band"])}
-    jitter = loop_model.jitter(lock_loop(fitted, lock), noise.noise_inputs(corner, state))
+    jitter = loop_model.jitter(loop_model.loop_at(fitted, lock, pump_code(lock["band"])),
+                               noise.noise_inputs(corner, state))
     figures["model_jitter_ps"] = jitter["jitter_ps"]
     for source, value in jitter["by_source"].items():
         figures[f"jitter_{source}_ps"] = value
@@ -594,13 +606,26 @@ def run_blocks(corner):
     return figures
 
 
+def band_loads(corner, states):
+    """Varactor load on vtune in every band, the bank swung as the band's vt_hold point swings.
+
+    Each band's load deck runs in a folder of its own, since every load deck writes under one name.
+    """
+    bands = sorted(states)
+    folder = Path(corner["folder"])
+    with ThreadPoolExecutor(workers(len(bands))) as pool:
+        loads = pool.map(lambda band: load_capacitance(dict(corner, folder=folder / f"load_b{band}"), band,
+                                                       states[band]["vtune"], states[band]), bands)
+        return dict(zip(bands, loads))
+
+
 def lock_loop(fitted, row):
     """The loop model at one row of the band table: its Kvco, its band's pump current and the measured filter."""
     import loop as loop_model
 
     up, down = fitted["icp"][pump_code(row["band"])]
     network = fitted["filter"]
-    return loop_model.Loop(icp=(up + down) / 2, kvco=abs(row["kvco_hz_per_v"]), resistor=network["r_ohm"],
+    return loop_model.Loop(icp=(up + down) / 2, kvco=row["kvco_hz_per_v"], resistor=network["r_ohm"],
                            c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"])
 
 

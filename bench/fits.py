@@ -34,9 +34,19 @@ def common(corner, trim, pump, vt_hold, c_vtune):
     }
 
 
-def block_fits(corner, trim, tuning, pump, drift, start):
-    """Every fitted parameter of one corner from bench blocks' own runs."""
-    fits = common(corner, trim, pump, tuning["vt_hold_v"], tuning["c_vtune_f"])
+def block_fits(corner, trim, tuning, loads, pump, drift, start, scalar_band=8):
+    """Every fitted parameter of one corner from bench blocks' own runs.
+
+    loads holds each band's varactor load on vtune; the scalar load of the real-number models is the one of
+    the trim band, and each band's whole load adds the pump's part as the scalar does.
+    """
+    if sorted(loads) != list(range(BANDS)):
+        raise ValueError(f"varactor loads of bands {sorted(loads)}, every one of {BANDS} needed")
+    for band, farads in loads.items():
+        if not 0 < farads < 1e-12:
+            raise ValueError(f"varactor load of band {band} is {farads} F")
+    fits = common(corner, trim, pump, tuning["vt_hold_v"], loads[scalar_band])
+    fits["c_vtune_by_band"] = {band: farads + pump["c_vtune_f"] for band, farads in sorted(loads.items())}
     fits["tuning"] = tuning["curves"]
     fits.update(drift)
     fits.update(start)

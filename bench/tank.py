@@ -22,20 +22,19 @@ TIME_STEP = 4e-12
 LOGIC_PERIOD = 12.8e-9
 VTUNE_LOW = 0.4
 VTUNE_HIGH = 1.4
-START = 6e-9
-BAND_SETTLE = 2e-9
-RAMP = 10e-9
-TARGETS = tuple(round(VTUNE_LOW + 0.1 * step, 2) for step in range(11))
-RAMP_WINDOW = 0.05
-RAMP_OVERRUN = 0.08
 CLOCK_DELAY = 11e-9
 TRIM_STOP = CLOCK_DELAY + LOGIC_PERIOD + 2e-9
-TUNING_RUNS = 2
-STEP_AT = 24e-9
-STEP_SIZE = 0.05
-STEP_STOP = 44e-9
 STATIC_STOP = 16e-9
 STATIC_READ = 12e-9
+HOLD_SPAN = 0.12
+# a tuning point fits the settling tail of its frequency, so a 12 ns run reads the settled value
+TUNING_STOP = 12e-9
+TUNING_READ = 6e-9
+CONFIRM_STOP = 3 * TUNING_STOP
+CONFIRM_READ = 2 * TUNING_STOP
+TAIL_LIMIT = 5e6
+# the band search counts halved feedback over 192 halved reference cycles, so one count is 26.04 MHz
+COUNT_HZ = 32 * 156.25e6 / 192
 # lowest code with amp_ok on the loaded tank at band 8, from the fresh-clone CI run of 474ea3b
 EXPECTED_LOWEST = {"tt": 10, "ss_hot": 21, "ff_cold": 0}
 
@@ -162,33 +161,6 @@ def level_at(time, value, moment):
     return float(np.interp(moment, time, value))
 
 
-def period_means(time, value, rises):
-    """Mean of value over each period between successive rising crossings, which removes ripple at the oscillation."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    area = np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
-    ends = np.interp(rises, time, area)
-    return np.diff(ends) / np.diff(rises)
-
-
-def curve_from_ramp(time, differential, vtune, start, stop, targets, half_width=RAMP_WINDOW):
-    """(vtune, Hz) at each target vtune along a ramp, from a straight line through the periods within half_width."""
-    rises = rising_edges(time, differential)
-    middles, hertz = (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
-    volts = period_means(time, vtune, rises)
-    inside = (middles >= start) & (middles <= stop)
-    middles, hertz, volts = middles[inside], hertz[inside], volts[inside]
-    if middles.size < 2:
-        raise MeasureError(f"no whole periods on the ramp from {start:.3e} to {stop:.3e} s")
-    curve = []
-    for target in targets:
-        near = np.abs(volts - target) <= half_width
-        if near.sum() < 3:
-            raise MeasureError(f"only {near.sum()} periods within {half_width} V of vtune {target:.2f} V")
-        slope, offset = np.polyfit(volts[near] - target, hertz[near], 1)
-        curve.append((float(target), float(offset)))
-    return curve
-
-
 def check_curves(curves):
     if not curves:
         raise MeasureError("no tuning curves")
@@ -256,21 +228,6 @@ def gain_window(curves, vt_hold, span=0.3):
     if not slopes:
         raise MeasureError(f"no curve points within {span} V of vt_hold {vt_hold:.3f} V")
     return min(slopes), max(slopes)
-
-
-def step_capacitance(time, current, step, at, stop, window=3e-9):
-    """Capacitance from the charge that a voltage step draws, each charge level averaged over window to drop the ripple.
-
-    No leakage is taken off, because the varactor gates draw none and the charge before the step wanders by
-    about a femtocoulomb, which a slope fitted there would stretch over the whole settling time.
-    """
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    before = (time >= at - window) & (time < at)
-    after = (time >= stop - window) & (time <= stop)
-    if before.sum() < 10 or after.sum() < 10 or step == 0:
-        raise MeasureError("too few samples around the step to take the capacitance from")
-    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
-    return float((np.mean(charge[after]) - np.mean(charge[before])) / step)
 
 
 # trim
@@ -358,11 +315,13 @@ def trim(corner, expected=None):
 
 # static points
 
-def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP):
+def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP, read_from=STATIC_READ,
+                 tail=False):
     """Frequency and swing of the loaded tank with vtune and the codes at DC, read once the amplitude has settled.
 
     Give vtune in volts, or above_hold to set it that far from vt_hold at the operating point. The operating
     point settles the varactor bodies and vt_hold before the first cycle, so the point has no sweep direction.
+    With tail, the frequency is the end value of its settling tail rather than the mean after read_from.
     """
     if (vtune is None) == (above_hold is None):
         raise ValueError("give exactly one of vtune and above_hold")
@@ -384,7 +343,9 @@ def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, sto
     saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)"]
     text = deck(corner, f"static point, band {band}", body, saves, stop, name, before)
     wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold"])
-    found = static_figures(wave)
+    found = static_figures(wave, read_from)
+    if tail:
+        found["hertz"] = settled_frequency(wave["time"], wave["s1"] - wave["s2"], read_from)
     print(f"  {name}: band {band}, vtune {found['vtune']:.3f} V, {found['hertz'] / 1e9:.4f} GHz, "
           f"{found['amplitude']:.3f} V", flush=True)
     return found
@@ -413,83 +374,112 @@ def static_figures(wave, read_from=STATIC_READ):
 
 # tuning
 
-def tuning_run(corner, bias_code, bands, name):
-    """One run that ramps vtune up and down across each band in turn."""
-    vdd = corner["vdd"]
-    low, high = VTUNE_LOW - RAMP_OVERRUN, VTUNE_HIGH + RAMP_OVERRUN
-    steps, ramp = [], [(0.0, low)]
-    moment = START
-    level = low
-    segments = []
+def settled_frequency(time, differential, read_from):
+    """Frequency that the oscillation settles to, the end value of an exponential fitted to its periods.
+
+    The varactor bodies and bank nodes follow the growing swing behind their resistors, so the frequency
+    creeps for several nanoseconds after the amplitude has grown; fitting that tail lets a short run give the
+    settled value. A tail that would move the frequency by more than TAIL_LIMIT is refused as unsettled.
+    """
+    time, differential = np.asarray(time, float), np.asarray(differential, float)
+    rises = rising_edges(time, differential)
+    rises = rises[rises >= read_from]
+    if rises.size < 12:
+        raise MeasureError(f"only {rises.size} rising crossings after {read_from:.3e} s, twelve needed")
+    middles = (rises[1:] + rises[:-1]) / 2 - rises[0]
+    hertz = 1 / np.diff(rises)
+    best = None
+    for constant in np.geomspace(0.3e-9, 8e-9, 120):
+        basis = np.vstack([np.ones_like(middles), np.exp(-middles / constant)]).T
+        coefficients = np.linalg.lstsq(basis, hertz, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - hertz) ** 2))
+        if best is None or error < best[0]:
+            best = (error, coefficients)
+    settled = float(best[1][0])
+    last = float((rises.size - 1) / (rises[-1] - rises[0]))
+    if not np.isfinite(settled) or abs(settled - last) > TAIL_LIMIT:
+        raise MeasureError(f"the frequency is not settling: the tail ends at {settled / 1e6:.1f} MHz "
+                           f"against a mean of {last / 1e6:.1f} MHz")
+    return settled
+
+
+def tuning_point(corner, band, bias_code, name, where, stop=TUNING_STOP, read_from=TUNING_READ, tail=True):
+    """One tuning point as a static point of its own, where is a vtune in volts or ("hold", offset)."""
+    place = {"above_hold": where[1]} if isinstance(where, tuple) else {"vtune": where}
+    return static_point(corner, band, bias_code, name, stop=stop, read_from=read_from, tail=tail, **place)
+
+
+def tuning_points():
+    """Five points a band: both window ends, vt_hold and a step either side of it."""
+    return [VTUNE_LOW, ("hold", -HOLD_SPAN), ("hold", 0.0), ("hold", HOLD_SPAN), VTUNE_HIGH]
+
+
+def hold_steps(at_hold):
+    """Signed step in Hz from each code to the next at vt_hold, positive where the higher code runs slower."""
+    bands = sorted(at_hold)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise MeasureError(f"bands {bands} are not two or more adjacent codes")
     for band in bands:
-        steps.append((moment - BAND_SETTLE if band != bands[0] else 0.0, band))
-        other = high if level == low else low
-        ramp += [(moment, level), (moment + RAMP, other)]
-        segments.append((band, moment, moment + RAMP))
-        level = other
-        moment += RAMP + BAND_SETTLE
-    stop = moment - BAND_SETTLE
-    points = " ".join(f"{when:.4e} {value:g}" for when, value in ramp)
-    body = [
-        *loaded_tank(vdd),
-        "",
-        "* codes through 1 kohm",
-        *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
-        *code_sources("band", 4, steps, vdd),
-        "",
-        "* vtune ramps through 300 ohm",
-        f"vvt vt_src 0 pwl({points})",
-        "rvt vt_src vtune 300",
-        f".ic v(vtune)={low}",
-    ]
-    saves = ["v(s1)", "v(s2)", "v(vtune)", "i(vsense)", "v(vt_hold)"]
-    text = deck(corner, f"tuning of bands {bands[0]} to {bands[-1]}", body, saves, stop, name)
-    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "ivtune", "vt_hold"])
-    differential = wave["s1"] - wave["s2"]
-    curves = {}
-    for band, start, end in segments:
-        curves[band] = curve_from_ramp(wave["time"], differential, wave["vtune"], start, end, TARGETS)
-    return curves, wave, segments
+        if not np.isfinite(at_hold[band]) or at_hold[band] <= 0:
+            raise MeasureError(f"band {band} has a bad frequency at vt_hold: {at_hold[band]}")
+    return {band: at_hold[band] - at_hold[band + 1] for band in bands[:-1]}
 
 
-def capacitance_run(corner, bias_code, vt_hold):
-    """Charge that a 50 mV step of vtune at vt_hold draws into the bank, band 8, over the settling of the body nodes."""
-    vdd = corner["vdd"]
-    body = [
-        *loaded_tank(vdd),
-        "",
-        "* codes through 1 kohm",
-        *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
-        *code_sources("band", 4, [(0.0, TRIM_BAND)], vdd),
-        "",
-        "* vtune from vt_hold through 1 kohm, then a step",
-        f"vstep vt_step 0 pwl(0 {vt_hold:.5f} {STEP_AT:.4e} {vt_hold:.5f} {STEP_AT + 100e-12:.4e} {vt_hold + STEP_SIZE:.5f})",
-        "rstep vt_step vtune 1k",
-        f".ic v(vtune)={vt_hold:.5f}",
-    ]
-    name = "capacitance"
-    saves = ["v(vtune)", "i(vsense)"]
-    text = deck(corner, "varactor load on vtune", body, saves, STEP_STOP, name)
-    wave = simulate(corner, name, text, ["vtune", "ivtune"])
-    return step_capacitance(wave["time"], wave["ivtune"], STEP_SIZE, STEP_AT, STEP_STOP)
+def search_residual(steps, count=COUNT_HZ):
+    """Worst offset in Hz of the kept band at vt_hold from the target, below and above it.
+
+    The search keeps whichever bracketing code counted nearer the target, so the kept band lies at most half
+    its step to the neighbour plus one count from the target. A band kept above the target leaves the loop
+    to pull it down across half the step to the slower code, and one kept below across half the step to the
+    faster code; a step of the wrong sign still spaces the two codes, so its size is taken.
+    """
+    if not steps:
+        raise MeasureError("no steps between codes")
+    sizes = [abs(step) for step in steps.values()]
+    if not all(np.isfinite(sizes)):
+        raise MeasureError(f"a step between codes is not a number: {steps}")
+    worst = max(sizes) / 2 + count
+    return -worst, worst
+
+
+def confirm(corner, bias_code, points):
+    """Largest difference in Hz between the short runs and runs three times longer at the smallest swings."""
+    chosen = sorted(points, key=lambda item: item[2]["amplitude"])[:2]
+    with ThreadPoolExecutor(workers(len(chosen))) as pool:
+        long_runs = list(pool.map(lambda index: tuning_point(corner, chosen[index][0], bias_code, f"confirm{index}",
+                                                             chosen[index][1], CONFIRM_STOP, CONFIRM_READ, False),
+                                  range(len(chosen))))
+    differences = []
+    for (band, where, short), settled in zip(chosen, long_runs):
+        differences.append(settled["hertz"] - short["hertz"])
+        print(f"  confirmation: band {band}, {short['amplitude']:.3f} V, {short['hertz'] / 1e9:.5f} GHz short, "
+              f"{settled['hertz'] / 1e9:.5f} GHz over {CONFIRM_STOP * 1e9:.0f} ns", flush=True)
+    return max(differences, key=abs)
 
 
 def tuning(corner, bias_code):
-    """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, fine range and gain."""
-    groups = [list(range(BAND_COUNT))[index::TUNING_RUNS] for index in range(TUNING_RUNS)]
-    with ThreadPoolExecutor(workers(TUNING_RUNS)) as pool:
-        runs = [pool.submit(tuning_run, corner, bias_code, group, f"tuning{index}") for index, group in enumerate(groups)]
-        results = [run.result() for run in runs]
-    curves = {}
-    for found, _, _ in results:
-        curves.update(found)
-    curves = dict(sorted(curves.items()))
+    """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, steps, fine range and gain."""
+    print("  tuning: five static points a band, each from its own operating point with the band fixed, "
+          "so no point has a sweep direction", flush=True)
+    wanted = tuning_points()
+    jobs = [(band, index) for band in range(BAND_COUNT) for index in range(len(wanted))]
+    with ThreadPoolExecutor(workers(len(jobs))) as pool:
+        measured = list(pool.map(lambda job: tuning_point(corner, job[0], bias_code, f"tuning_b{job[0]}_p{job[1]}",
+                                                          wanted[job[1]]), jobs))
+    found = {band: [point for (owner, _), point in zip(jobs, measured) if owner == band] for band in range(BAND_COUNT)}
+    curves = {band: sorted((point["vtune"], point["hertz"]) for point in points) for band, points in found.items()}
+    hold = wanted.index(("hold", 0.0))
+    states = {band: points[hold] for band, points in found.items()}
+    vt_hold = states[TRIM_BAND]["vt_hold"]
 
-    # vt_hold as the bias block gives it with the tank running
-    wave = next(wave for found, wave, _ in results if TRIM_BAND in found)
-    vt_hold = float(np.median(wave["vt_hold"][wave["time"] > START]))
-    capacitance = capacitance_run(corner, bias_code, vt_hold)
-
+    everything = [(band, where, point) for band, points in found.items() for where, point in zip(wanted, points)]
+    confirmation = confirm(corner, bias_code, everything)
+    steps = hold_steps({band: state["hertz"] for band, state in states.items()})
+    residual = search_residual(steps)
+    print("  steps at vt_hold, code to code (MHz): " + " ".join(f"{step / 1e6:.1f}" for step in steps.values()),
+          flush=True)
+    print(f"  search residual: {residual[0] / 1e6:.1f} to {residual[1] / 1e6:+.1f} MHz, half the largest step "
+          f"and one count of {COUNT_HZ / 1e6:.2f} MHz", flush=True)
     low, high = coverage(curves)
     below, above = fine_range(curves, vt_hold)
     slowest, fastest = gain_window(curves, vt_hold)
@@ -502,9 +492,14 @@ def tuning(corner, bias_code):
         "band_overlap_mhz": band_overlap(curves) / 1e6,
         "vt_hold_v": vt_hold,
         "curves": curves,
+        "states": states,
+        "steps": steps,
+        "band_step_min_mhz": min(steps.values()) / 1e6,
+        "band_step_max_mhz": max(steps.values()) / 1e6,
+        "residual_hz": residual,
+        "tuning_confirm_mhz": confirmation / 1e6,
         "fine_below_mhz": below / 1e6,
         "fine_above_mhz": above / 1e6,
-        "c_vtune_f": capacitance,
         "kvco_min_mhz_per_v": slowest / 1e6,
         "kvco_max_mhz_per_v": fastest / 1e6,
         "lock_band": lock_band,

@@ -330,6 +330,120 @@ extracted bank through bench bank and bench blocks at the three corners, not by 
      - The follower's gate divider moved from 0.78 to 0.77 VDD, which lowers the swing at every code.
      - Row oscillator_stress at every corner (bench osc).
 
+Review of the built specification
+---------------------------------
+
+Once every row of the specification had a bench, the built design was reviewed again by reading its
+benches, netlists, parameter files and run logs, with a few runs of its own. Each finding and what was done
+about it is listed below. H3, H4 and H7 are mended with the controller and the crossed corners, and H5 with
+the tracking path, each in its own later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - Bench blocks took each band's curve from a 10 ns vtune ramp, up for some bands and down for others.
+       The varactor bodies (40 kohm and about 100 fF) lagged the ramp by up to 0.25 V, about 48 MHz, so the
+       committed parameters showed the bank non-monotonic at vt_hold and steps of 77 to 122 MHz at codes
+       3 to 4, 7 to 8 and 11 to 12, where bench bank gives 1.0 to 1.2 LSB. At tt band 7 the static probe
+       gave 0.886 V and 223 MHz/V for the lock, the ramp curve 0.821 V and 189 MHz/V.
+     - Each band's curve is five static points of the loaded tank (0.4 V, vt_hold - 0.12 V, vt_hold,
+       vt_hold + 0.12 V and 1.4 V), each a 12 ns run from its own operating point with the band fixed, its
+       frequency the end value of a tail fitted from 6 ns. A point has no sweep direction, so both
+       directions and the settling after a band change are met by construction, and the bench prints so.
+       Once a corner the two smallest-amplitude points run 36 ns, read from 24 ns. The bench prints the
+       steps at vt_hold, the fine range on each side, the search residual (half the largest step plus one
+       count of 26.04 MHz) and the varactor load of every band.
+     - Bench blocks at every corner: rows tuning_low, tuning_high, band_overlap, bandwidth_low and
+       phase_margin, and the figures band_step_min_mhz, band_step_max_mhz, search_residual_low_mhz,
+       search_residual_high_mhz and tuning_confirm_mhz. The real-number models' parameters are not
+       refitted yet (pending params_refit), and the slow_cold crossing has not been run again (pending
+       corner_crossings).
+   * - H2
+     - serious
+     - Each secondary half carried a resistance of omega L over 10 for its own inductance alone, leaving
+       out the mutual term. The whole winding is 6.09 nH (191 ohm at 5 GHz) against 12.02 ohm, so the
+       secondary's Q was 15.9, and 20.8 at -40 C, over the 10 to 12 that the specification allows.
+     - Tried: 7.97 ohm a half gives Q 12 on the whole winding. With it no bias code gave amp_ok at
+       ss_hot (code 31 at 0.696 V, rising only 0.012 V a code at the top), and the lowest passing code at tt
+       rose from 9 to 15. The coil keeps its earlier value until the oscillator is re-centred for the
+       lower Q.
+     - Not mended yet (pending coil_q). The Q 10 margin at ss_hot, the amplitude over drift and
+       the noise budget are run again with the re-centred oscillator.
+   * - H3
+     - serious
+     - A 50 ns stop of the reference inside a band-search window made that window read 194 counts for 190.
+       Band 8 was kept 50 MHz off the target and lock and cal_done still rose, since the watchdog in the
+       feedback domain needs 77 ns. A 200 ns stop ended the search one band off and failed calibration.
+     - A window during which clk_logic paused is thrown away and counted again, and the event is flagged.
+     - Not mended yet. It is mended with the controller's other holes, with a logic-bench case at more
+       than one stop length.
+   * - H4
+     - serious
+     - Recal written while locked with hold set dropped lock, forced band 8 and bias 31, pulled vtune to
+       vt_hold and waited in the start state as long as hold stayed set, while the integration guide says
+       that hold blocks recalibration.
+     - Recal is refused or deferred while hold is set, and hold keeps the codes and vtune.
+     - Not mended yet. It is mended with the controller's other holes, with a logic-bench case.
+   * - H5
+     - serious
+     - With the codes frozen the tank drifts -0.59 to -0.64 MHz/C and -129 to -166 MHz/V. Calibrated cold
+       at 1.71 V and heated to 125 C at 1.89 V it needs 136 MHz more, on top of the search residual, against
+       about 65 MHz of fine range on each side.
+     - The tracking path of the plan (architecture, Tracking path): window comparators on vtune, an 8-bit
+       tracking DAC with a switched RC output, a tracking varactor in the bank and controller steps.
+     - Not built yet (pending drift_hold). It comes with the tracking path.
+   * - H6
+     - serious
+     - Bench pump's ten samples at tt spread over about 28 ps, and its sample without mismatch sat within
+       -8.6 to +6.1 ps over vtune, while the settled loop at tt sat at +25.8 ps with no mismatch, so one of
+       the two benches did not drive the detector as the loop does.
+     - The benches were compared edge by edge at the detector pins. Bench pump's feedback edge is the
+       top's to 0.1 ps (208 ps rise), while the settling run's behavioural feedback, a tanh through
+       300 ohm, rises in 114 ps and passes the detector's input buffer 18 ps sooner, so that run settles
+       about 19 ps late at the pins. Bench pump is right, and the whole loop on transistors at tt settles
+       within 5.4 ps. The settling run is to take its feedback edge from a kit TSPC cell as bench pump
+       does. The random part is not reduced yet.
+     - Pending static_phase_error and settling_fidelity. Bench loop_full at tt (README, Closed
+       loop).
+   * - H7
+     - serious
+     - At ff, 1.71 V and 125 C the trim starts at code 31 and puts 1.946 V on a core device at every
+       calibration, and the lvt hold switch leaks 15.3 uA into vtune, so hold cannot keep the frequency.
+     - Start the trim where no corner overstresses, or cap the top code by the DAC current, and a hold
+       switch that leaks under 100 nA at that crossing.
+     - Not mended yet (pending corner_crossings). It is mended with the crossed corners, each as an own
+       row judged at its crossing by ``make crossings``.
+   * - H8
+     - minor
+     - The loop model judged a point on a fold with the magnitude of Kvco, so a negative gain read as a
+       stable loop (ff_cold's 1.17 MHz and 38.2 degrees came from -42 and -39 MHz/V). Its vtune window was
+       0.4 to 1.4 V while vt_high trips at 1.2975 V at ss_hot, and it used band 8's varactor load in every
+       band. The loop bench's logic power (1.31 mW from Yosys) was under the routed report's 3.08 mW.
+       rtl/README.md quoted an older run, a dead feedback with amp_ok high ended with reason band end, and
+       ties in the nearer-code rule always went to the faster code.
+     - The model fails a point of zero or negative gain (its bandwidth and margin read zero and the
+       band table marks the fold), takes its window from the comparator thresholds that bench blocks
+       measures at the corner, and gives each band its own varactor load. The power row, the failure
+       reason, the tie rule and rtl/README.md are not mended yet.
+     - Bench blocks' band table at every corner and the loop model's tests. Pending
+       power_clock_tree. The controller's parts are mended with the controller's holes.
+   * - H9
+     - serious
+     - ``make`` in a fresh clone with an empty HOME ran bench loop and bench blocks, then stopped with
+       make's Error 1 after 74 minutes because the sign-off tool exits non-zero on a missed row, so the
+       plots were never drawn.
+     - ``make`` runs every step to its end and draws the plots whatever rows miss, lists the missed rows,
+       and stops only where a bench could not run (its table holds a row that was not measured, or none).
+     - ``make`` in a fresh clone with an empty HOME (13.5 minutes, README, Commands).
+
 Review of the CPU budget
 ------------------------
 
@@ -362,10 +476,8 @@ against it by reading, at the measured costs. Every bar on CI time is now read a
        CPU-minutes a corner against the tuning line's 10.
      - Each tuning point is its own static run from its own DC operating point, with no direction; one
        run three times longer at the two smallest-amplitude points confirms the settling once a corner.
-     - Partly built: ``tank.static_point`` is that run, and bench loop, bench pump and bench filter take
-       every oscillator point from it. Bench blocks' tuning curves still come from ramps; the static
-       tuning and its confirmation figure come with the settled tuning curves (rows tuning_low,
-       tuning_high, band_overlap).
+     - Bench blocks' tuning curves, five static points a band with the confirmation figure
+       tuning_confirm_mhz, and every oscillator point of bench loop, pump and filter.
    * - P3
      - serious
      - Bandwidth and phase margin at the tracking window's edges in every band need local slopes and a
@@ -373,8 +485,9 @@ against it by reading, at the measured costs. Every bar on CI time is now read a
      - Five static points a band give the curve and its local slopes, and each band's varactor load comes
        from the bank-only load deck driven at the swing of its static point; both are checked once against
        direct runs by a make target outside CI.
-     - Partly built: the bank-only load deck at a static point's swing serves bench loop and bench filter.
-       The five points a band and the check target come with the tracking path's window-edge rows.
+     - Partly built: bench blocks takes five static points a band and each band's varactor load from
+       the bank-only load deck. The window-edge rows come with the tracking path, and the make target
+       that checks slopes and loads against direct runs is not built yet.
    * - P4
      - serious
      - A five- or six-run search for the lowest code with amp_ok in every trim puts bench osc at about 17

@@ -86,3 +86,50 @@ def test_ramp_load_refuses_bad_runs():
     print("currents that do not match the times")
     with pytest.raises(MeasureError):
         blocks.ramp_load(time, current[:-5])
+
+
+def block_parts():
+    corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
+    trim = {"code": 11, "codes": {10: 0.6, 11: 0.65, 9: 0.55}}
+    pump = {"icp": {0: (100e-6, 100e-6)}, "filter": {"r_ohm": 2e3, "c1_f": 15e-12, "c2_f": 0.25e-12},
+            "c_vtune_f": 40e-15, "vt_low_v": 0.39, "vt_high_v": 1.37, "pfd_window_s": 5e-10, "overlap_s": 4e-10}
+    tuning = {"vt_hold_v": 0.79, "curves": {band: [(0.4, 5.2e9 - band * 2e7), (1.4, 5.3e9 - band * 2e7)]
+                                            for band in range(16)}}
+    return corner, trim, tuning, pump
+
+
+def test_each_band_carries_its_own_vtune_load():
+    import fits
+
+    corner, trim, tuning, pump = block_parts()
+    loads = {band: (100 + 5 * band) * 1e-15 for band in range(16)}
+    fitted = fits.block_fits(corner, trim, tuning, loads, pump, {}, {})
+    print("band 3's whole load is its 115 fF of varactor and the pump's 40 fF")
+    assert fitted["c_vtune_by_band"][3] == pytest.approx(155e-15)
+    assert fitted["c_vtune_by_band"][15] == pytest.approx(215e-15)
+    print("the scalar for the real-number models is band 8's, pump included")
+    assert fitted["filter"]["c_vtune_f"] == pytest.approx(180e-15)
+
+
+@pytest.mark.parametrize("bad", [{band: 1e-13 for band in range(15)}, {**{band: 1e-13 for band in range(16)}, 4: -1e-15},
+                                 {**{band: 1e-13 for band in range(16)}, 4: float("nan")}])
+def test_missing_or_garbled_band_loads_fail(bad):
+    import fits
+
+    corner, trim, tuning, pump = block_parts()
+    with pytest.raises(ValueError):
+        fits.block_fits(corner, trim, tuning, bad, pump, {}, {})
+
+
+def test_band_loads_read_each_band_at_its_own_point(monkeypatch):
+    seen = []
+
+    def fake_load(corner, band, vtune, state):
+        seen.append((band, vtune, corner["folder"].name))
+        return state["amplitude"] * 1e-13
+
+    monkeypatch.setattr(blocks, "load_capacitance", fake_load)
+    states = {band: {"vtune": 0.7 + band / 100, "amplitude": 1 + band} for band in (2, 0, 1)}
+    assert blocks.band_loads({"folder": Path("run")}, states) == pytest.approx({0: 1e-13, 1: 2e-13, 2: 3e-13})
+    assert sorted(seen) == [(0, 0.7, "load_b0"), (1, 0.71, "load_b1"), (2, 0.72, "load_b2")]
+

@@ -14,16 +14,10 @@ GAIN = 150e6
 CENTRE = 5.0e9
 
 
-def chirp(gain=GAIN, low=0.35, high=1.45, span=15e-9, step=1e-12, amplitude=1.0):
-    """A sine whose frequency follows a straight tuning line while vtune ramps linearly."""
-    time = np.arange(0, span, step)
-    vtune = low + (high - low) * time / span
-    hertz = CENTRE + gain * (vtune - 0.9)
-    phase = 2 * np.pi * np.cumsum(hertz) * step
-    return time, amplitude * np.sin(phase), vtune
+POINTS = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
 
 
-def line(offset, gain=GAIN, points=tank.TARGETS):
+def line(offset, gain=GAIN, points=POINTS):
     return [(volts, CENTRE + offset + gain * (volts - 0.9)) for volts in points]
 
 
@@ -44,28 +38,6 @@ def test_amplitude_is_half_the_peak_to_peak():
     assert tank.amplitude(time, 0.8 * np.sin(2 * np.pi * 5e9 * time) + 0.3, 1e-9, 3e-9) == pytest.approx(0.8, rel=1e-3)
     with pytest.raises(MeasureError):
         tank.amplitude(time, time, 5e-9, 6e-9)
-
-
-@pytest.mark.parametrize("gain", [GAIN, -GAIN, 2 * GAIN])
-def test_curve_from_a_ramp(gain):
-    time, value, vtune = chirp(gain)
-    curve = tank.curve_from_ramp(time, value, vtune, 0.0, time[-1], tank.TARGETS)
-    assert [volts for volts, _ in curve] == list(tank.TARGETS)
-    for volts, hertz in curve:
-        assert hertz == pytest.approx(CENTRE + gain * (volts - 0.9), abs=0.5e6)
-
-
-def test_curve_ignores_ripple_on_vtune():
-    time, value, vtune = chirp()
-    rippled = vtune + 0.03 * np.sin(2 * np.pi * 2 * CENTRE * time)
-    for volts, hertz in tank.curve_from_ramp(time, value, rippled, 0.0, time[-1], tank.TARGETS):
-        assert hertz == pytest.approx(CENTRE + GAIN * (volts - 0.9), abs=1e6)
-
-
-def test_curve_beyond_the_ramp_fails():
-    time, value, vtune = chirp(low=0.5, high=1.3)
-    with pytest.raises(MeasureError):
-        tank.curve_from_ramp(time, value, vtune, 0.0, time[-1], tank.TARGETS)
 
 
 def test_coverage_and_overlap_in_either_order():
@@ -119,16 +91,6 @@ def test_gain_window_picks_both_ends_in_either_order():
 def test_garbled_curves_fail(bad):
     with pytest.raises(MeasureError):
         tank.coverage(bad)
-
-
-def test_step_capacitance_ignores_ripple():
-    time = np.arange(0, 30e-9, 1e-12)
-    charge = 150e-15 * 0.05 / (1 + np.exp(-(time - 12e-9) / 0.5e-9))
-    current = np.gradient(charge, time) + 30e-6 * np.sin(2 * np.pi * 10e9 * time)
-    assert tank.step_capacitance(time, current, 0.05, 10e-9, 29e-9) == pytest.approx(150e-15, rel=0.02)
-    assert tank.step_capacitance(time, -current, -0.05, 10e-9, 29e-9) == pytest.approx(150e-15, rel=0.02)
-    with pytest.raises(MeasureError):
-        tank.step_capacitance(time, current, 0.05, 40e-9, 50e-9)
 
 
 @pytest.mark.parametrize("threshold, chosen", [(13, 14), (0, 1), (1, 2), (31, 31)])
@@ -215,3 +177,106 @@ def test_code_sources_step_each_bit():
     assert lines[0].startswith("vb0 b0_src 0 pwl(0.0000e+00 1.8 5.0000e-09 1.8 5.1000e-09 0)")
     assert lines[2].startswith("vb1 b1_src 0 pwl(0.0000e+00 0 5.0000e-09 0 5.1000e-09 1.8)")
     assert lines[1] == "rb0 b0_src b0 1k"
+
+
+def settling_wave(final=4.9e9, creep=10e6, constant=2e-9, span=10e-9, step=1e-12):
+    """An oscillation whose frequency creeps up to its final value with one time constant."""
+    time = np.arange(0, span, step)
+    hertz = final - creep * np.exp(-time / constant)
+    return time, np.sin(2 * np.pi * np.cumsum(hertz) * step)
+
+
+def test_settled_frequency_is_the_end_of_the_tail():
+    print("a 10 MHz creep with a 2 ns constant, read from 4 ns of a 10 ns run")
+    time, value = settling_wave()
+    assert tank.settled_frequency(time, value, 4e-9) == pytest.approx(4.9e9, abs=0.1e6)
+    print("the plain mean over the same span lies short of it")
+    rises = tank.rising_edges(time, value)
+    rises = rises[rises >= 4e-9]
+    assert (rises.size - 1) / (rises[-1] - rises[0]) < 4.9e9 - 0.3e6
+    print("a tail falling from above")
+    time, value = settling_wave(creep=-10e6)
+    assert tank.settled_frequency(time, value, 4e-9) == pytest.approx(4.9e9, abs=0.1e6)
+
+
+def test_settled_frequency_of_a_steady_tone():
+    time = np.arange(0, 10e-9, 1e-12)
+    value = np.sin(2 * np.pi * 5.2e9 * time)
+    assert tank.settled_frequency(time, value, 4e-9) == pytest.approx(5.2e9, abs=0.05e6)
+
+
+def test_an_unsettled_or_short_oscillation_fails():
+    print("a creep of 200 MHz that has not ended")
+    time, value = settling_wave(creep=200e6, constant=6e-9)
+    with pytest.raises(MeasureError):
+        tank.settled_frequency(time, value, 4e-9)
+    print("too few cycles after the read start")
+    time, value = settling_wave()
+    with pytest.raises(MeasureError):
+        tank.settled_frequency(time, value, 9e-9)
+    print("no oscillation")
+    with pytest.raises(MeasureError):
+        tank.settled_frequency(time, np.zeros_like(time), 4e-9)
+
+
+def test_tuning_points_hold_both_ends_and_vt_hold():
+    points = tank.tuning_points()
+    assert points[0] == tank.VTUNE_LOW and points[-1] == tank.VTUNE_HIGH
+    assert [where for where in points if isinstance(where, tuple)] == [("hold", -0.12), ("hold", 0.0), ("hold", 0.12)]
+
+
+def test_hold_steps_are_signed():
+    print("codes 0 to 3 at 5.2, 5.1, 5.12 and 4.9 GHz")
+    steps = tank.hold_steps({0: 5.2e9, 1: 5.1e9, 2: 5.12e9, 3: 4.9e9})
+    assert steps == pytest.approx({0: 100e6, 1: -20e6, 2: 220e6})
+    assert tank.hold_steps({1: 5.1e9, 0: 5.2e9}) == pytest.approx({0: 100e6})
+
+
+@pytest.mark.parametrize("bad", [{}, {0: 5e9}, {0: 5e9, 2: 4.9e9}, {0: 5e9, 1: float("nan")}, {0: 5e9, 1: -1.0}])
+def test_garbled_hold_frequencies_fail(bad):
+    with pytest.raises(MeasureError):
+        tank.hold_steps(bad)
+
+
+def test_search_residual_is_half_the_largest_step_and_a_count():
+    assert tank.COUNT_HZ == pytest.approx(26.04e6, abs=0.01e6)
+    print("steps of 60 and 100 MHz in either order")
+    for steps in ({0: 60e6, 1: 100e6}, {0: 100e6, 1: 60e6}):
+        low, high = tank.search_residual(steps)
+        assert (low, high) == pytest.approx((-(50e6 + tank.COUNT_HZ), 50e6 + tank.COUNT_HZ))
+    print("a step of the wrong sign still spaces the codes")
+    assert tank.search_residual({0: -100e6, 1: 60e6})[1] == pytest.approx(50e6 + tank.COUNT_HZ)
+
+
+@pytest.mark.parametrize("bad", [{}, {0: float("nan")}])
+def test_garbled_steps_fail(bad):
+    with pytest.raises(MeasureError):
+        tank.search_residual(bad)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_confirmation_takes_the_two_smallest_swings_and_the_largest_difference(monkeypatch, order):
+    shifts = {3: 0.05e6, 12: -0.15e6}
+    points = [(3, ("hold", 0.0), {"amplitude": 0.5, "hertz": 5.0e9}),
+              (7, 0.4, {"amplitude": 0.9, "hertz": 5.1e9}),
+              (12, 1.4, {"amplitude": 0.45, "hertz": 4.8e9})][::order]
+
+    names = []
+
+    def fake_point(corner, band, bias_code, name, where, stop, read_from, tail):
+        assert stop == tank.CONFIRM_STOP and not tail
+        names.append(name)
+        short = next(point for owner, _, point in points if owner == band)
+        return {"hertz": short["hertz"] + shifts[band]}
+
+    monkeypatch.setattr(tank, "tuning_point", fake_point)
+    assert tank.confirm({}, 10, points) == pytest.approx(-0.15e6)
+    assert len(set(names)) == 2
+
+
+def test_two_confirmations_in_one_band_run_apart(monkeypatch):
+    points = [(15, 0.4, {"amplitude": 0.64, "hertz": 4.55e9}), (15, ("hold", -0.12), {"amplitude": 0.65, "hertz": 4.6e9})]
+    names = []
+    monkeypatch.setattr(tank, "tuning_point", lambda *args: names.append(args[3]) or {"hertz": 4.6e9})
+    tank.confirm({}, 10, points)
+    assert len(set(names)) == 2

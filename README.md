@@ -38,21 +38,21 @@ The bank is the one drawn block. `layout/bank.tcl` places the kit's generated de
 
 ## Results
 
-Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures come from `.ci/run` in a fresh clone of commit cdc9efd (CI run of 2026-12-22, 20.6 minutes on 8 cores). Against the CI run of 474ea3b, the rows of bench pump and bench loop moved, because their oscillator points became static points of the loaded tank and the pump's lock runs are now placed either side of zero charge (`doc/failures.md`, CI time and landings); every other figure is the same to the printed digits. The column "schematic bank" gives the figure of the same row before the bank was drawn (fresh-clone CI run of a259a59), where it moved.
+Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The figures come from `.ci/run` in a fresh clone of commit cdc9efd (CI run of 2026-12-22, 20.6 minutes on 8 cores). Against the CI run of 474ea3b, the rows of bench pump and bench loop moved, because their oscillator points became static points of the loaded tank and the pump's lock runs are now placed either side of zero charge (`doc/failures.md`, CI time and landings); every other figure is the same to the printed digits. The rows of bench blocks (tuning to cold_start) come instead from one `signoff sim` of bench blocks a corner on the settled tuning curves of this tree, outside CI, because their curves changed after that CI run (below). The column "schematic bank" gives the figure of the same row before the bank was drawn (fresh-clone CI run of a259a59), where it moved.
 
 | Row | Limit | tt | ss_hot | ff_cold | Schematic bank, worst | Bench, source |
 |---|---|---|---|---|---|---|
-| tuning_low, lowest frequency | at most 4.9 GHz | 4.588 | 4.385 | 4.799 | 4.719 | blocks, extracted bank |
-| tuning_high, highest frequency | at least 5.1 GHz | 5.395 | 5.205 | 5.562 | 5.286 | blocks, extracted bank |
-| band_overlap | above 0 MHz | 51.4 | 54.6 | 46.4 | 90.7 | blocks, extracted bank |
-| random_jitter, 10 kHz to 100 MHz | at most 1.5 ps rms | 0.27 | 0.36 | 0.22 | 0.38 | blocks, model estimate |
-| bandwidth_low, every band | at least 2 MHz | **0.53** | **1.13** | **1.17** | 1.20 | blocks, model |
-| bandwidth_high, every band | at most 5 MHz | 3.71 | 3.12 | 4.83 | 6.21 | blocks, model |
-| phase_margin, every band | at least 55 degrees | **26.2** | **54.1** | **38.2** | 54.6 | blocks, model |
-| bandwidth_mid_low, every band at mid-range vtune (own row) | at least 2 MHz | 2.23 | 2.04 | 2.42 | | blocks, model |
-| phase_margin_mid, every band at mid-range vtune (own row) | at least 55 degrees | 61.0 | 64.6 | 56.1 | | blocks, model |
+| tuning_low, lowest frequency | at most 4.9 GHz | 4.568 | 4.367 | 4.778 | 4.719 | blocks, extracted bank |
+| tuning_high, highest frequency | at least 5.1 GHz | 5.385 | 5.213 | 5.545 | 5.286 | blocks, extracted bank |
+| band_overlap | above 0 MHz | 74.1 | 79.8 | 64.7 | 90.7 | blocks, extracted bank |
+| random_jitter, 10 kHz to 100 MHz | at most 1.5 ps rms | 0.29 | 0.38 | 0.23 | 0.38 | blocks, model estimate |
+| bandwidth_low, every band | at least 2 MHz | **0.44** | **1.26** | **0 (fold)** | 1.20 | blocks, model |
+| bandwidth_high, every band | at most 5 MHz | 4.65 | 4.55 | **6.46** | 6.21 | blocks, model |
+| phase_margin, every band | at least 55 degrees | **22.5** | 56.6 | **0 (fold)** | 54.6 | blocks, model |
+| bandwidth_mid_low, every band at mid-range vtune (own row) | at least 2 MHz | 2.77 | 2.72 | **1.69** | | blocks, model |
+| phase_margin_mid, every band at mid-range vtune (own row) | at least 55 degrees | 63.7 | 67.0 | **48.4** | | blocks, model |
 | filter_phase_margin, band 8 at vt_hold (own row) | at least 55 degrees | 66.0 | 68.3 | 64.9 | | filter, model |
-| cold_start, reset to lock flag | at most 20 us | 14.23 | 14.79 | 14.60 | 14.66 | blocks, model with the RTL |
+| cold_start, reset to lock flag | at most 20 us | 14.19 | 14.33 | 14.47 | 14.66 | blocks, model with the RTL |
 | reference_spur (stretch -45) | at most -42 dBc | -70.1 | -79.4 | -67.0 | -65.4 | pump, extracted bank |
 | static_phase_error, 10 samples at tt | at most 50 ps | **8.5 to 51.6** | | | 60.1 | pump, extracted bank |
 | duty_cycle | 47 to 53% | 50.00 | 50.00 | 50.00 | 50.00 | buffer, extracted bank |
@@ -68,7 +68,7 @@ Every figure below names the bench that made it and its source. The bank is draw
 | amplitude_margin (own row) | at least 2 codes | 22 | 12 | 31 | 16 | osc, extracted bank |
 | bank_overlap, code step over the varactors' swing | at most 1 | 0.431 | 0.385 | 0.474 | 0.285 (bench bank on the schematic) | bank, extracted bank |
 
-Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The drawn bank adds 13 to 21 fF to the tank, so the coils were scaled by 0.922 to re-centre it, and its varactor nodes cut the varactors' swing by a fifth. The fine range left above vt_hold (39 to 43 MHz in the worst band) is now smaller than the band search's 52 MHz residual, so a residual at the top end leaves the loop on the varactors' flat top, which sets bandwidth_low and phase_margin (design review B2). The same shrinking makes six drift cases of the logic bench listed misses (drift_hold). The spur is at pump code 01, with -69.0 dBc at tt as the worst of the four codes. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
+Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The drawn bank adds 13 to 21 fF to the tank, so the coils were scaled by 0.922 to re-centre it, and its varactor nodes cut the varactors' swing by a fifth. Bench blocks measures every band at five static points of the loaded tank (vtune 0.4 V, vt_hold and 0.12 V either side of it, and 1.4 V), each its own run from its own operating point with the band fixed, so a point has no sweep direction. Once a corner the two smallest-amplitude points run three times longer and agree within 0.18 MHz. The steps between adjacent codes at vt_hold run +31.8 to +66.1 MHz at tt, every one positive. The search residual, half the largest step plus one count of 26.04 MHz, is +-59 MHz at tt, more than the 49 MHz of fine range left above vt_hold in the worst band, so a residual at the top end leaves the loop where the varactors' C-V flattens, or at ff_cold folds. The loop model fails a point of negative gain, takes its vtune window from the comparator thresholds measured at the corner, and gives each band its own varactor load (96 to 218 fF). With these, bandwidth_high and the two mid-range rows also miss at ff_cold, where the window's middle (0.922 V) lies between the static points at 0.89 and 1.4 V (design review H1 and H8). The same shrinking makes six drift cases of the logic bench listed misses (drift_hold). The spur is at pump code 01, with -69.0 dBc at tt as the worst of the four codes. The lock flag needs in_window for 192 reference cycles (LOCKCFG 96), because with the plan's 128 the flag rose at ss_hot while the model's phase error was still 51.4 ps.
 
 The loop rows come from bench loop, which runs two simulations at each corner, because the whole loop on transistors takes longer than 30 minutes a corner (bench loop_full, below). The settling run keeps the bias, detector, pump and filter on transistors and replaces the oscillator and dividers by a phase model fitted to the transistor tank at that corner, with the vtune load that the bank's varactors present at the lock point. It lasts 1.2 us, and the bench fails where the error still drifts by more than 5 ps over the last 32 cycles. The transistor run simulates every analog block for ten reference cycles after the same step and must show the divider's count of 32, a correction of the right sign and amp_ok rising and staying high, or the bench fails. The bench trims the bias code itself on the loaded tank, reading amp_ok, as a two-run bracket around the code it expects at the corner. It finds the band and the lock vtune from static points of the loaded tank (vtune and codes held at DC, 16 ns each), so the operating point settles the varactor bodies before the first cycle.
 
@@ -80,7 +80,7 @@ The loop rows come from bench loop, which runs two simulations at each corner, b
 
 These come from the same CI run of cdc9efd. The static points read the loaded tank about 1.2 MHz below the whole top at the same vtune, so the preset vtune sits 5 to 9 mV above the whole-top probes' of the CI run of 474ea3b, and the tenth error of the transistor run is 9 to 20 ps smaller. The analog power at tt is 10.21 mW, and the logic adds 1.31 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
 
-The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. It was run once, before the bank was drawn, for 1.2 us at tt: its worst error over the last 32 cycles was 2.3 ps, with 0.4 ps of drift, against that tree's settling run of 17.6 ps, and the loop deck took 64.2 minutes of one core. It has not been run with the extracted bank.
+The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. It was run once on the extracted bank, on a tree whose secondary coil had Q 12 (not landed, because the oscillator then fails to start at ss_hot, pending coil_q), at bias code 18, band 6 and vtune 0.765 V: its worst error over the last 32 cycles was 5.35 ps, with 0.41 ps of drift. The loop deck took 35.6 minutes and the bench 42.5 CPU-minutes. The settling run of bench loop on the same tree gave 24.0 ps, because its behavioural feedback edge is faster than the divider's and passes the detector's input buffer about 18 ps sooner (pending settling_fidelity). Before the bank was drawn, loop_full gave 2.3 ps against that tree's settling run of 17.6 ps.
 
 The controller's pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15), because Kvco rises with the band's frequency.
 
@@ -95,7 +95,7 @@ Four faults are planted as patches in `tests/faults/`. `signoff run` applies eac
 | band_search_reversed | reuna | the band search's comparison reversed | logic_bench |
 | bank_switch_half | bank | bit 3's switch drawn with four fingers instead of eight | LVS of the drawn bank |
 
-The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own row filter_phase_margin of bench filter, which takes about a CPU-minute a corner. The bench trims the bias, reads the oscillator's gain from two static points of the loaded tank at band 8, 50 mV either side of vt_hold, takes the varactors' load from the bank alone driven at that swing, measures R, C1 and C2 from the filter's impedance and the pump's currents at code 01, and runs the loop model. One `signoff sim` of it at each corner gave 66.0, 68.3 and 64.9 degrees at tt, ss_hot and ff_cold, and 49.2 degrees at tt with the fault. The own rows bandwidth_mid_low and phase_margin_mid (every band at mid-range vtune, bench blocks) still hold the part of each specification row that is met, and fail CI if it is ever missed.
+The specification's rows bandwidth_low and phase_margin fail without any fault, so the filter fault is aimed at the project's own row filter_phase_margin of bench filter, which takes about a CPU-minute a corner. The bench trims the bias, reads the oscillator's gain from two static points of the loaded tank at band 8, 50 mV either side of vt_hold, takes the varactors' load from the bank alone driven at that swing, measures R, C1 and C2 from the filter's impedance and the pump's currents at code 01, and runs the loop model. One `signoff sim` of it at each corner gave 66.0, 68.3 and 64.9 degrees at tt, ss_hot and ff_cold, and 49.2 degrees at tt with the fault. The own rows bandwidth_mid_low and phase_margin_mid (every band at mid-range vtune, bench blocks) hold the mid-range part of each specification row. They are met at tt and ss_hot and, since the settled tuning curves, missed at ff_cold, where they stand in `signoff/pending`.
 
 Bench osc trims as a two-run bracket around the lowest code that it expects at the corner (amp_ok at that code, none one code lower), with the full search only where the bracket fails, and reads each code one logic clock after a step down from the code above, as its earlier staircase of all 32 codes did. Its figures, on the extracted bank, from one `signoff sim` of the bracket deck at each corner, are the following:
 

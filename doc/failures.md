@@ -31,6 +31,10 @@ Each entry is a failure met while the first transistor cut was designed, with it
 - A trim that read amp_ok 11 ns after start came before the detector's gate bias settled and landed 3 codes high. The trim reads the second clock edge.
 - Ripple of +/-30 mV at twice the oscillation frequency on vtune corrupted the tuning points and the capacitance read from the ramp. vtune is averaged over each period, and the capacitance comes from a 50 mV step from a stiff source with the charge averaged over 3 ns.
 
+- Bench blocks took every band's curve from 10 ns vtune ramps, up for some bands and down for others, while the varactor bodies (40 kohm, about 100 fF) lagged by up to 0.25 V. The curves showed the bank non-monotonic at vt_hold and steps of 77 to 122 MHz at codes 3 to 4, 7 to 8 and 11 to 12. Each band is now five static points, each its own 12 ns run from its own operating point, with the frequency taken as the end value of a tail fitted from 6 ns. At tt the steps at vt_hold now run +31.8 to +66.1 MHz, every one positive, and the points agree with 36 ns runs within 0.11 MHz (0.06 at ss_hot, 0.18 at ff_cold).
+- A 10 ns point with its tail fitted from 4 ns missed a 30 ns run by 0.26 MHz at tt, because the frequency has a second, slower settling part after the swing has grown. Several points of one band as successive `tran` runs in one ngspice process saved nothing: without `reset` each run started from the last one's end state (4889 against 4856 MHz), and with it each run reloaded the models.
+- The secondary coil was set to 7.97 ohm a half, Q 12 on its whole winding with the mutual inductance counted (it was 15.9). No bias code then gave amp_ok at ss_hot (code 31 at 0.696 V, rising 0.012 V a code at the top), and the lowest passing code at tt rose from 9 to 15. The coil keeps its earlier value until the oscillator is re-centred for the lower Q.
+
 ## Bank layout
 
 - Magic's `load bank` found an unrelated memory cell of the same name on the kit's search path, and the first GDS held a whole memory array. The script clears the search path before it loads the cell, and never saves .mag files.
@@ -109,6 +113,8 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - Probes at ss_hot and ff_cold stalled in the operating point for over ten minutes after every stepping method failed. The same decks converged at once in a plain shell, and stalled again with the sign-off tool's `.spiceinit` (ngbehavior=hsa). A 1 Gohm shunt on every node (`rshunt=1e9`) lets the operating point converge without stepping, and gives the same frequency to 0.2 MHz at ff_cold. A run that still stalls is started once more after six minutes.
 - With the tank re-centred for the drawn bank, ff_cold locked in band 10, and the real-number loop corrected the 300 ps step 1.6 times faster than the transistors (model_agreement 20.05%). The model's tuning curve was a cubic through three probes 0.25 V apart. Two more probes, 50 mV either side of the lock point, now pin the curve there (16.6% at ff_cold, 7.4% at tt and 6.3% at ss_hot in one `signoff sim` of bench loop).
 
+- The settling run settled at +24.0 ps at tt while the whole loop on transistors (bench loop_full, 1.2 us) settled within 5.4 ps on the same tree. The settling run's behavioural feedback is a tanh through 300 ohm that rises in 114 ps, where the top's divider output rises in 208 ps and falls in 139 ps. The detector's feedback input buffer passes the faster edge 18 ps sooner, so the loop settles about 19 ps later at the pins. With the tanh source in bench pump's lock deck the zero-charge offset read +24.3 ps, and +5.4 ps with the divider cell. Bench pump already drives the pin with the divider cell, so its figures stand. The settling run is to take its edge from the same cell.
+
 ## Benches
 
 - Under the kit's `ngbehavior=hsa` mode a second `tran` in one ngspice session ran about ten times slower, and vectors made while a transient's results were current vanished at `reset`. Benches that loop call `reset` before every `tran` and declare their vectors first.
@@ -143,3 +149,4 @@ Closed-loop bandwidth and phase margin over every band (bench blocks, model), ag
 2. The varactor C-V spread, so that Kvco in the band the search keeps stays within 140 to 279 MHz/V, with the pump fixed at code 01: 2.10 to 5.65 MHz and 59.5 degrees at tt. Bands 0 and 1 at mid-range vtune run at 313 to 321 MHz/V.
 3. The pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15): 2.50 to 4.93 MHz and 63.0 degrees at tt; at ss_hot band 1 reaches 5.0 GHz at vtune 0.485 V, where Kvco is 98 MHz/V at 79 uA, and gives 1.20 MHz; at ff_cold bands 11 and 12 give up to 6.21 MHz and 54.6 degrees. No band-to-code table meets all three corners, because Kvco spans about 3:1 inside one band.
 4. The drawn bank extracted, with the coils scaled by 0.922 to re-centre the tank: bandwidth_high is met (at most 4.84 MHz, ff_cold). Every band at mid-range vtune gives 2.04 to 4.37 MHz and at least 56.0 degrees, but the varactors' swing fell by a fifth, and the search's +52 MHz residual reaches the flat top of the C-V curve: 0.53 MHz and 26.3 degrees at tt.
+5. Settled tuning curves (five static points a band), the search residual from the measured steps and one count (+-59 MHz at tt), each band's own varactor load and the comparators' window, with the model failing a point of negative gain: 0.44 MHz and 22.5 degrees at tt, 1.26 MHz and 56.6 degrees at ss_hot, and 0 at ff_cold, where the residual's top end reaches a fold. The same runs give 6.46 MHz at ff_cold (bandwidth_high) and 1.69 MHz and 48.4 degrees at mid-range vtune there, where the mid-range point at 0.922 V lies between the static points at 0.89 and 1.4 V.
