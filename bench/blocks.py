@@ -32,14 +32,17 @@ LAST_CYCLES = 32
 BAND_START = 8
 BAND_STEP = 0.012
 NEAR_SPAN = 0.05
-# pump code by band, as reuna_ctrl's pump_code(): the low codes are the high frequencies, where Kvco is largest
-BAND_LOW_PUMP = 2
-BAND_HIGH_PUMP = 11
+# pump code of every band, as reuna_ctrl sets it outside manual mode
+PUMP_CODE = 1
 LOCK_LIMIT = 50e-12
 DRIFT_LIMIT = LOCK_LIMIT / 10
-LOAD_RAMP = 0.1
-LOAD_START = 2e-9
+LOAD_SPAN = 0.1
+LOAD_STEP_START = 0.1e-9
+LOAD_STEP_STOP = 0.3e-9
 LOAD_STOP = 12e-9
+LOAD_TIME_STEP = 4e-12
+# the varactor bodies settle behind 40 kohm with time constants of 3 to 8 ns, so the charge's end value is fitted
+LOAD_FIT_FROM = 6e-9
 LOAD_LIMIT = 2e-12
 COLD_START_RUN_US = 40
 
@@ -64,8 +67,10 @@ def environment():
 
 
 def pump_code(band):
-    """Pump current code that the controller sets for a band."""
-    return 0 if band <= BAND_LOW_PUMP else 2 if band >= BAND_HIGH_PUMP else 1
+    """Pump current code that the controller sets for a band, one code in every band."""
+    if band not in range(16):
+        raise ValueError(f"band {band!r} is not a code of 0 to 15")
+    return PUMP_CODE
 
 
 def code_lines(corner, band):
@@ -189,11 +194,15 @@ def settling_deck(corner, band, fit, vtune, first_feedback, reference_delay, hol
 
 
 def load_deck(corner, band, vtune, common, amplitude, hertz):
-    """The bank alone, its tank nodes swung as in oscillation, with vtune ramped to read the gates' charge."""
+    """Two copies of the bank alone on the same swung tank nodes, their vtune stepped apart after the operating point.
+
+    The swing's onset moves the varactor bodies in both copies alike, so the difference of their gate charges
+    holds only the step's.
+    """
     vdd = corner["vdd"]
-    low, high = vtune - LOAD_RAMP / 2, vtune + LOAD_RAMP / 2
+    below, above = vtune - LOAD_SPAN / 2, vtune + LOAD_SPAN / 2
     codes = [f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
-    saves = ["v(vtune)", "i(vvt)"]
+    saves = ["i(vbelow)", "i(vabove)"]
     lines = [
         f"Reuna varactor load at {corner['corner']}",
         f".include {corner['header']}",
@@ -207,12 +216,14 @@ def load_deck(corner, band, vtune, common, amplitude, hertz):
         f"vs1 s1 0 sin({common:.4f} {amplitude / 2:.4f} {hertz:.6e} 0 0 0)",
         f"vs2 s2 0 sin({common:.4f} {amplitude / 2:.4f} {hertz:.6e} 0 0 180)",
         "",
-        "* vtune ramp",
-        f"vvt vtune 0 pwl(0 {low:.4f} {LOAD_START:.3e} {low:.4f} {LOAD_STOP:.3e} {high:.4f})",
+        "* vtune steps either side of the point",
+        f"vbelow vtune_below 0 pwl(0 {vtune:.4f} {LOAD_STEP_START:.3e} {vtune:.4f} {LOAD_STEP_STOP:.3e} {below:.4f})",
+        f"vabove vtune_above 0 pwl(0 {vtune:.4f} {LOAD_STEP_START:.3e} {vtune:.4f} {LOAD_STEP_STOP:.3e} {above:.4f})",
         "",
-        "xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank",
+        "xbelow s1 s2 band0 band1 band2 band3 vtune_below vdd 0 bank",
+        "xabove s1 s2 band0 band1 band2 band3 vtune_above vdd 0 bank",
     ]
-    return "\n".join(lines + control("load", LOAD_STOP, 2e-12, saves)) + "\n"
+    return "\n".join(lines + control("load", LOAD_STOP, LOAD_TIME_STEP, saves)) + "\n"
 
 
 def simulate(corner, name, text, names, minutes=15):
@@ -299,16 +310,17 @@ def preset(corner):
     return {"band": band, "vtune": vtune, "slope": local, "vt_hold": vt_hold, "fit": fit, "curve": curve}
 
 
-def ramp_load(time, current):
-    """Capacitance on vtune from the load deck's ramp, with the current of its vtune source as ngspice gives it."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise measure.MeasureError("the load run needs one current sample at each time")
-    if time[0] > LOAD_START or time[-1] < LOAD_STOP - 1e-12:
-        raise measure.MeasureError(f"the load run stops at {time[-1] * 1e9:.2f} ns, before the ramp ends")
-    slope = LOAD_RAMP / (LOAD_STOP - LOAD_START)
+def step_load(time, below, above, hertz):
+    """Capacitance on vtune from the load deck, with the currents of its two vtune sources as ngspice gives them."""
+    time, below, above = (np.asarray(values, float) for values in (time, below, above))
+    if time.ndim != 1 or time.shape != below.shape or time.shape != above.shape or time.size < 2:
+        raise measure.MeasureError("the load run needs both currents at each time")
+    if time[0] > 0 or time[-1] < LOAD_STOP - 1e-12:
+        raise measure.MeasureError(f"the load run stops at {time[-1] * 1e9:.2f} ns, before {LOAD_STOP * 1e9:.0f} ns")
+
     # ngspice gives a source's current as flowing into its positive node, so the gates draw its negative
-    farads = measure.ramp_capacitance(time, -current, slope, LOAD_START + 2e-9, LOAD_STOP)
+    # and the step's current, the upper copy's less the lower's, is below - above
+    farads = measure.settled_capacitance(time, below - above, LOAD_SPAN, hertz, LOAD_FIT_FROM)
     if not 0 < farads < LOAD_LIMIT:
         raise measure.MeasureError(f"vtune load of {farads * 1e15:.0f} fF is out of range")
     return farads
@@ -317,8 +329,8 @@ def ramp_load(time, current):
 def load_capacitance(corner, band, vtune, state):
     """Capacitance that the bank's varactor gates put on vtune, the bank swung as a static point prints."""
     text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"])
-    wave = simulate(corner, "load", text, ["vtune", "ivt"])
-    farads = ramp_load(wave["time"], wave["ivt"])
+    wave = simulate(corner, "load", text, ["below", "above"])
+    farads = step_load(wave["time"], wave["below"], wave["above"], state["hertz"])
     print(f"  varactor load: {farads * 1e15:.1f} fF on vtune at {vtune:.3f} V, band {band}", flush=True)
     return farads
 
@@ -550,7 +562,8 @@ def run_blocks(corner):
         pumping = pool.submit(pump_fit.pump_fit, corner)
         drift, startup_fit = drift_probes(corner, max(1, workers(3) - 1))
         pump = pumping.result()
-    write_tuning(corner["folder"] / "tuning.txt", tuning["curves"])
+    write_tuning(corner["folder"] / "tuning.txt", tuning["curves"],
+                 {"vt_hold_v": tuning["vt_hold_v"], "vt_low_v": pump["vt_low_v"], "vt_high_v": pump["vt_high_v"]})
     figures = {
         "bias_code": corner["bias"],
         "f_low_ghz": tuning["f_low_ghz"],
@@ -558,8 +571,8 @@ def run_blocks(corner):
         "band_overlap_mhz": tuning["band_overlap_mhz"],
         "band_step_min_mhz": tuning["band_step_min_mhz"],
         "band_step_max_mhz": tuning["band_step_max_mhz"],
-        "fine_below_mhz": tuning["fine_below_mhz"],
-        "fine_above_mhz": tuning["fine_above_mhz"],
+        "bank_dnl": tuning["bank_dnl"],
+        "bank_dnl_code": tuning["bank_dnl_code"],
         "search_residual_low_mhz": tuning["residual_hz"][0] / 1e6,
         "search_residual_high_mhz": tuning["residual_hz"][1] / 1e6,
         "tuning_confirm_mhz": tuning["tuning_confirm_mhz"],
@@ -571,22 +584,28 @@ def run_blocks(corner):
         "supply_drift_mhz_per_v": drift["supply_drift_hz_per_v"] / 1e6,
         "temp_drift_khz_per_c": drift["temp_drift_hz_per_c"] / 1e3,
     }
+    figures.update(tank.window_figures(tuning, pump["vt_low_v"], pump["vt_high_v"]))
     fitted = fits.block_fits(corner, trim, tuning, loads, pump, drift, startup_fit)
 
-    # loop rows over every band
-    rows = loop_model.fits_rows(fitted, {band: pump_code(band) for band in range(16)}, residual=tuning["residual_hz"])
+    figures["vtune_capacitance_ff"] = (max(fitted["c_vtune_by_band"].values()) + fitted["filter"]["c2_f"]) * 1e15
+
+    # loop rows over every band, on measured secants, at the controller's one pump code
+    rows = loop_model.fits_rows(fitted, PUMP_CODE, residual=tuning["residual_hz"])
     loop_model.print_rows(rows, figures=False)
     for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
         figures[name] = rows[name]
     figures["model_bandwidth_mid_min_mhz"] = rows["parts"]["mid"]["bandwidth_min_mhz"]
     figures["model_phase_margin_mid_deg"] = rows["parts"]["mid"]["phase_margin_deg"]
+    figures["pump_code"] = PUMP_CODE
+    figures["pump_code_centred"] = loop_model.centred_code(rows["codes"])
 
-    # noise budget at the band that the search would keep
-    lock = min((row for row in rows["table"] if row["point"] == "lock"),
-               key=lambda row: abs(row["vtune_v"] - tuning["vt_hold_v"]))
-    state = {"band": lock["band"], "bias_code": corner["bias"], "vtune": lock["vtune_v"], "icp_code": pump_code(lock["band"])}
-    jitter = loop_model.jitter(loop_model.loop_at(fitted, lock, pump_code(lock["band"])),
-                               noise.noise_inputs(corner, state))
+    # noise budget at the band that the search would keep, on a measured secant of positive gain
+    judged = [row for row in rows["table"] if row["point"] == "lock" and row["measured"] and not row["fold"]]
+    if not judged:
+        raise measure.MeasureError("no band has a measured lock point of positive gain for the noise budget")
+    lock = min(judged, key=lambda row: abs(row["vtune_v"] - tuning["vt_hold_v"]))
+    state = {"band": lock["band"], "bias_code": corner["bias"], "vtune": lock["vtune_v"], "icp_code": PUMP_CODE}
+    jitter = loop_model.jitter(loop_model.loop_at(fitted, lock, PUMP_CODE), noise.noise_inputs(corner, state))
     figures["model_jitter_ps"] = jitter["jitter_ps"]
     for source, value in jitter["by_source"].items():
         figures[f"jitter_{source}_ps"] = value
@@ -629,9 +648,10 @@ def lock_loop(fitted, row):
                            c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"])
 
 
-def write_tuning(path, curves):
-    """Every band's frequency against vtune, for the tuning plot."""
-    lines = ["# band vtune_v frequency_hz"]
+def write_tuning(path, curves, marks=None):
+    """Every band's frequency against vtune, for the tuning plot, after "# name value" lines for vt_hold and the window."""
+    lines = [f"# {name} {value:.4f}" for name, value in (marks or {}).items()]
+    lines.append("# band vtune_v frequency_hz")
     for band, points in sorted(curves.items()):
         lines += [f"{band} {vtune:.4f} {hertz:.6e}" for vtune, hertz in points]
     path.write_text("\n".join(lines) + "\n")

@@ -95,15 +95,69 @@ def drift(errors, count):
     return float(slope * (count - 1))
 
 
-def ramp_capacitance(time, current, slope, start, stop):
-    """Capacitance that draws the mean current while its voltage ramps at slope, in V/s."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2 or slope == 0:
-        raise MeasureError("no ramp to take the capacitance from")
-    span = time[inside][-1] - time[inside][0]
-    charge = float(np.sum((current[inside][1:] + current[inside][:-1]) / 2 * np.diff(time[inside])))
-    return charge / span / slope
+def period_means(time, value, hertz, start=0.0):
+    """Mean of value over each whole period from start, at each period's middle, by the trapezoid rule."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    if not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the samples are not finite or their times do not rise")
+    if not hertz > 0 or not math.isfinite(hertz):
+        raise MeasureError(f"no period to average over at {hertz!r} Hz")
+    period = 1 / hertz
+    count = int((time[-1] - max(start, time[0])) / period)
+    if count < 1:
+        raise MeasureError("not one whole period to average over")
+
+    # integrate once more, so that each period's mean is a difference of two interpolated values
+    area = np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
+    edges = max(start, time[0]) + period * np.arange(count + 1)
+    sums = np.interp(edges, time, area)
+    return edges[:-1] + period / 2, np.diff(sums) / period
+
+
+def settled_end(time, value, constants):
+    """End value of value against time, fitted as a constant plus one exponential tail.
+
+    The time constant is scanned over constants, with the end value and the tail's size a linear fit at each.
+    """
+    best = None
+    for constant in constants:
+        basis = np.vstack([np.ones_like(time), np.exp(-time / constant)]).T
+        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - value) ** 2))
+        if best is None or error < best[0]:
+            best = (error, coefficients)
+    return float(best[1][0])
+
+
+def settled_capacitance(time, drawn, span, hertz, fit_from, tail_limit=0.1):
+    """Capacitance from the charge that drawn carries after a step of span volts, settled to its end value.
+
+    The charge is averaged over whole periods of the swing at hertz, so the large current at the swing's
+    harmonics cancels, and an exponential fitted after fit_from gives its end value. A charge still moving
+    by more than tail_limit of itself at the end is refused as unsettled.
+    """
+    time, drawn = np.asarray(time, float), np.asarray(drawn, float)
+    if time.ndim != 1 or time.shape != drawn.shape or time.size < 2:
+        raise MeasureError("the charge step needs one current sample at each time")
+    if not np.all(np.isfinite(drawn)):
+        raise MeasureError("a current sample is not finite")
+    if span == 0 or not math.isfinite(span):
+        raise MeasureError(f"no voltage step to take the capacitance from: {span!r} V")
+    charge = np.concatenate([[0.0], np.cumsum((drawn[1:] + drawn[:-1]) / 2 * np.diff(time))])
+    middles, means = period_means(time, charge, hertz)
+    later = middles >= fit_from
+    if later.sum() < 8:
+        raise MeasureError(f"only {later.sum()} whole periods after {fit_from:.3e} s, eight needed")
+    middles, means = middles[later] - fit_from, means[later]
+
+    settled = settled_end(middles, means, np.geomspace(0.3e-9, 30e-9, 160))
+    if not math.isfinite(settled) or abs(settled - means[-1]) > tail_limit * abs(means[-1]):
+        raise MeasureError(f"the charge is not settling: its end value {settled:.3e} C lies far from "
+                           f"its last mean {means[-1]:.3e} C")
+    return settled / span
+
 
 def frequency(time, value, level=0.0, start=0.0):
     """Mean frequency over the whole periods after start, from rising crossings."""

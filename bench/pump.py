@@ -20,8 +20,7 @@ from pump_fit import DRIVERS, run  # noqa: E402
 from spice_run import cpu_minutes, workers  # noqa: E402
 
 BAND = 8
-# pump code in use, as the controller sets it for the band
-ICP_CODE = 1
+ICP_CODE = blocks.PUMP_CODE
 
 REFERENCE_HZ = 156.25e6
 PERIOD = 1 / REFERENCE_HZ

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 
-from pll_measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from pll_measure import MeasureError, crossings, read_wrdata, settled_end  # noqa: E402
 from spice_run import run_deck, workers  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -27,11 +27,15 @@ TRIM_STOP = CLOCK_DELAY + LOGIC_PERIOD + 2e-9
 STATIC_STOP = 16e-9
 STATIC_READ = 12e-9
 HOLD_SPAN = 0.12
-# a tuning point fits the settling tail of its frequency, so a 12 ns run reads the settled value
-TUNING_STOP = 12e-9
-TUNING_READ = 6e-9
+# a tuning point fits the settling tail of its frequency, so a 10 ns run reads the settled value from 6 ns of periods
+TUNING_STOP = 10e-9
+TUNING_READ = 4e-9
 CONFIRM_STOP = 3 * TUNING_STOP
 CONFIRM_READ = 2 * TUNING_STOP
+PEAK_BANDS = (0, 15)
+PEAK_STEP = 0.1
+# a peak point closer than this to the 1.4 V point is left out, since the secant between the two would be noise
+PEAK_CLEARANCE = 0.01
 TAIL_LIMIT = 5e6
 # the band search counts halved feedback over 192 halved reference cycles, so one count is 26.04 MHz
 COUNT_HZ = 32 * 156.25e6 / 192
@@ -202,18 +206,90 @@ def frequency_at(curve, vtune):
     return float(np.interp(vtune, volts, hertz))
 
 
-def fine_range(curves, vt_hold):
-    """Smallest frequency span in Hz from vt_hold to each end of the vtune range, over every band.
+def rising_span(curve, start, end):
+    """Frequency gained from start up to end along a curve, stopping at the last point before the curve falls.
 
-    The span is taken as a magnitude, so it holds for either sign of the oscillator gain.
+    An end between two measured points takes the frequency on their secant.
+    """
+    origin = frequency_at(curve, start)
+    volts_before, hertz_before = start, origin
+    for volts, hertz in curve:
+        if volts <= start:
+            continue
+        if hertz < hertz_before:
+            break
+        if volts >= end:
+            hertz_before += (hertz - hertz_before) * (end - volts_before) / (volts - volts_before)
+            break
+        volts_before, hertz_before = volts, hertz
+    return hertz_before - origin
+
+
+def fine_range(curves, vt_hold, window):
+    """Each band's frequency span in Hz from vt_hold down and up to the ends of its monotonic window.
+
+    The window is vt_low to vt_high clipped to the measured span. Returns the spans by band, the smallest below
+    and above, and the band and side of the smallest of all.
     """
     check_curves(curves)
-    below, above = [], []
-    for curve in curves.values():
-        centre = frequency_at(curve, vt_hold)
-        below.append(abs(centre - curve[0][1]))
-        above.append(abs(curve[-1][1] - centre))
-    return min(below), min(above)
+    vt_low, vt_high = window
+    if not (np.isfinite(vt_low) and np.isfinite(vt_high)) or vt_low >= vt_high:
+        raise MeasureError(f"the comparator window {vt_low} to {vt_high} V is not a window")
+    spans = {}
+    for band, points in sorted(curves.items()):
+        curve = sorted(points)
+        low, high = max(vt_low, curve[0][0]), min(vt_high, curve[-1][0])
+        if not low <= vt_hold <= high:
+            raise MeasureError(f"vt_hold {vt_hold:.3f} V lies outside band {band}'s window {low:.3f} to {high:.3f} V")
+
+        # mirror the curve so the span below is a rise too
+        mirrored = [(-volts, -hertz) for volts, hertz in reversed(curve)]
+        spans[band] = (rising_span(mirrored, -vt_hold, -low), rising_span(curve, vt_hold, high))
+    below = min(span[0] for span in spans.values())
+    above = min(span[1] for span in spans.values())
+    worst = min(((band, side) for band in spans for side in (0, 1)), key=lambda item: spans[item[0]][item[1]])
+    return {"bands": spans, "below": below, "above": above, "worst_band": worst[0],
+            "worst_side": ("below", "above")[worst[1]], "smallest": min(below, above)}
+
+
+def tuning_peak(curve):
+    """vtune and frequency of a curve's highest measured point, and whether that point is the curve's last."""
+    check_curves({"peak": curve})
+    ordered = sorted(curve)
+    index = max(range(len(ordered)), key=lambda item: ordered[item][1])
+    return {"vtune": ordered[index][0], "hertz": ordered[index][1], "at_end": index == len(ordered) - 1}
+
+
+def peak_margin(peaks, vt_high):
+    """Smallest distance in V of a band's peak above vt_high, with that band."""
+    if not peaks:
+        raise MeasureError("no tuning peaks")
+    if not np.isfinite(vt_high):
+        raise MeasureError(f"vt_high {vt_high} is not a number")
+    band = min(peaks, key=lambda owner: peaks[owner]["vtune"])
+    return peaks[band]["vtune"] - vt_high, band
+
+
+def bank_dnl(steps):
+    """Largest distance of a code step from the mean of its neighbouring steps, as a share of that mean.
+
+    An end step has one neighbour and takes it alone. Returns the share and the code where the step starts.
+    """
+    codes = sorted(steps)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"steps from codes {codes} are not two or more adjacent steps")
+    if not all(np.isfinite(steps[code]) for code in codes):
+        raise MeasureError(f"a step between codes is not a number: {steps}")
+    worst = None
+    for code in codes:
+        neighbours = [steps[other] for other in (code - 1, code + 1) if other in steps]
+        mean = sum(neighbours) / len(neighbours)
+        if mean == 0:
+            raise MeasureError(f"the steps beside code {code} average zero")
+        share = abs(steps[code] - mean) / abs(mean)
+        if worst is None or share > worst[0]:
+            worst = (share, code)
+    return worst
 
 
 def gain_window(curves, vt_hold, span=0.3):
@@ -388,14 +464,7 @@ def settled_frequency(time, differential, read_from):
         raise MeasureError(f"only {rises.size} rising crossings after {read_from:.3e} s, twelve needed")
     middles = (rises[1:] + rises[:-1]) / 2 - rises[0]
     hertz = 1 / np.diff(rises)
-    best = None
-    for constant in np.geomspace(0.3e-9, 8e-9, 120):
-        basis = np.vstack([np.ones_like(middles), np.exp(-middles / constant)]).T
-        coefficients = np.linalg.lstsq(basis, hertz, rcond=None)[0]
-        error = float(np.sum((basis @ coefficients - hertz) ** 2))
-        if best is None or error < best[0]:
-            best = (error, coefficients)
-    settled = float(best[1][0])
+    settled = settled_end(middles, hertz, np.geomspace(0.3e-9, 8e-9, 120))
     last = float((rises.size - 1) / (rises[-1] - rises[0]))
     if not np.isfinite(settled) or abs(settled - last) > TAIL_LIMIT:
         raise MeasureError(f"the frequency is not settling: the tail ends at {settled / 1e6:.1f} MHz "
@@ -412,6 +481,19 @@ def tuning_point(corner, band, bias_code, name, where, stop=TUNING_STOP, read_fr
 def tuning_points():
     """Five points a band: both window ends, vt_hold and a step either side of it."""
     return [VTUNE_LOW, ("hold", -HOLD_SPAN), ("hold", 0.0), ("hold", HOLD_SPAN), VTUNE_HIGH]
+
+
+def peak_points(vt_hold):
+    """Points every PEAK_STEP above vt_hold + HOLD_SPAN, up to short of the 1.4 V point, as offsets from vt_hold."""
+    if not np.isfinite(vt_hold):
+        raise MeasureError(f"vt_hold {vt_hold} is not a number")
+    offsets = []
+    for count in range(1, 100):
+        offset = round(HOLD_SPAN + count * PEAK_STEP, 6)
+        if vt_hold + offset >= VTUNE_HIGH - PEAK_CLEARANCE:
+            break
+        offsets.append(("hold", offset))
+    return offsets
 
 
 def hold_steps(at_hold):
@@ -443,7 +525,7 @@ def search_residual(steps, count=COUNT_HZ):
 
 
 def confirm(corner, bias_code, points):
-    """Largest difference in Hz between the short runs and runs three times longer at the smallest swings."""
+    """Largest |difference| in Hz between the short runs and runs three times longer at the smallest swings."""
     chosen = sorted(points, key=lambda item: item[2]["amplitude"])[:2]
     with ThreadPoolExecutor(workers(len(chosen))) as pool:
         long_runs = list(pool.map(lambda index: tuning_point(corner, chosen[index][0], bias_code, f"confirm{index}",
@@ -451,41 +533,64 @@ def confirm(corner, bias_code, points):
                                   range(len(chosen))))
     differences = []
     for (band, where, short), settled in zip(chosen, long_runs):
-        differences.append(settled["hertz"] - short["hertz"])
+        differences.append(abs(settled["hertz"] - short["hertz"]))
         print(f"  confirmation: band {band}, {short['amplitude']:.3f} V, {short['hertz'] / 1e9:.5f} GHz short, "
               f"{settled['hertz'] / 1e9:.5f} GHz over {CONFIRM_STOP * 1e9:.0f} ns", flush=True)
-    return max(differences, key=abs)
+    return max(differences)
 
 
 def tuning(corner, bias_code):
-    """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, steps, fine range and gain."""
-    print("  tuning: five static points a band, each from its own operating point with the band fixed, "
+    """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, steps, peaks and gain."""
+    print("  tuning: five static points a band and points every 0.1 V above vt_hold + 0.12 V in bands "
+          f"{PEAK_BANDS[0]} and {PEAK_BANDS[1]}, each from its own operating point with the band fixed, "
           "so no point has a sweep direction", flush=True)
     wanted = tuning_points()
-    jobs = [(band, index) for band in range(BAND_COUNT) for index in range(len(wanted))]
-    with ThreadPoolExecutor(workers(len(jobs))) as pool:
-        measured = list(pool.map(lambda job: tuning_point(corner, job[0], bias_code, f"tuning_b{job[0]}_p{job[1]}",
-                                                          wanted[job[1]]), jobs))
-    found = {band: [point for (owner, _), point in zip(jobs, measured) if owner == band] for band in range(BAND_COUNT)}
-    curves = {band: sorted((point["vtune"], point["hertz"]) for point in points) for band, points in found.items()}
     hold = wanted.index(("hold", 0.0))
+    jobs = [(band, index) for band in range(BAND_COUNT) for index in range(len(wanted))]
+
+    # run the peak bands' vt_hold points first, since their further points count up from the vt_hold they read
+    jobs.sort(key=lambda job: not (job[0] in PEAK_BANDS and job[1] == hold))
+    places = {band: list(wanted) for band in range(BAND_COUNT)}
+
+    def run(band, index):
+        return tuning_point(corner, band, bias_code, f"tuning_b{band}_p{index}", places[band][index])
+
+    # drop the queued points once one point fails, rather than running them for nothing
+    pool = ThreadPoolExecutor(workers(len(jobs)))
+    try:
+        futures = {job: pool.submit(run, *job) for job in jobs}
+        for band in PEAK_BANDS:
+            for where in peak_points(futures[(band, hold)].result()["vt_hold"]):
+                places[band].append(where)
+                job = (band, len(places[band]) - 1)
+                futures[job] = pool.submit(run, *job)
+        measured = {job: future.result() for job, future in futures.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    found = {band: [measured[(band, index)] for index in range(len(places[band]))] for band in range(BAND_COUNT)}
+    curves = {band: sorted((point["vtune"], point["hertz"]) for point in points) for band, points in found.items()}
     states = {band: points[hold] for band, points in found.items()}
     vt_hold = states[TRIM_BAND]["vt_hold"]
+    peaks = {band: tuning_peak(curves[band]) for band in PEAK_BANDS}
+    for band, peak in peaks.items():
+        edge = ", the last point, so the peak lies at or above it" if peak["at_end"] else ""
+        print(f"  peak of band {band}: {peak['hertz'] / 1e9:.5f} GHz at {peak['vtune']:.3f} V{edge}", flush=True)
 
-    everything = [(band, where, point) for band, points in found.items() for where, point in zip(wanted, points)]
+    everything = [(band, where, point) for band, points in found.items() for where, point in zip(places[band], points)]
     confirmation = confirm(corner, bias_code, everything)
     steps = hold_steps({band: state["hertz"] for band, state in states.items()})
     residual = search_residual(steps)
+    dnl, dnl_code = bank_dnl(steps)
     print("  steps at vt_hold, code to code (MHz): " + " ".join(f"{step / 1e6:.1f}" for step in steps.values()),
           flush=True)
+    print(f"  bank dnl: {dnl:.3f} at the step from code {dnl_code} to {dnl_code + 1}", flush=True)
     print(f"  search residual: {residual[0] / 1e6:.1f} to {residual[1] / 1e6:+.1f} MHz, half the largest step "
           f"and one count of {COUNT_HZ / 1e6:.2f} MHz", flush=True)
     low, high = coverage(curves)
-    below, above = fine_range(curves, vt_hold)
     slowest, fastest = gain_window(curves, vt_hold)
     lock_band = min(curves, key=lambda band: abs(frequency_at(curves[band], vt_hold) - TARGET_HZ))
     lock_slowest, lock_fastest = gain_window({lock_band: curves[lock_band]}, vt_hold)
-    lock_below, lock_above = fine_range({lock_band: curves[lock_band]}, vt_hold)
     return {
         "f_low_ghz": low / 1e9,
         "f_high_ghz": high / 1e9,
@@ -493,18 +598,46 @@ def tuning(corner, bias_code):
         "vt_hold_v": vt_hold,
         "curves": curves,
         "states": states,
+        "peaks": peaks,
         "steps": steps,
         "band_step_min_mhz": min(steps.values()) / 1e6,
         "band_step_max_mhz": max(steps.values()) / 1e6,
+        "bank_dnl": dnl,
+        "bank_dnl_code": dnl_code,
         "residual_hz": residual,
         "tuning_confirm_mhz": confirmation / 1e6,
-        "fine_below_mhz": below / 1e6,
-        "fine_above_mhz": above / 1e6,
         "kvco_min_mhz_per_v": slowest / 1e6,
         "kvco_max_mhz_per_v": fastest / 1e6,
         "lock_band": lock_band,
         "kvco_lock_min_mhz_per_v": lock_slowest / 1e6,
         "kvco_lock_max_mhz_per_v": lock_fastest / 1e6,
-        "fine_lock_below_mhz": lock_below / 1e6,
-        "fine_lock_above_mhz": lock_above / 1e6,
     }
+
+
+def window_figures(tuning, vt_low, vt_high):
+    """Peak margin above vt_high and fine range inside the comparators' window, printed with their parts."""
+    margin, margin_band = peak_margin(tuning["peaks"], vt_high)
+    for band, peak in sorted(tuning["peaks"].items()):
+        bound = ("at or above ", "at least ") if peak["at_end"] else ("", "")
+        print(f"  peak of band {band} {bound[0]}{peak['vtune']:.3f} V, vt_high {vt_high:.3f} V, "
+              f"margin {bound[1]}{peak['vtune'] - vt_high:+.3f} V", flush=True)
+    bound = "at least " if tuning["peaks"][margin_band]["at_end"] else ""
+    print(f"  peak margin: {bound}{margin:+.3f} V, band {margin_band}", flush=True)
+
+    spans = fine_range(tuning["curves"], tuning["vt_hold_v"], (vt_low, vt_high))
+    print(f"  fine range inside vt_low {vt_low:.3f} V to vt_high {vt_high:.3f} V, clipped to the measured span, "
+          "from vt_hold down and up (MHz):", flush=True)
+    for band, (below, above) in spans["bands"].items():
+        print(f"    band {band:2d}: {below / 1e6:6.1f} {above / 1e6:6.1f}", flush=True)
+    print(f"  smallest fine range: {spans['smallest'] / 1e6:.1f} MHz, band {spans['worst_band']} "
+          f"{spans['worst_side']} vt_hold", flush=True)
+    figures = {f"tuning_peak_band{band}_v": peak["vtune"] for band, peak in sorted(tuning["peaks"].items())}
+    figures.update({
+        "vt_low_v": vt_low,
+        "vt_high_v": vt_high,
+        "tuning_peak_margin_v": margin,
+        "fine_range_mhz": spans["smallest"] / 1e6,
+        "fine_below_mhz": spans["below"] / 1e6,
+        "fine_above_mhz": spans["above"] / 1e6,
+    })
+    return figures

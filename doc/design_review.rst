@@ -504,3 +504,122 @@ against it by reading, at the measured costs. Every bar on CI time is now read a
        corner run fails if its bracket disagrees.
      - Not built yet: bench buffer still runs at a fixed bias code and band (pending buffer_preset), and
        takes ``tank.trim``'s bracket when its preset is built.
+
+Review of the settled tank
+--------------------------
+
+Once the tuning curves came from static points, the landed design was reviewed again by reading its netlists,
+bench logs and plots, with static points of 40 ns run on the same netlists under the sign-off tool's ngspice
+settings. Those points agree with bench blocks' short points within 0.2 MHz wherever both exist, so the curves
+are right where they were measured. The later findings G8 to G12 come from a review of the plan's answer to
+G1 to G7, which saw only the specification and the plan. G2, G4, G5, G6, G7 and G11 are mended with the tank's
+measurement. G1, G3, G8, G9, G10 and G12 need the bank drawn again with the tracking varactor, and are mended
+there. Until then their rows measure today's tank and stand in ``signoff/pending`` where they miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - The tank's frequency peaks inside the vtune window and then falls. At tt band 7 it reads 4978.2 MHz
+       at vt_hold (0.793 V), 5044.3 MHz at 1.2 V and 5037.6 MHz at 1.4 V, so the gain is -66 MHz/V from 1.3
+       to 1.4 V while vt_high trips at 1.367 V. ff_cold band 10 peaks at 1.2 V. A loop pushed past the peak
+       sees its correction reversed and rails until the controller calibrates again.
+     - The tank must rise over the whole window in every band at every corner, with its peak at least
+       0.1 V above vt_high. Bench blocks measures points every 0.1 V from vt_hold + 0.12 V to 1.4 V in the
+       first and last bands and prints the peak. The peak itself moves with the bank's redraw.
+     - Own row tuning_peak_margin (bench blocks, every corner). Mended in the bank's redraw, listed until
+       then.
+   * - G2
+     - serious
+     - The loop model judged points that were never measured. With points at vt_hold + 0.12 V and 1.4 V
+       only, the three "fold, gain 0.0 MHz/V" points at ff_cold were the interpolant's end slope clamped to
+       zero, and the mid-range points lay across the same 0.5 V gap.
+     - A judged gain is the secant of the two measured points around it, a judged vtune on a measured
+       point is judged at both adjacent secants, and a lock point beyond a band's measured span fails and
+       says so. Mid-range is vt_hold.
+     - Bench blocks' band table at every corner, rows bandwidth_low, bandwidth_high, phase_margin,
+       bandwidth_mid_low and phase_margin_mid, and the loop model's tests.
+   * - G3
+     - serious
+     - The bank's binary weights are off. Bench bank at tt gives 2.55 fF where only bit 0 turns on and
+       4.42 fF at bit 3, against a mean step of 3.74 fF. In the oscillator at vt_hold the code steps run
+       31.8 to 66.1 MHz at tt, so the bit-3 carry sets the search residual.
+     - Cells re-weighted so that every code step at vt_hold lies within 20% of the mean of its two
+       neighbours at every corner, in the bank's redraw.
+     - Own row bank_dnl (bench blocks' steps at vt_hold), with bench bank's capacitance steps beside it.
+       Listed until the redraw.
+   * - G4
+     - minor
+     - Each band's varactor load from the bank-only load deck jumped between adjacent bands with no trend
+       (127, 201, 142, 139, 247 and 183 fF for bands 0 to 5 at ff_cold).
+     - The cause was aliasing: the vtune source carries about 134 uA rms at 5 and 10 GHz against a ramp
+       current near 1.9 uA, read over no whole number of cycles. Beneath it the 10 ns ramp read 13 to 16%
+       low, because the varactor bodies settle over 3 to 8 ns. The deck now steps two copies of the bank
+       50 mV apart on the same swung nodes and fits the settling of their charge difference over whole
+       periods. At ff_cold the sixteen loads read 191.8 to 193.0 fF, within 1.4% of 44 ns settled runs at two
+       DC values of vtune.
+     - Bench blocks' load figures at every corner (185 to 193 fF), and the load deck's tests.
+   * - G5
+     - serious
+     - The pump code followed the band by a table set on the ramp curves. On settled curves the gain at
+       5.0 GHz is 174 to 264 MHz/V in every band with no trend, so ff_cold's band 11 at code 2 gave a
+       6.46 MHz bandwidth against the limit of 5 MHz.
+     - The controller sets one pump code in every band, chosen with the loop model from the settled gain
+       at 5.0 GHz. Bench blocks prints every code's bandwidth span over the bands' lock points.
+     - Row bandwidth_high at every corner, the logic bench and the unit test that ties the controller's
+       code to the benches'.
+   * - G6
+     - minor
+     - The README and the pending list said that the ff_cold bands read a negative gain at the residual's
+       top end. The model had printed the clamped end slope of its interpolant there.
+     - What was measured is stated, once the points are measured.
+     - README and ``signoff/pending``.
+   * - G7
+     - minor
+     - doc/tuning_tt.png still showed the ramp curves, with crossing bands.
+     - Redrawn from the settled points, with the region above vt_hold + 0.12 V.
+     - ``make`` (bench/plots.py).
+   * - G8
+     - serious
+     - A tracking varactor with 250 MHz of range swings about a fifth of the tank and adds up to twice that
+       as fixed capacitance. Re-centred at the same coil Q, the fine range and the code steps in MHz fall by
+       the same factor, and a core sized first loses its margin to the new tank's lower Rp.
+     - The tracking varactor is sized first, the bank's cells and the fine varactor scale with the tank,
+       and the core is sized last on the finished tank.
+     - Own rows track_range_mhz, fine_range_all_bands and band_overlap after the redraw. Not built yet.
+   * - G9
+     - serious
+     - A fine varactor grown for 65 MHz loads vtune with 250 to 630 fF at ff_cold before C2's 250 fF,
+       against the 0.5 pF that the filter allows.
+     - C2 takes what the worst band's measured load leaves of 0.5 pF, and the filter is sized again where
+       nothing remains.
+     - Own row vtune_capacitance (worst band's load plus C2, bench blocks). Mended in the redraw.
+   * - G10
+     - serious
+     - An LSB current from the beta multiplier and a res_high_po resistor spread the tracking DAC's step
+       2.16 to 1 over the crossings, leaving at most about 167 MHz of range at the slow one.
+     - The LSB current comes from the pump's supply-ratio reference, so the step is a resistor ratio of
+       VDD.
+     - Own rows track_lsb and track_range_mhz, and ``make crossings``. Not built yet.
+   * - G11
+     - serious
+     - The CPU lines came to 162 against 160, a static point cost 10.4 to 14.9 CPU-seconds rather than 10,
+       and the added peak and tracking points would push bench blocks near 81 CPU-minutes for three corners.
+     - Tuning points run 10 ns, and the confirmation at the two smallest swings, three times longer, must
+       agree within 0.5 MHz. Every bar on CI time is the plan's CPU budget.
+     - Own row tuning_settled (bench blocks' confirmation, every corner) and the CPU minutes that each
+       bench and ``.ci/run`` print.
+   * - G12
+     - serious
+     - vt_high is 0.759 VDD at every corner. Bringing it under ff_cold's peak puts it at 1.05 V at tt, where
+       band 7 rises only 52 MHz above vt_hold against 65, so lowering vt_high cannot mend G1.
+     - The peak itself moves above the window. Its margin is read at the trimmed code and at the far end of
+       the drift with the codes frozen.
+     - Own row tuning_peak_margin. Mended in the bank's redraw, listed until then.

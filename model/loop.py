@@ -88,21 +88,31 @@ WINDOW = (0.4, 1.4)
 TARGET_HZ = 5.0e9
 RESIDUAL_HZ = (-41e6, 52e6)
 REFERENCE_HZ = 156.25e6
+SNAP_V = 0.005
+
+
+def curve_points(points):
+    """vtune and frequency arrays of one band's measured points, in rising vtune, refused where garbled."""
+    try:
+        points = sorted((float(vtune), float(hertz)) for vtune, hertz in points)
+    except (TypeError, ValueError):
+        raise ValueError(f"a tuning curve holds a point that is not a vtune and a frequency: {points!r}") from None
+    if len(points) < 2:
+        raise ValueError("a tuning curve needs at least two points")
+    vtune = np.array([volts for volts, _ in points])
+    hertz = np.array([frequency for _, frequency in points])
+    if not np.all(np.isfinite(vtune)) or not np.all(np.isfinite(hertz)):
+        raise ValueError("a tuning curve holds a value that is not a number")
+    if np.any(np.diff(vtune) <= 0):
+        raise ValueError("a tuning curve repeats a vtune value")
+    return vtune, hertz
 
 
 class Curve:
     """One band's frequency against vtune, a monotone cubic through the measured points."""
 
     def __init__(self, points):
-        points = sorted((float(vtune), float(hertz)) for vtune, hertz in points)
-        if len(points) < 2:
-            raise ValueError("a tuning curve needs at least two points")
-        self.vtune = np.array([vtune for vtune, _ in points])
-        self.hertz = np.array([hertz for _, hertz in points])
-        if not np.all(np.isfinite(self.vtune)) or not np.all(np.isfinite(self.hertz)):
-            raise ValueError("a tuning curve holds a value that is not a number")
-        if np.any(np.diff(self.vtune) <= 0):
-            raise ValueError("a tuning curve repeats a vtune value")
+        self.vtune, self.hertz = curve_points(points)
         self.slopes = self._knot_slopes()
 
     def _knot_slopes(self):
@@ -173,8 +183,85 @@ class Curve:
         return min(found, key=lambda vtune: abs(vtune - near))
 
 
+class Secants:
+    """One band's frequency against vtune, straight between neighbouring measured points."""
+
+    def __init__(self, points):
+        self.vtune, self.hertz = curve_points(points)
+        if np.any(self.hertz <= 0):
+            raise ValueError("a tuning curve holds a frequency that is not positive")
+
+    @property
+    def span(self):
+        return float(self.vtune[0]), float(self.vtune[-1])
+
+    def covers(self, vtune, snap=0.0):
+        return bool(self.vtune[0] - snap <= vtune <= self.vtune[-1] + snap)
+
+    def secants(self, vtune, snap=SNAP_V):
+        """Indices of the secants that judge a vtune: both sides of a measured point within snap of it, the one
+        around it between points, none outside the measured span."""
+        nearest = int(np.argmin(np.abs(self.vtune - vtune)))
+        if abs(self.vtune[nearest] - vtune) <= snap:
+            return [index for index in (nearest - 1, nearest) if 0 <= index < self.vtune.size - 1]
+        if not self.covers(vtune):
+            return []
+        return [int(np.searchsorted(self.vtune, vtune)) - 1]
+
+    def ends(self, index):
+        """The two measured points of one secant, as (vtune, hertz) pairs."""
+        return ((float(self.vtune[index]), float(self.hertz[index])),
+                (float(self.vtune[index + 1]), float(self.hertz[index + 1])))
+
+    def gain(self, index):
+        """Slope of one secant in Hz/V, signed."""
+        return float((self.hertz[index + 1] - self.hertz[index]) / (self.vtune[index + 1] - self.vtune[index]))
+
+    def frequency(self, vtune, index=None):
+        """Frequency on one secant, or on the secant around vtune inside the measured span."""
+        if index is not None:
+            return float(self.hertz[index] + self.gain(index) * (vtune - self.vtune[index]))
+        if not self.covers(vtune):
+            raise ValueError(f"vtune {vtune:.4f} V lies outside the measured span {self.span[0]:.4f} to "
+                             f"{self.span[1]:.4f} V")
+        return float(np.interp(vtune, self.vtune, self.hertz))
+
+    def solve(self, hertz, near, window=WINDOW):
+        """vtune inside both the window and the measured span where the secants reach a frequency, the crossing
+        nearest a start point; None if none."""
+        low, high = max(window[0], self.vtune[0]), min(window[1], self.vtune[-1])
+        found = []
+        for index in range(self.vtune.size - 1):
+            start, end = max(low, self.vtune[index]), min(high, self.vtune[index + 1])
+            if start > end:
+                continue
+            below, above = self.frequency(start, index) - hertz, self.frequency(end, index) - hertz
+            if below * above > 0:
+                continue
+            if below == above:
+                found.append(float(min(max(near, start), end)))
+            else:
+                found.append(float(start + (end - start) * below / (below - above)))
+        return min(found, key=lambda vtune: abs(vtune - near)) if found else None
+
+    def beyond(self, hertz, window, snap=SNAP_V):
+        """The measured end past which the end secant, carried on to the window end, reaches a frequency; None
+        where neither end secant does. It only tells a band that would lock there from one that never comes
+        near, and judges nothing."""
+        sides = []
+        if window[0] < self.vtune[0] - snap:
+            sides.append((0, 0, window[0]))
+        if window[1] > self.vtune[-1] + snap:
+            sides.append((self.vtune.size - 2, self.vtune.size - 1, window[1]))
+        for index, end, edge in sides:
+            measured, carried = self.hertz[end], self.frequency(edge, index)
+            if min(measured, carried) <= hertz <= max(measured, carried):
+                return float(self.vtune[end])
+        return None
+
+
 def pump_current(icp, band):
-    """Mean of the up and down currents, for one band where the code follows the band."""
+    """Mean of the up and down currents, from one current for every band or a current for each band."""
     if isinstance(icp, dict):
         if band not in icp:
             raise ValueError(f"no pump current for band {band}")
@@ -226,15 +313,17 @@ def check_loads(loads, bands):
 
 
 def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TARGET_HZ, window=WINDOW,
-              divide=32, reference=REFERENCE_HZ, loads=None, supply=1.8):
-    """Closed-loop bandwidth and phase margin at mid-range vtune in every band, and at the lock point and
-    both ends of the search residual in every band that reaches the target inside the window.
+              divide=32, reference=REFERENCE_HZ, loads=None, supply=1.8, snap=SNAP_V):
+    """Closed-loop bandwidth and phase margin at vt_hold in every band, and at the lock point and both ends of
+    the search residual in every band that reaches the target inside the window.
 
-    loads maps each band to its whole vtune load in farads (varactor and pump), added to C2. Without it
-    every band takes loop_filter["c_vtune_f"]. A point whose gain is zero or negative lies on a fold, where
-    the loop pushes vtune away from lock, so it reads zero bandwidth and zero phase margin and is marked.
-    A band whose curve ends inside the window is searched and railed only over its measured span, and the
-    result lists it under "clipped"."""
+    A point is judged on the secant of the two measured points around it. A point within snap of a measured
+    point is judged on both secants beside that point, as two rows, so the worse of them sets each figure.
+    A secant of zero or negative gain lies on a fold, where the loop pushes vtune away from lock, and a lock
+    point or railed window end beyond the band's measured span has no secant at all. Both read zero
+    bandwidth and zero phase margin and say why. A residual end that the window does not reach is judged at
+    the window end that the loop rails against, the upper end for the upper residual. loads maps each band to its whole vtune load in farads
+    (varactor and pump), added to C2; without it every band takes loop_filter["c_vtune_f"]."""
     names = ["r_ohm", "c1_f", "c2_f"] + ([] if loads is not None else ["c_vtune_f"])
     missing = [name for name in names if name not in loop_filter]
     if missing:
@@ -244,52 +333,66 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
     window = check_window(window, supply)
     if loads is not None:
         loads = check_loads(loads, sorted(tuning))
-    middle = (window[0] + window[1]) / 2
+    try:
+        vt_hold = float(vt_hold)
+    except (TypeError, ValueError):
+        raise ValueError(f"vt_hold {vt_hold!r} is not a number") from None
+    if not 0 <= snap < 0.05:
+        raise ValueError(f"a snap of {snap} V is not a few millivolts")
     table = []
     clipped = {}
     for band in sorted(tuning):
-        curve = Curve(tuning[band])
+        curve = Secants(tuning[band])
         current = pump_current(icp, band)
         load = loads[band] if loads is not None else float(loop_filter["c_vtune_f"])
+        if not curve.covers(vt_hold, snap):
+            raise ValueError(f"band {band}'s curve covers {curve.span[0]:.4f} to {curve.span[1]:.4f} V, "
+                             f"not vt_hold {vt_hold:.4f} V")
+        if not (curve.covers(window[0], snap) and curve.covers(window[1], snap)):
+            clipped[band] = curve.span
 
-        # keep the search on the measured curve
-        span = (max(window[0], curve.vtune[0]), min(window[1], curve.vtune[-1]))
-        if not span[0] <= middle <= span[1]:
-            raise ValueError(f"band {band}'s curve covers {curve.vtune[0]} to {curve.vtune[-1]} V, "
-                             f"not the window's middle {middle:.4f} V")
-        if span != window:
-            clipped[band] = span
-
-        # list the points of this band
-        points = [("mid", middle, True)]
-        lock = curve.solve(target, vt_hold, span)
+        # list the points of this band as (name, vtune, reached, failure)
+        points = [("mid", vt_hold, True, "")]
+        lock = curve.solve(target, vt_hold, window)
+        past = curve.beyond(target, window, snap) if lock is None else None
         if lock is not None:
-            points.append(("lock", lock, True))
+            points.append(("lock", lock, True, ""))
+        elif past is not None:
+            points.append(("lock", past, True, f"{target / 1e9:g} GHz lies past the last measured point, {past:.3f} V"))
+        if lock is not None or past is not None:
             held = curve.frequency(vt_hold)
-            for name, offset in (("residual_low", residual[0]), ("residual_high", residual[1])):
-                vtune = curve.solve(held + offset, vt_hold, span)
-                if vtune is None:
-                    # Judge the loop at the window end that it rails against, since the residual
-                    # lies beyond the fine range.
-                    ends = [span[0], span[1]]
-                    vtune = min(ends, key=lambda end: abs(curve.frequency(end) - held - offset))
-                    points.append((name, vtune, False))
+            for name, offset, edge in (("residual_low", residual[0], window[0]),
+                                       ("residual_high", residual[1], window[1])):
+                vtune = curve.solve(held + offset, vt_hold, window)
+                if vtune is not None:
+                    points.append((name, vtune, True, ""))
+                elif curve.covers(edge, snap):
+                    points.append((name, edge, False, ""))
                 else:
-                    points.append((name, vtune, True))
+                    points.append((name, edge, False, f"window end beyond the measured span "
+                                                      f"{curve.span[0]:.3f} to {curve.span[1]:.3f} V"))
 
-        # judge each point
-        for name, vtune, reached in points:
-            kvco = curve.gain(vtune)
-            fold = not kvco > 0
-            if fold:
-                hertz, margin = 0.0, 0.0
-            else:
-                loop = Loop(icp=current, kvco=kvco, divide=divide, resistor=loop_filter["r_ohm"],
-                            c1=loop_filter["c1_f"], c2=loop_filter["c2_f"] + load, delay=0.5 / reference)
-                hertz, margin = judge(loop)
-            table.append({"band": band, "point": name, "vtune_v": vtune, "reached": reached, "fold": fold,
-                          "frequency_hz": curve.frequency(vtune), "kvco_hz_per_v": kvco, "icp_a": current,
-                          "c_vtune_f": load, "bandwidth_hz": hertz, "phase_margin_deg": margin})
+        # judge each point on its secants
+        for name, vtune, reached, failure in points:
+            common = {"band": band, "point": name, "vtune_v": vtune, "reached": reached, "icp_a": current,
+                      "c_vtune_f": load}
+            if failure:
+                table.append(dict(common, measured=False, fold=False, failure=failure, secant=None,
+                                  frequency_hz=math.nan, kvco_hz_per_v=math.nan, bandwidth_hz=0.0,
+                                  phase_margin_deg=0.0))
+                continue
+            for index in curve.secants(vtune, snap):
+                kvco = curve.gain(index)
+                fold = not kvco > 0
+                if fold:
+                    hertz, margin = 0.0, 0.0
+                else:
+                    loop = Loop(icp=current, kvco=kvco, divide=divide, resistor=loop_filter["r_ohm"],
+                                c1=loop_filter["c1_f"], c2=loop_filter["c2_f"] + load, delay=0.5 / reference)
+                    hertz, margin = judge(loop)
+                table.append(dict(common, measured=True, fold=fold, failure="", secant=curve.ends(index),
+                                  frequency_hz=curve.frequency(vtune, index), kvco_hz_per_v=kvco,
+                                  bandwidth_hz=hertz, phase_margin_deg=margin))
 
     # take the worst of each part and of both
     parts = {}
@@ -305,6 +408,7 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
             "widest": max(rows, key=lambda row: row["bandwidth_hz"]),
             "least_margin": min(rows, key=lambda row: row["phase_margin_deg"]),
             "folds": sum(row["fold"] for row in rows),
+            "unmeasured": sum(not row["measured"] for row in rows),
         }
     if "lock" not in parts:
         raise ValueError(f"no band reaches {target / 1e9:g} GHz inside vtune {window[0]} to {window[1]} V")
@@ -313,6 +417,7 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
         "model_bandwidth_max_mhz": max(part["bandwidth_max_mhz"] for part in parts.values()),
         "model_phase_margin_deg": min(part["phase_margin_deg"] for part in parts.values()),
         "window_v": window,
+        "vt_hold_v": vt_hold,
         "clipped": clipped,
         "parts": parts,
         "table": table,
@@ -320,7 +425,8 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
 
 
 def fits_rows(fits, icp_code=0, scalar_load=False, **options):
-    """band_rows from a corner's fits, the pump at one code or a code for each band.
+    """band_rows from a corner's fits, the pump at one code or a code for each band, with code_spans of
+    every pump code of the fits.
 
     The window is the comparators' measured thresholds, fits["vt_low_v"] to fits["vt_high_v"], and must lie
     inside 0 to fits["vdd"]. Each band takes its whole vtune load from fits["c_vtune_by_band"] ({band: F}),
@@ -348,12 +454,65 @@ def fits_rows(fits, icp_code=0, scalar_load=False, **options):
         raise ValueError("the fits carry no vtune load per band (c_vtune_by_band); "
                          "pass scalar_load to use filter c_vtune_f in every band")
 
+    # take one code for every band or a code for each
     if isinstance(icp_code, dict):
+        unknown = sorted({code for code in icp_code.values() if code not in fits["icp"]})
+        if unknown:
+            raise ValueError(f"the fits hold no pump current for code {', '.join(str(code) for code in unknown)}")
         icp = {band: fits["icp"][code] for band, code in icp_code.items()}
     else:
+        if icp_code not in fits["icp"]:
+            raise ValueError(f"the fits hold no pump current for code {icp_code}")
         icp = fits["icp"][icp_code]
-    return band_rows(fits["tuning"], icp, fits["filter"], fits["vt_hold_v"], window=window, loads=loads,
-                     supply=supply, **options)
+
+    result = band_rows(fits["tuning"], icp, fits["filter"], fits["vt_hold_v"], window=window, loads=loads,
+                       supply=supply, **options)
+    timing = {key: options[key] for key in ("divide", "reference") if key in options}
+    result["codes"] = code_spans(fits, result["table"], **timing)
+    return result
+
+
+def code_spans(fits, table, divide=32, reference=REFERENCE_HZ, limits_mhz=(2.0, 5.0)):
+    """Lowest and highest bandwidth and lowest phase margin over every band's lock point at each pump code of
+    the fits, with the gains and loads of the table's lock rows.
+
+    Each code's centring is the smaller of its lowest bandwidth over the lower limit and the upper limit over
+    its highest bandwidth, so the code with the largest centring sits best between the limits."""
+    lock = [row for row in table if row["point"] == "lock"]
+    if not lock:
+        raise ValueError("no band has a lock point to choose a pump code on")
+    if not fits.get("icp"):
+        raise ValueError("the fits hold no pump currents")
+    spans = {}
+    for code in sorted(fits["icp"]):
+        judged = []
+        for row in lock:
+            if row["measured"] and not row["fold"]:
+                judged.append((row, *judge(loop_at(fits, row, code, divide, reference))))
+            else:
+                judged.append((row, 0.0, 0.0))
+        narrowest = min(judged, key=lambda item: item[1])
+        widest = max(judged, key=lambda item: item[1])
+        least = min(judged, key=lambda item: item[2])
+        spans[code] = {
+            "icp_a": pump_current(fits["icp"][code], lock[0]["band"]),
+            "bandwidth_min_mhz": narrowest[1] / 1e6,
+            "bandwidth_max_mhz": widest[1] / 1e6,
+            "phase_margin_deg": least[2],
+            "narrowest_band": narrowest[0]["band"],
+            "widest_band": widest[0]["band"],
+            "least_margin_band": least[0]["band"],
+            "centring": min(narrowest[1] / 1e6 / limits_mhz[0], limits_mhz[1] / (widest[1] / 1e6))
+            if widest[1] > 0 else 0.0,
+        }
+    return spans
+
+
+def centred_code(spans):
+    """The pump code whose lock-point bandwidths sit best between the limits, the lower code on a tie."""
+    if not spans:
+        raise ValueError("no pump codes to choose from")
+    return max(sorted(spans), key=lambda code: spans[code]["centring"])
 
 
 def loop_at(fits, row, icp_code=0, divide=32, reference=REFERENCE_HZ):
@@ -370,35 +529,65 @@ def loop_at(fits, row, icp_code=0, divide=32, reference=REFERENCE_HZ):
                 delay=0.5 / reference)
 
 
+def secant_text(row):
+    if row.get("secant") is None:
+        return "no measured secant"
+    (low_v, low_hz), (high_v, high_hz) = row["secant"]
+    return f"{low_v:.3f} V {low_hz / 1e6:.1f} MHz to {high_v:.3f} V {high_hz / 1e6:.1f} MHz"
+
+
 def print_rows(rows, out=print, figures=True):
-    """Each band's points, then the worst of each part and of both, then the figure lines."""
+    """Each band's points with their secants, the worst of each part and of both, the pump codes, then the
+    figure lines."""
     window = rows.get("window_v", WINDOW)
     out(f"vtune window {window[0]:.4f} to {window[1]:.4f} V")
     spans = {}
     for band, span in sorted(rows.get("clipped", {}).items()):
-        spans.setdefault(span, []).append(str(band))
+        spans.setdefault((round(span[0], 4), round(span[1], 4)), []).append(str(band))
     for span, bands in spans.items():
-        out(f"curves measured over {span[0]:.4f} to {span[1]:.4f} V only, judged there: band {', '.join(bands)}")
-    out("band point          vtune_v  f_ghz    kvco_mhz_v  icp_ua  load_ff  bw_mhz  pm_deg")
+        out(f"curves measured over {span[0]:.4f} to {span[1]:.4f} V only, points past them fail: "
+            f"band {', '.join(bands)}")
+    out("band point          vtune_v  f_ghz    kvco_mhz_v  icp_ua  load_ff  bw_mhz  pm_deg  secant")
     for row in rows["table"]:
         notes = []
         if row.get("fold"):
             notes.append(f"fold, gain {row['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
         if not row["reached"]:
             notes.append("outside fine range, judged at the window end")
+        if row.get("failure"):
+            notes.append(f"failed, {row['failure']}")
         note = "".join(f"  {text}" for text in notes)
-        out(f"{row['band']:4d} {row['point']:<14s} {row['vtune_v']:7.3f}  {row['frequency_hz'] / 1e9:7.4f}  "
-            f"{row['kvco_hz_per_v'] / 1e6:10.1f}  {row['icp_a'] * 1e6:6.1f}  {row['c_vtune_f'] * 1e15:7.1f}  "
-            f"{row['bandwidth_hz'] / 1e6:6.3f}  {row['phase_margin_deg']:6.2f}{note}")
-    for part, title in (("mid", "every band at mid-range vtune"), ("lock", "bands reaching the target, lock and residual ends")):
+        measured = row.get("measured", True)
+        frequency = f"{row['frequency_hz'] / 1e9:7.4f}" if measured else f"{'-':>7s}"
+        kvco = f"{row['kvco_hz_per_v'] / 1e6:10.1f}" if measured else f"{'-':>10s}"
+        out(f"{row['band']:4d} {row['point']:<14s} {row['vtune_v']:7.3f}  {frequency}  {kvco}  "
+            f"{row['icp_a'] * 1e6:6.1f}  {row['c_vtune_f'] * 1e15:7.1f}  {row['bandwidth_hz'] / 1e6:6.3f}  "
+            f"{row['phase_margin_deg']:6.2f}  {secant_text(row)}{note}")
+    titles = (("mid", "every band at vt_hold"), ("lock", "bands reaching the target, lock and residual ends"))
+    for part, title in titles:
         if part not in rows["parts"]:
             continue
         worst = rows["parts"][part]
+        counts = []
+        if worst.get("folds"):
+            counts.append(f"{worst['folds']} {'point' if worst['folds'] == 1 else 'points'} on a fold")
+        if worst.get("unmeasured"):
+            counts.append(f"{worst['unmeasured']} {'point' if worst['unmeasured'] == 1 else 'points'} beyond the "
+                          "measured span")
         out(f"{title}: bandwidth {worst['bandwidth_min_mhz']:.3f} (band {worst['narrowest']['band']} "
             f"{worst['narrowest']['point']}) to {worst['bandwidth_max_mhz']:.3f} MHz (band {worst['widest']['band']} "
             f"{worst['widest']['point']}), phase margin {worst['phase_margin_deg']:.2f} deg "
             f"(band {worst['least_margin']['band']} {worst['least_margin']['point']})"
-            + (f", {worst['folds']} points on a fold" if worst.get("folds") else ""))
+            + "".join(f", {text}" for text in counts))
+    codes = rows.get("codes")
+    if codes:
+        for code, span in codes.items():
+            out(f"pump code {code} ({span['icp_a'] * 1e6:.1f} uA) at every lock point: bandwidth "
+                f"{span['bandwidth_min_mhz']:.3f} (band {span['narrowest_band']}) to "
+                f"{span['bandwidth_max_mhz']:.3f} MHz (band {span['widest_band']}), phase margin "
+                f"{span['phase_margin_deg']:.2f} deg "
+                f"(band {span['least_margin_band']}), centring {span['centring']:.3f}")
+        out(f"pump code {centred_code(codes)} centres the lock points' bandwidth best")
     for name in ("model_bandwidth_min_mhz", "model_bandwidth_max_mhz", "model_phase_margin_deg"):
         if figures:
             out(f"{name} = {rows[name]:.4g}")
@@ -664,9 +853,11 @@ def read_tuning(path):
 def bands_command(arguments):
     parser = argparse.ArgumentParser(prog="loop.py bands", description="bandwidth and phase margin over every band")
     parser.add_argument("tuning", nargs="?", help="file of band, vtune (V) and frequency (Hz) lines")
-    parser.add_argument("--params", help="a model parameter file, read in place of the tuning file and the options below")
+    parser.add_argument("--params", help="a model parameter file, read in place of the options below; a tuning file "
+                                          "given with it replaces the file's curves")
     parser.add_argument("--icp-code", type=int, default=0, help="pump code of every band with --params")
-    parser.add_argument("--vt-hold", type=float, help="vtune held during the band search, V")
+    parser.add_argument("--vt-hold", type=float, help="vtune held during the band search, V; with --params it "
+                                                      "replaces the file's vt_hold")
     parser.add_argument("--icp", type=float, default=100e-6, help="pump current, A")
     parser.add_argument("--resistor", type=float, default=16e3)
     parser.add_argument("--c1", type=float, default=15e-12)
@@ -674,18 +865,26 @@ def bands_command(arguments):
     parser.add_argument("--c-vtune", type=float, default=0.2e-12, help="varactor and pump capacitance on vtune, F")
     parser.add_argument("--window", type=float, nargs=2, default=WINDOW, metavar=("LOW", "HIGH"),
                         help="vtune window, V")
+    parser.add_argument("--residual", type=float, nargs=2, default=[value / 1e6 for value in RESIDUAL_HZ],
+                        metavar=("LOW", "HIGH"), help="search residual about the frequency at vt_hold, MHz")
     options = parser.parse_args(arguments)
+    residual = tuple(value * 1e6 for value in options.residual)
+    if not (math.isfinite(residual[0]) and math.isfinite(residual[1]) and residual[0] < 0 < residual[1]):
+        parser.error(f"the residual {options.residual} MHz must run from below zero to above it")
 
     # read a parameter file with its own window and one load for every band
     if options.params:
-        if options.tuning:
-            parser.error("give a tuning file or --params, not both")
         sys.path.insert(0, str(Path(__file__).resolve().parent / "rnm"))
         import params
         try:
             fits = params.read_params(options.params)
         except params.ParamsError as error:
             raise ValueError(str(error)) from None
+        if options.tuning:
+            fits["tuning"] = read_tuning(options.tuning)
+            print(f"curves from {options.tuning}", flush=True)
+        if options.vt_hold is not None:
+            fits["vt_hold_v"] = options.vt_hold
         print(f"loop.py bands: {options.params}, pump code {options.icp_code}, vt_hold {fits['vt_hold_v']:.3f} V",
               flush=True)
         if "c_vtune_by_band" not in fits:
@@ -693,7 +892,7 @@ def bands_command(arguments):
                   flush=True)
         if options.icp_code not in fits["icp"]:
             raise ValueError(f"the file holds no pump current for code {options.icp_code}")
-        print_rows(fits_rows(fits, options.icp_code, scalar_load=True))
+        print_rows(fits_rows(fits, options.icp_code, scalar_load=True, residual=residual))
         return
 
     # read a tuning file with the filter from the options
@@ -701,7 +900,8 @@ def bands_command(arguments):
         parser.error("give a tuning file with --vt-hold, or --params")
     print(f"loop.py bands: {options.tuning}, Icp {options.icp * 1e6:.1f} uA, vt_hold {options.vt_hold:.3f} V", flush=True)
     network = {"r_ohm": options.resistor, "c1_f": options.c1, "c2_f": options.c2, "c_vtune_f": options.c_vtune}
-    print_rows(band_rows(read_tuning(options.tuning), options.icp, network, options.vt_hold, window=options.window))
+    print_rows(band_rows(read_tuning(options.tuning), options.icp, network, options.vt_hold, window=options.window,
+                         residual=residual))
 
 
 def plot_command(arguments):

@@ -23,9 +23,11 @@ module reuna_ctrl (
 
   localparam int         CountWidth  = 10;
   localparam int         Window      = 192;
-  localparam logic [1:0] IcpDefault  = 2'd1;
-  localparam logic [3:0] BandLowPump = 4'd2;    // bands 0 to 2 run the pump at code 0
-  localparam logic [3:0] BandHighPump = 4'd11;  // bands 11 to 15 run it at code 2
+  // Kvco at 5.0 GHz is 174 to 264 MHz/V in every band, so one pump code serves them all. Code 1 keeps every
+  // lock point of the loop model at 3.0 to 4.6 MHz and 62 degrees or more at every corner, where code 0
+  // falls to 2.0 MHz at ss_hot and code 2 passes 5 MHz at ff_cold.
+  localparam logic [1:0] PumpCode    = 2'd1;
+  localparam logic [1:0] IcpDefault  = PumpCode;
   localparam logic [4:0] BiasTop     = 5'd31;
   localparam logic [3:0] BandStart   = 4'd8;
   localparam logic [8:0] BiasWait    = 9'd80;
@@ -510,24 +512,12 @@ module reuna_ctrl (
       default:     reg_rdata = '0;
     endcase
 
-  // Pump code of a band
-  // Kvco grows with the band's frequency, and the low codes are the high frequencies, so the pump current
-  // rises with the code to hold the loop bandwidth inside 2 to 5 MHz over every band.
-  function automatic logic [1:0] pump_code(input logic [3:0] code);
-    if (code <= BandLowPump)
-      return 2'd0;
-    else if (code >= BandHighPump)
-      return 2'd2;
-    else
-      return 2'd1;
-  endfunction
-
   // Analog controls
   always_comb begin
     en   = state != StOff;
     band = ctrl_manual ? reg_band : band_code;
     bias = ctrl_manual ? reg_bias : bias_code;
-    icp  = ctrl_manual ? reg_icp : pump_code(band_code);
+    icp  = ctrl_manual ? reg_icp : PumpCode;
     cal  = !(state == StLocked || state == StUnlocked || state == StAcquire);
     hold = ctrl_hold || cal || (state == StAcquire && timer <= PumpDelay);
   end

@@ -13,16 +13,48 @@ import blocks  # noqa: E402
 from pll_measure import MeasureError  # noqa: E402
 
 
-def test_pump_table_matches_the_controller():
+def controller_pump_code(text):
+    """The controller's one pump code outside manual mode, refused unless icp is driven from it."""
+    codes = re.findall(r"localparam\s+logic\s*\[1:0\]\s*PumpCode\s*=\s*2'd(\d)\s*;", text)
+    if len(codes) != 1:
+        raise ValueError(f"{len(codes)} PumpCode definitions in the controller, one expected")
+    if not re.search(r"\bicp\s*=\s*ctrl_manual\s*\?\s*reg_icp\s*:\s*PumpCode\s*;", text):
+        raise ValueError("the controller does not drive icp from PumpCode outside manual mode")
+    return int(codes[0])
+
+
+def test_pump_code_matches_the_controller():
+    print("blocks: the controller's pump code equals PUMP_CODE")
     text = (ROOT / "rtl" / "reuna_ctrl.sv").read_text()
-    low = int(re.search(r"BandLowPump\s*=\s*4'd(\d+)", text)[1])
-    high = int(re.search(r"BandHighPump\s*=\s*4'd(\d+)", text)[1])
-    assert (blocks.BAND_LOW_PUMP, blocks.BAND_HIGH_PUMP) == (low, high)
+    assert controller_pump_code(text) == blocks.PUMP_CODE
 
 
-def test_pump_code_rises_with_the_band_code():
-    low, high = blocks.BAND_LOW_PUMP, blocks.BAND_HIGH_PUMP
-    assert [blocks.pump_code(band) for band in (0, low, low + 1, high - 1, high, 15)] == [0, 0, 1, 1, 2, 2]
+@pytest.mark.parametrize("text", [
+    "",
+    "localparam logic [1:0] PumpCode = 2'd1;\n",
+    "localparam logic [1:0] PumpCode = 2'd1;\nicp = ctrl_manual ? reg_icp : pump_code(band_code);\n",
+    "localparam logic [1:0] PumpCode = 2'd1;\nlocalparam logic [1:0] PumpCode = 2'd2;\n"
+    "icp = ctrl_manual ? reg_icp : PumpCode;\n",
+])
+def test_a_controller_without_one_pump_code_is_refused(text):
+    print(f"blocks: controller text of {len(text)} characters without one pump code refused")
+    with pytest.raises(ValueError):
+        controller_pump_code(text)
+
+
+def test_every_band_takes_the_one_pump_code():
+    print("blocks: bands 0 to 15 all at PUMP_CODE")
+    assert [blocks.pump_code(band) for band in range(16)] == [blocks.PUMP_CODE] * 16
+    lines = blocks.code_lines({"bias": 0}, 15)
+    assert f"ricp0 icp0 {'vcode' if blocks.PUMP_CODE & 1 else '0'} 1k" in lines
+    assert f"ricp1 icp1 {'vcode' if blocks.PUMP_CODE & 2 else '0'} 1k" in lines
+
+
+@pytest.mark.parametrize("band", [-1, 16, None, "8"])
+def test_a_band_outside_the_bank_is_refused(band):
+    print(f"blocks: pump code of band {band!r} refused")
+    with pytest.raises(ValueError):
+        blocks.pump_code(band)
 
 
 def test_amp_ok_may_start_low_but_never_fall():
@@ -60,32 +92,57 @@ def test_the_band_choice_steps_up_when_the_middle_band_runs_slow(monkeypatch):
     assert blocks.choose_band({})[0] == 11
 
 
-def load_wave(farads, stop=blocks.LOAD_STOP, step=2e-12):
-    """The vtune source's current as ngspice gives it, for gates of a given capacitance on the load deck's ramp."""
+def load_waves(farads, stop=blocks.LOAD_STOP, ripple=2e-3, hertz=5.2e9):
+    """Both vtune sources' currents as ngspice gives them, for gates of a given capacitance on the load deck.
+
+    Each copy carries the swing's large current and its onset settling alike, and the step's charge with
+    opposite signs, settling with 6 ns.
+    """
+    step = blocks.LOAD_TIME_STEP
     time = np.arange(0, stop + step / 2, step)
-    slope = blocks.LOAD_RAMP / (blocks.LOAD_STOP - blocks.LOAD_START)
-    ramping = (time >= blocks.LOAD_START) & (time <= blocks.LOAD_STOP)
-    swing = 2e-6 * np.sin(2 * np.pi * 4.9e9 * time)
-    return time, -(farads * slope * ramping) + swing
+    rise = np.clip((time - blocks.LOAD_STEP_START) / (blocks.LOAD_STEP_STOP - blocks.LOAD_STEP_START), 0, 1)
+    tail = 1 - 0.3 * np.exp(-np.maximum(time - blocks.LOAD_STEP_STOP, 0) / 6e-9)
+    omega = 2 * np.pi * hertz
+    common = ripple / omega * (np.sin(omega * time) + 0.3 * np.sin(2 * omega * time)) - 30e-15 * (1 - np.exp(-time / 3e-9))
+    half = farads * blocks.LOAD_SPAN / 2 * rise * tail
+    return time, -np.gradient(common - half, time), -np.gradient(common + half, time)
 
 
-def test_ramp_load():
-    print("190 fF on the ramp reads 190 fF, and 380 fF twice as much")
-    assert blocks.ramp_load(*load_wave(190e-15)) * 1e15 == pytest.approx(190, rel=0.01)
-    assert blocks.ramp_load(*load_wave(380e-15)) * 1e15 == pytest.approx(380, rel=0.01)
+@pytest.mark.parametrize("ripple", [0.0, 2e-3])
+def test_step_load(ripple):
+    print(f"190 fF reads 190 fF and 380 fF twice that, under {ripple * 1e3:g} mA of swing current in each copy")
+    assert blocks.step_load(*load_waves(190e-15, ripple=ripple), 5.2e9) * 1e15 == pytest.approx(190, rel=0.01)
+    assert blocks.step_load(*load_waves(380e-15, ripple=ripple), 5.2e9) * 1e15 == pytest.approx(380, rel=0.01)
 
 
-def test_ramp_load_refuses_bad_runs():
-    time, current = load_wave(190e-15)
-    print("the current's sign swapped gives a negative load")
+def test_step_load_refuses_bad_runs():
+    time, below, above = load_waves(190e-15)
+    print("the copies swapped give a negative load")
     with pytest.raises(MeasureError):
-        blocks.ramp_load(time, -current)
-    print("a run cut off before the ramp ends")
+        blocks.step_load(time, above, below, 5.2e9)
+    print("a run cut off before the deck's stop")
     with pytest.raises(MeasureError):
-        blocks.ramp_load(*load_wave(190e-15, stop=8e-9))
+        blocks.step_load(*load_waves(190e-15, stop=8e-9), 5.2e9)
     print("currents that do not match the times")
     with pytest.raises(MeasureError):
-        blocks.ramp_load(time, current[:-5])
+        blocks.step_load(time, below[:-5], above, 5.2e9)
+    print("a current that is not a number")
+    broken = above.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.step_load(time, below, broken, 5.2e9)
+
+
+def test_load_deck_steps_two_copies_apart_from_one_point():
+    print("two banks on one swing, vtune stepped 50 mV below and above 0.773 V")
+    text = blocks.load_deck({"corner": "ff_cold", "vdd": 1.89, "header": "h.spice", "netlist": "n.spice"},
+                            5, 0.773, 0.838, 1.04, 5.256e9)
+    assert "vbelow vtune_below 0 pwl(0 0.7730 1.000e-10 0.7730 3.000e-10 0.7230)" in text
+    assert "vabove vtune_above 0 pwl(0 0.7730 1.000e-10 0.7730 3.000e-10 0.8230)" in text
+    assert "xbelow s1 s2 band0 band1 band2 band3 vtune_below vdd 0 bank" in text
+    assert "xabove s1 s2 band0 band1 band2 band3 vtune_above vdd 0 bank" in text
+    assert "vs1 s1 0 sin(0.8380 0.5200 5.256000e+09 0 0 0)" in text and "vband0 band0 0 1.89" in text
+    assert "tran 4e-12 1.200000e-08 0 4e-12" in text
 
 
 def block_parts():

@@ -162,15 +162,16 @@ def test_pump_values_read_and_refused(monkeypatch):
 
 # varactor load
 
-def ramp_wave(farads, sign=1.0):
-    time = np.arange(0, bench.blocks.LOAD_STOP + 1e-12, 2e-12)
-    slope = bench.blocks.LOAD_RAMP / (bench.blocks.LOAD_STOP - bench.blocks.LOAD_START)
-    current = np.where(time >= bench.blocks.LOAD_START, -sign * farads * slope, 0.0)
-    return {"time": time, "vtune": np.zeros_like(time), "ivt": current, "seconds": 1.0}
+def ramp_wave(farads, sign=1.0, step=4e-12):
+    blocks = bench.blocks
+    time = np.arange(0, blocks.LOAD_STOP + step / 2, step)
+    rise = np.clip((time - blocks.LOAD_STEP_START) / (blocks.LOAD_STEP_STOP - blocks.LOAD_STEP_START), 0, 1)
+    current = np.gradient(sign * farads * blocks.LOAD_SPAN / 2 * rise, time)
+    return {"time": time, "below": current, "above": -current, "seconds": 1.0}
 
 
 def test_varactor_load_known_answer(monkeypatch):
-    print("filter bench: 150 fF read from the gates' charge on a ramp centred on vt_hold")
+    print("filter bench: 150 fF read from the gates' charge on two steps either side of vt_hold")
     decks = []
     monkeypatch.setattr(bench.blocks, "load_deck", lambda *arguments: decks.append(arguments) or "deck")
     monkeypatch.setattr(bench.blocks, "simulate", lambda corner, name, text, names: ramp_wave(150e-15))

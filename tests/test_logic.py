@@ -1,5 +1,6 @@
 """Logic bench log parsing tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -84,3 +85,13 @@ def test_edge_target_is_one_count_from_the_midpoint():
 def test_edge_target_needs_vt_hold_inside_every_band():
     with pytest.raises(ValueError):
         logic.edge_target({0: [(0.4, 5.1e9), (0.7, 5.0e9)], 1: [(0.4, 5.0e9), (1.2, 4.9e9)]}, 0.8, 1)
+
+
+def test_bench_expects_the_controllers_pump_code():
+    print("logic bench: the testbench's pump code equals the controller's")
+    root = Path(__file__).resolve().parents[1]
+    pattern = r"localparam\s+logic\s*\[1:0\]\s*PumpCode\s*=\s*2'd(\d)\s*;"
+    bench = re.findall(pattern, (root / "bench" / "logic" / "tb_logic.sv").read_text())
+    controller = re.findall(pattern, (root / "rtl" / "reuna_ctrl.sv").read_text())
+    assert len(bench) == 1 and len(controller) == 1
+    assert bench == controller

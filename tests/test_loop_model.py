@@ -58,7 +58,7 @@ def test_no_crossing_fails():
 # band rows
 
 NETWORK = {"r_ohm": 16e3, "c1_f": 15e-12, "c2_f": 0.25e-12, "c_vtune_f": 0.2e-12}
-VTUNES = [0.4 + 0.05 * step for step in range(21)]
+VTUNES = [round(0.4 + 0.05 * step, 4) for step in range(21)]
 
 
 def line(slope, at_hold, hold=0.9):
@@ -66,35 +66,120 @@ def line(slope, at_hold, hold=0.9):
     return [(vtune, at_hold + slope * (vtune - hold)) for vtune in VTUNES]
 
 
-def rows(tuning, icp=100e-6, hold=0.9):
-    return model.band_rows(tuning, icp, NETWORK, hold)
+def rows(tuning, icp=100e-6, hold=0.9, **options):
+    return model.band_rows(tuning, icp, NETWORK, hold, **options)
 
 
 def points(result, band):
-    return {row["point"]: row for row in result["table"] if row["band"] == band}
+    """Every row of a band, grouped by point."""
+    found = {}
+    for row in result["table"]:
+        if row["band"] == band:
+            found.setdefault(row["point"], []).append(row)
+    return found
+
+
+def first(result, band):
+    return {name: judged[0] for name, judged in points(result, band).items()}
+
+
+def single(loop_kvco, icp=100e-6, load=0.2e-12):
+    return model.Loop(icp=icp, kvco=loop_kvco, c2=0.25e-12 + load)
 
 
 def test_straight_line_gives_its_slope():
     print("band rows: a straight line of 160 MHz/V")
     result = rows({4: line(160e6, 4.98e9)})
     found = points(result, 4)
-    for row in found.values():
-        assert row["kvco_hz_per_v"] == pytest.approx(160e6, rel=1e-9)
-        assert row["reached"]
-    assert found["lock"]["vtune_v"] == pytest.approx(0.9 + 20e6 / 160e6, abs=1e-6)
-    assert found["residual_low"]["vtune_v"] == pytest.approx(0.9 - 41e6 / 160e6, abs=1e-6)
-    assert found["residual_high"]["vtune_v"] == pytest.approx(0.9 + 52e6 / 160e6, abs=1e-6)
-    single = model.Loop(icp=100e-6, kvco=160e6, c2=0.45e-12)
-    assert result["model_bandwidth_min_mhz"] == pytest.approx(model.bandwidth(single) / 1e6, rel=1e-6)
-    assert result["model_phase_margin_deg"] == pytest.approx(model.phase_margin(single), abs=1e-6)
+    for judged in found.values():
+        for row in judged:
+            assert row["kvco_hz_per_v"] == pytest.approx(160e6, rel=1e-9)
+            assert row["reached"] and row["measured"]
+    assert [len(found[name]) for name in ("mid", "lock", "residual_low", "residual_high")] == [2, 1, 1, 1]
+    assert found["lock"][0]["vtune_v"] == pytest.approx(0.9 + 20e6 / 160e6, abs=1e-9)
+    assert found["residual_low"][0]["vtune_v"] == pytest.approx(0.9 - 41e6 / 160e6, abs=1e-9)
+    assert found["residual_high"][0]["vtune_v"] == pytest.approx(0.9 + 52e6 / 160e6, abs=1e-9)
+    loop = single(160e6)
+    assert result["model_bandwidth_min_mhz"] == pytest.approx(model.bandwidth(loop) / 1e6, rel=1e-6)
+    assert result["model_phase_margin_deg"] == pytest.approx(model.phase_margin(loop), abs=1e-6)
+
+
+SKEWED = [(0.4, 4.90e9), (0.7, 4.95e9), (1.0, 5.04e9), (1.4, 5.10e9)]
+
+
+def test_secant_gain_between_measured_points():
+    print("band rows: the lock point between 0.7 and 1.0 V takes their secant, 300 MHz/V")
+    result = rows({5: SKEWED}, hold=0.7)
+    lock = points(result, 5)["lock"]
+    assert len(lock) == 1
+    assert lock[0]["vtune_v"] == pytest.approx(0.7 + 50e6 / 300e6, abs=1e-9)
+    assert lock[0]["kvco_hz_per_v"] == pytest.approx(300e6, rel=1e-9)
+    assert lock[0]["frequency_hz"] == pytest.approx(5.0e9, abs=1.0)
+    assert lock[0]["secant"] == ((0.7, 4.95e9), (1.0, 5.04e9))
+    assert lock[0]["bandwidth_hz"] == pytest.approx(model.bandwidth(single(300e6)), rel=1e-9)
+
+
+def test_frequency_between_points_is_read_on_the_secant():
+    print("band rows: the residual ends read the held frequency on straight secants")
+    result = rows({5: SKEWED}, hold=0.85, residual=(-60e6, 30e6))
+    found = first(result, 5)
+    held = 4.95e9 + 300e6 * 0.15
+    assert found["mid"]["frequency_hz"] == pytest.approx(held, abs=1.0)
+    assert found["residual_high"]["vtune_v"] == pytest.approx(0.85 + 30e6 / 300e6, abs=1e-9)
+    assert found["residual_low"]["vtune_v"] == pytest.approx(0.7 - 15e6 / (50e6 / 0.3), abs=1e-9)
+    assert found["residual_low"]["kvco_hz_per_v"] == pytest.approx(50e6 / 0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("slopes", [(150e6, 300e6), (300e6, 150e6)])
+def test_measured_point_is_judged_on_both_secants(slopes):
+    print(f"band rows: vt_hold on a measured point between {slopes[0] / 1e6:.0f} and {slopes[1] / 1e6:.0f} MHz/V")
+    curve = [(0.4, 5.0e9 - 0.5 * slopes[0]), (0.9, 5.0e9), (1.4, 5.0e9 + 0.5 * slopes[1])]
+    result = rows({2: curve})
+    mid = points(result, 2)["mid"]
+    assert [row["kvco_hz_per_v"] for row in mid] == pytest.approx(list(slopes), rel=1e-9)
+    assert [row["secant"][0][0] for row in mid] == [0.4, 0.9]
+    shallow, steep = model.bandwidth(single(150e6)), model.bandwidth(single(300e6))
+    worst = result["parts"]["mid"]
+    assert worst["bandwidth_min_mhz"] == pytest.approx(shallow / 1e6, rel=1e-9)
+    assert worst["bandwidth_max_mhz"] == pytest.approx(steep / 1e6, rel=1e-9)
+    assert worst["phase_margin_deg"] == pytest.approx(model.phase_margin(single(150e6)), abs=1e-6)
+    assert worst["narrowest"]["kvco_hz_per_v"] == pytest.approx(150e6)
+    lock = points(result, 2)["lock"]
+    assert len(lock) == 2 and all(row["vtune_v"] == pytest.approx(0.9) for row in lock)
+
+
+def test_fold_on_one_side_of_a_measured_point():
+    print("band rows: vt_hold on a peak, rising on one side and flat on the other")
+    for curve in ([(0.4, 4.9e9), (0.9, 5.0e9), (1.4, 5.0e9)], [(0.4, 5.0e9), (0.9, 5.0e9), (1.4, 5.1e9)]):
+        result = rows({6: curve})
+        mid = points(result, 6)["mid"]
+        assert len(mid) == 2
+        flat = [row for row in mid if row["fold"]]
+        assert len(flat) == 1 and flat[0]["kvco_hz_per_v"] == 0
+        assert flat[0]["bandwidth_hz"] == 0 and flat[0]["phase_margin_deg"] == 0
+        assert result["parts"]["mid"]["bandwidth_min_mhz"] == 0
+        assert result["parts"]["mid"]["bandwidth_max_mhz"] == pytest.approx(model.bandwidth(single(200e6)) / 1e6)
+
+
+def test_snap_reaches_a_few_millivolts_only():
+    print("band rows: vt_hold 3 mV off a measured point takes both secants, 12 mV off takes one")
+    curve = [(0.4, 4.95e9), (0.9, 5.0e9), (1.4, 5.1e9)]
+    near = points(rows({2: curve}, hold=0.903), 2)["mid"]
+    assert [row["kvco_hz_per_v"] for row in near] == pytest.approx([100e6, 200e6])
+    assert near[0]["frequency_hz"] == pytest.approx(5.0e9 + 100e6 * 0.003, abs=1.0)
+    far = points(rows({2: curve}, hold=0.912), 2)["mid"]
+    assert [row["kvco_hz_per_v"] for row in far] == pytest.approx([200e6])
+    for snap in (-0.001, 0.1):
+        with pytest.raises(ValueError):
+            rows({2: curve}, snap=snap)
 
 
 def test_falling_curve_fails_every_point():
     print("band rows: a falling curve lies on a fold at every point")
     result = rows({2: line(-160e6, 5.02e9)})
-    found = points(result, 2)
+    found = first(result, 2)
     assert found["lock"]["kvco_hz_per_v"] == pytest.approx(-160e6, rel=1e-9)
-    for row in found.values():
+    for row in result["table"]:
         assert row["fold"]
         assert row["bandwidth_hz"] == 0 and row["phase_margin_deg"] == 0
     assert result["model_bandwidth_min_mhz"] == 0 and result["model_phase_margin_deg"] == 0
@@ -102,16 +187,6 @@ def test_falling_curve_fails_every_point():
     printed = []
     model.print_rows(result, out=printed.append)
     assert any("fold, gain -160.0 MHz/V" in text for text in printed)
-
-
-def test_zero_gain_fails_the_point():
-    print("band rows: a peak at mid-range gives zero gain there")
-    middle = (0.4 + 1.4) / 2
-    peak = [(vtune, 5.0e9 - 200e6 * (vtune - middle) ** 2) for vtune in (0.4, 0.65, middle, 1.15, 1.4)]
-    found = points(rows({6: peak}, hold=0.7), 6)
-    assert found["mid"]["kvco_hz_per_v"] == 0
-    assert found["mid"]["fold"]
-    assert found["mid"]["bandwidth_hz"] == 0 and found["mid"]["phase_margin_deg"] == 0
 
 
 def test_fold_beside_a_stable_band():
@@ -126,25 +201,26 @@ def test_fold_beside_a_stable_band():
 
 def test_loop_refuses_a_gain_that_is_not_positive():
     print("loop: zero and negative gains refused")
-    for kvco in (0.0, -40e6):
+    for kvco in (0.0, -40e6, float("nan")):
         with pytest.raises(ValueError):
             model.Loop(kvco=kvco)
 
 
-def test_slope_of_a_parabola():
-    print("band rows: Kvco of a parabola at its lock point")
+def test_slope_of_a_parabola_is_its_chord():
+    print("band rows: Kvco of a parabola at its lock point is the chord of the two points around it")
     curve = [(vtune, 4.9e9 + 100e6 * vtune + 50e6 * vtune ** 2) for vtune in VTUNES]
-    found = points(rows({7: curve}), 7)
-    vtune = found["lock"]["vtune_v"]
-    assert 4.9e9 + 100e6 * vtune + 50e6 * vtune ** 2 == pytest.approx(5.0e9, abs=1e5)
-    assert found["lock"]["kvco_hz_per_v"] == pytest.approx(100e6 + 100e6 * vtune, rel=2e-3)
+    lock = first(rows({7: curve}), 7)["lock"]
+    (low, _), (high, _) = lock["secant"]
+    assert low < lock["vtune_v"] < high and high - low == pytest.approx(0.05)
+    assert lock["kvco_hz_per_v"] == pytest.approx(100e6 + 50e6 * (low + high), rel=1e-9)
+    assert lock["frequency_hz"] == pytest.approx(5.0e9, abs=1.0)
 
 
 def test_double_gain_widens_the_loop():
     print("band rows: twice the Kvco in one band")
     result = rows({0: line(100e6, 5.0e9), 1: line(200e6, 5.0e9)})
-    low = points(result, 0)["lock"]["bandwidth_hz"]
-    high = points(result, 1)["lock"]["bandwidth_hz"]
+    low = first(result, 0)["lock"]["bandwidth_hz"]
+    high = first(result, 1)["lock"]["bandwidth_hz"]
     assert high > 1.6 * low
     assert result["model_bandwidth_min_mhz"] == pytest.approx(low / 1e6)
     assert result["model_bandwidth_max_mhz"] == pytest.approx(high / 1e6)
@@ -160,7 +236,7 @@ def test_worst_band_in_either_order(order):
     assert lock["narrowest"]["band"] == shallow
     assert lock["widest"]["band"] == steep
     assert lock["least_margin"]["band"] == shallow
-    assert result["model_phase_margin_deg"] == pytest.approx(points(result, shallow)["lock"]["phase_margin_deg"])
+    assert result["model_phase_margin_deg"] == pytest.approx(first(result, shallow)["lock"]["phase_margin_deg"])
 
 
 def test_kvco_peak_inside_the_residual_is_found():
@@ -168,13 +244,13 @@ def test_kvco_peak_inside_the_residual_is_found():
     curve = [(vtune, 4.98e9 + 150e6 * (vtune - 0.9) + (150e6 * (vtune - 1.1) if vtune > 1.1 else 0.0))
              for vtune in VTUNES]
     result = rows({3: curve})
-    found = points(result, 3)
-    assert found["residual_high"]["kvco_hz_per_v"] > 250e6
+    found = first(result, 3)
+    assert found["residual_high"]["kvco_hz_per_v"] == pytest.approx(300e6, rel=1e-9)
     assert result["model_bandwidth_max_mhz"] == pytest.approx(found["residual_high"]["bandwidth_hz"] / 1e6)
 
 
 def test_mid_range_covers_bands_that_miss_the_target():
-    print("band rows: a band far from the target is judged at mid-range only")
+    print("band rows: a band far from the target is judged at vt_hold only")
     result = rows({0: line(160e6, 5.0e9), 9: line(40e6, 4.6e9)})
     assert set(points(result, 9)) == {"mid"}
     assert result["parts"]["mid"]["narrowest"]["band"] == 9
@@ -182,39 +258,91 @@ def test_mid_range_covers_bands_that_miss_the_target():
     assert result["parts"]["lock"]["bandwidth_min_mhz"] > result["model_bandwidth_min_mhz"]
 
 
-def test_residual_beyond_the_window_is_flagged():
-    print("band rows: a residual end outside the fine range")
+def test_lock_point_beyond_the_measured_span_fails():
+    print("band rows: 5.0 GHz at 0.47 V inside the window, on a curve measured from 0.5 V")
+    curve = [(0.5, 5.003e9), (0.9, 5.043e9), (1.4, 5.093e9)]
+    result = rows({4: curve, 5: line(160e6, 5.0e9)}, hold=0.9, window=(0.4, 1.4))
+    lock = points(result, 4)["lock"]
+    assert len(lock) == 1
+    assert not lock[0]["measured"] and lock[0]["secant"] is None
+    assert lock[0]["bandwidth_hz"] == 0 and lock[0]["phase_margin_deg"] == 0
+    assert lock[0]["vtune_v"] == pytest.approx(0.5)
+    assert "past the last measured point" in lock[0]["failure"]
+    assert result["clipped"] == {4: (0.5, 1.4)}
+    assert result["parts"]["lock"]["unmeasured"] >= 1
+    assert result["model_bandwidth_min_mhz"] == 0 and result["model_phase_margin_deg"] == 0
+    printed = []
+    model.print_rows(result, out=printed.append)
+    assert any("failed, 5 GHz lies past the last measured point" in text and "no measured secant" in text
+               for text in printed)
+
+    # a band that never comes near stays judged at vt_hold only
+    far = rows({4: [(0.5, 5.2e9), (0.9, 5.24e9), (1.4, 5.29e9)], 5: line(160e6, 5.0e9)}, window=(0.4, 1.4))
+    assert set(points(far, 4)) == {"mid"}
+
+
+def test_residual_beyond_the_fine_range_rails_at_the_window_end():
+    print("band rows: residual ends outside the fine range, railed at measured window ends")
     result = rows({1: line(50e6, 5.0e9)})
     found = points(result, 1)
-    assert not found["residual_high"]["reached"]
-    assert found["residual_high"]["vtune_v"] == pytest.approx(1.4)
-    assert not found["residual_low"]["reached"]
-    assert found["residual_low"]["vtune_v"] == pytest.approx(0.4)
+    for name, end, secant in (("residual_high", 1.4, ((1.35, 5.0225e9), (1.4, 5.025e9))),
+                              ("residual_low", 0.4, ((0.4, 4.975e9), (0.45, 4.9775e9)))):
+        assert len(found[name]) == 1
+        row = found[name][0]
+        assert not row["reached"] and row["measured"]
+        assert row["vtune_v"] == pytest.approx(end)
+        assert [value for point in row["secant"] for value in point] == pytest.approx([*secant[0], *secant[1]])
+        assert row["kvco_hz_per_v"] == pytest.approx(50e6, rel=1e-9)
 
 
-def test_window_option():
-    print("band rows: a narrower window moves mid-range and the rails")
-    result = model.band_rows({1: line(50e6, 5.0e9)}, 100e-6, NETWORK, 0.9, window=(0.5, 1.2))
+def test_residual_railed_at_a_window_end_on_a_measured_point():
+    print("band rows: the window ends at 0.5 and 1.2 V, both measured points")
+    result = rows({1: line(50e6, 5.0e9)}, window=(0.5, 1.2))
     found = points(result, 1)
-    assert found["mid"]["vtune_v"] == pytest.approx(0.85)
-    assert found["residual_high"]["vtune_v"] == pytest.approx(1.2)
-    assert found["residual_low"]["vtune_v"] == pytest.approx(0.5)
+    assert [row["vtune_v"] for row in found["mid"]] == pytest.approx([0.9, 0.9])
+    high = found["residual_high"]
+    assert [row["vtune_v"] for row in high] == pytest.approx([1.2, 1.2])
+    assert [row["secant"][0][0] for row in high] == pytest.approx([1.15, 1.2])
+    assert [row["vtune_v"] for row in found["residual_low"]] == pytest.approx([0.5, 0.5])
+    assert not any(row["reached"] for row in high + found["residual_low"])
     assert result["clipped"] == {}
+    between = points(rows({1: line(50e6, 5.0e9)}, window=(0.5, 1.22)), 1)["residual_high"]
+    assert len(between) == 1 and between[0]["secant"][0][0] == pytest.approx(1.2)
     for window in ((1.2, 0.5), (-0.1, 1.2), (0.5, 2.0), (0.5, float("nan"))):
         with pytest.raises(ValueError):
-            model.band_rows({1: line(50e6, 5.0e9)}, 100e-6, NETWORK, 0.9, window=window)
+            rows({1: line(50e6, 5.0e9)}, window=window)
 
 
-def test_window_past_the_curve_is_clipped_and_listed():
+def test_window_end_beyond_the_measured_span_fails():
     print("band rows: a window wider than the measured curve")
-    result = model.band_rows({1: line(50e6, 5.0e9)}, 100e-6, NETWORK, 0.9, window=(0.3, 1.45))
+    result = rows({1: line(50e6, 5.0e9)}, window=(0.3, 1.45))
     found = points(result, 1)
     assert result["clipped"] == {1: (0.4, 1.4)}
-    assert found["mid"]["vtune_v"] == pytest.approx(0.875)
-    assert found["residual_high"]["vtune_v"] == pytest.approx(1.4)
+    assert [row["vtune_v"] for row in found["mid"]] == pytest.approx([0.9, 0.9])
+    for name, end in (("residual_high", 1.45), ("residual_low", 0.3)):
+        assert len(found[name]) == 1
+        row = found[name][0]
+        assert not row["measured"] and not row["reached"]
+        assert row["vtune_v"] == pytest.approx(end)
+        assert row["bandwidth_hz"] == 0 and row["phase_margin_deg"] == 0
+        assert "beyond the measured span" in row["failure"]
+    assert result["model_bandwidth_min_mhz"] == 0
     printed = []
     model.print_rows(result, out=printed.append)
     assert any("0.4000 to 1.4000 V only" in text for text in printed)
+    assert any("2 points beyond the measured span" in text for text in printed)
+
+
+def test_print_rows_shows_each_secant():
+    print("band rows: every printed row names the two measured points of its secant")
+    result = rows({5: SKEWED}, hold=0.7)
+    printed = []
+    model.print_rows(result, out=printed.append)
+    table = [text for text in printed if text.startswith("   5 ")]
+    assert len(table) == len(result["table"]) == 5
+    assert "0.700 V 4950.0 MHz to 1.000 V 5040.0 MHz" in table[2]
+    assert "0.400 V 4900.0 MHz to 0.700 V 4950.0 MHz" in table[0]
+    assert "0.700 V 4950.0 MHz to 1.000 V 5040.0 MHz" in table[1]
 
 
 def test_pump_pair_uses_its_mean():
@@ -224,6 +352,18 @@ def test_pump_pair_uses_its_mean():
     assert pair["model_bandwidth_min_mhz"] == pytest.approx(mean["model_bandwidth_min_mhz"])
 
 
+@pytest.mark.parametrize("curve", [[(0.9, 5.0e9)], [(0.4, 4.9e9), (0.9, float("nan")), (1.4, 5.1e9)],
+                                   [(0.4, 4.9e9), (0.9, 5.0e9), (0.9, 5.01e9), (1.4, 5.1e9)],
+                                   [(0.4, 4.9e9), (0.9, -5.0e9), (1.4, 5.1e9)],
+                                   [(0.4, 4.9e9), ("x", 5.0e9), (1.4, 5.1e9)],
+                                   [(0.4, 4.9e9), (0.9,), (1.4, 5.1e9)], [],
+                                   [(1.0, 5.0e9), (1.4, 5.1e9)]])
+def test_garbled_curves_fail(curve):
+    print(f"band rows: garbled curve {curve!r} refused")
+    with pytest.raises(ValueError):
+        rows({4: curve})
+
+
 def test_band_rows_refuse_bad_input():
     print("band rows: missing or garbled inputs")
     with pytest.raises(ValueError):
@@ -231,13 +371,11 @@ def test_band_rows_refuse_bad_input():
     with pytest.raises(ValueError):
         rows({4: line(160e6, 5.5e9)})
     with pytest.raises(ValueError):
-        rows({4: [(0.9, 5.0e9)]})
-    with pytest.raises(ValueError):
-        rows({4: [(0.4, 4.9e9), (0.9, float("nan")), (1.4, 5.1e9)]})
-    with pytest.raises(ValueError):
         rows({})
     with pytest.raises(ValueError):
         rows({4: line(160e6, 5.0e9)}, icp=0.0)
+    with pytest.raises(ValueError):
+        rows({4: line(160e6, 5.0e9)}, hold="high")
 
 
 def test_tuning_file(tmp_path):
@@ -268,8 +406,11 @@ def test_fits_rows_take_the_shared_fits():
     same = model.fits_rows(fits, 0)
     assert same["model_bandwidth_min_mhz"] == pytest.approx(rows(fits["tuning"])["model_bandwidth_min_mhz"])
     mixed = model.fits_rows(fits, {3: 2, 4: 0})
-    assert points(mixed, 3)["lock"]["icp_a"] == pytest.approx(200e-6)
-    assert points(mixed, 4)["lock"]["icp_a"] == pytest.approx(100e-6)
+    assert first(mixed, 3)["lock"]["icp_a"] == pytest.approx(200e-6)
+    assert first(mixed, 4)["lock"]["icp_a"] == pytest.approx(100e-6)
+    for code in (1, {3: 2, 4: 1}):
+        with pytest.raises(ValueError):
+            model.fits_rows(fits, code)
     del fits["vt_hold_v"]
     with pytest.raises(ValueError):
         model.fits_rows(fits, 0)
@@ -281,9 +422,10 @@ def test_fits_rows_take_the_comparator_window():
                                     vt_low_v=0.45, vt_high_v=1.2975), 0)
     found = points(result, 1)
     assert result["window_v"] == (0.45, 1.2975)
-    assert found["mid"]["vtune_v"] == pytest.approx((0.45 + 1.2975) / 2)
-    assert found["residual_high"]["vtune_v"] == pytest.approx(1.2975)
-    assert found["residual_low"]["vtune_v"] == pytest.approx(0.45)
+    assert [row["vtune_v"] for row in found["mid"]] == pytest.approx([0.9, 0.9])
+    assert [row["vtune_v"] for row in found["residual_high"]] == pytest.approx([1.2975, 1.2975])
+    assert [row["secant"][1][0] for row in found["residual_high"]] == pytest.approx([1.3, 1.35])
+    assert [row["vtune_v"] for row in found["residual_low"]] == pytest.approx([0.45, 0.45])
 
 
 @pytest.mark.parametrize("changes", [{"vt_low_v": 1.4, "vt_high_v": 0.4}, {"vt_low_v": 0.9, "vt_high_v": 0.9},
@@ -315,11 +457,11 @@ def test_fits_rows_take_each_bands_load(loads):
     fits = shared(tuning={3: line(160e6, 5.0e9), 4: line(160e6, 5.0e9)}, c_vtune_by_band={3: loads[0], 4: loads[1]})
     result = model.fits_rows(fits, 0)
     for band, load in zip((3, 4), loads):
-        row = points(result, band)["lock"]
+        row = first(result, band)["lock"]
         assert row["c_vtune_f"] == pytest.approx(load)
-        single = model.Loop(icp=100e-6, kvco=160e6, c2=0.25e-12 + load)
-        assert row["bandwidth_hz"] == pytest.approx(model.bandwidth(single), rel=1e-6)
-        assert row["phase_margin_deg"] == pytest.approx(model.phase_margin(single), abs=1e-6)
+        loop = single(160e6, load=load)
+        assert row["bandwidth_hz"] == pytest.approx(model.bandwidth(loop), rel=1e-6)
+        assert row["phase_margin_deg"] == pytest.approx(model.phase_margin(loop), abs=1e-6)
     heavy = 3 if loads[0] > loads[1] else 4
     assert result["parts"]["lock"]["least_margin"]["band"] == heavy
 
@@ -347,11 +489,62 @@ def test_scalar_load_only_on_request():
     assert all(row["c_vtune_f"] == pytest.approx(0.2e-12) for row in with_loads["table"])
 
 
+def lock_tuning(slopes):
+    """Two bands locking between measured points, 25 mV above 1.0 V, at their own gains."""
+    return {band: [(vtune, 5.0e9 + slope * (vtune - 1.025)) for vtune in VTUNES] for band, slope in zip((3, 4), slopes)}
+
+
+@pytest.mark.parametrize("slopes", [(160e6, 320e6), (320e6, 160e6)])
+def test_code_spans_over_every_lock_point(slopes):
+    print(f"pump codes: lock points of {slopes[0] / 1e6:.0f} and {slopes[1] / 1e6:.0f} MHz/V at codes 0 and 2")
+    fits = shared(tuning=lock_tuning(slopes), icp={0: (100e-6, 100e-6), 2: (200e-6, 200e-6)})
+    result = model.fits_rows(fits, 0)
+    spans = result["codes"]
+    assert sorted(spans) == [0, 2]
+    slow, fast = model.bandwidth(single(160e6)), model.bandwidth(single(320e6))
+    assert spans[0]["bandwidth_min_mhz"] == pytest.approx(slow / 1e6, rel=1e-6)
+    assert spans[0]["bandwidth_max_mhz"] == pytest.approx(fast / 1e6, rel=1e-6)
+    assert spans[2]["bandwidth_min_mhz"] == pytest.approx(fast / 1e6, rel=1e-6)
+    assert spans[2]["bandwidth_max_mhz"] == pytest.approx(model.bandwidth(single(640e6)) / 1e6, rel=1e-6)
+    assert spans[0]["phase_margin_deg"] == pytest.approx(model.phase_margin(single(160e6)), abs=1e-6)
+    shallow = 3 if slopes[0] < slopes[1] else 4
+    assert spans[0]["narrowest_band"] == shallow and spans[2]["widest_band"] == 7 - shallow
+    assert spans[0]["centring"] == pytest.approx(min(slow / 1e6 / 2, 5 / (fast / 1e6)), rel=1e-9)
+    assert model.centred_code(spans) == (0 if spans[0]["centring"] > spans[2]["centring"] else 2)
+    assert spans[0]["icp_a"] == pytest.approx(100e-6) and spans[2]["icp_a"] == pytest.approx(200e-6)
+    printed = []
+    model.print_rows(result, out=printed.append)
+    assert any(text.startswith("pump code 2 (200.0 uA) at every lock point") for text in printed)
+
+
+@pytest.mark.parametrize("order", [(0, 2), (2, 0)])
+def test_centred_code_in_either_order(order):
+    print(f"pump codes: centring chosen with codes in the order {order}")
+    spans = {order[0]: {"centring": 1.3}, order[1]: {"centring": 0.9}}
+    assert model.centred_code(spans) == order[0]
+    with pytest.raises(ValueError):
+        model.centred_code({})
+
+
+def test_code_spans_count_a_failed_lock_point_at_every_code():
+    print("pump codes: a lock point beyond the measured span reads zero at every code")
+    tuning = {3: [(0.5, 5.003e9), (0.9, 5.043e9), (1.4, 5.093e9)], 4: line(160e6, 5.0e9)}
+    fits = shared(tuning=tuning, icp={0: (100e-6, 100e-6), 2: (200e-6, 200e-6)})
+    spans = model.fits_rows(fits, 0)["codes"]
+    for code in (0, 2):
+        assert spans[code]["bandwidth_min_mhz"] == 0 and spans[code]["phase_margin_deg"] == 0
+        assert spans[code]["narrowest_band"] == 3 and spans[code]["centring"] == 0
+    with pytest.raises(ValueError):
+        model.code_spans(fits, [])
+    with pytest.raises(ValueError):
+        model.code_spans(dict(fits, icp={}), model.fits_rows(fits, 0)["table"])
+
+
 def test_loop_at_a_row():
     print("band rows: the loop of one row rebuilt from the fits")
     fits = shared(tuning={3: line(160e6, 5.0e9)}, c_vtune_by_band={3: 0.3e-12})
     result = model.fits_rows(fits, 0)
-    row = points(result, 3)["lock"]
+    row = first(result, 3)["lock"]
     loop = model.loop_at(fits, row, 0)
     assert loop.icp == pytest.approx(100e-6) and loop.kvco == pytest.approx(160e6)
     assert loop.c2 == pytest.approx(0.55e-12) and loop.delay == pytest.approx(3.2e-9)
@@ -360,7 +553,7 @@ def test_loop_at_a_row():
         model.loop_at(fits, row, 1)
     folded = model.fits_rows(shared(tuning={3: line(-160e6, 5.02e9)}, c_vtune_by_band={3: 0.3e-12}), 0)
     with pytest.raises(ValueError):
-        model.loop_at(fits, points(folded, 3)["lock"], 0)
+        model.loop_at(fits, first(folded, 3)["lock"], 0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
@@ -371,6 +564,20 @@ def test_bands_command_reads_a_parameter_file(corner, capsys):
     text = capsys.readouterr().out
     assert "taken in every band" in text
     assert "model_phase_margin_deg = " in text
+    assert " MHz to " in text
+
+
+def test_bands_command_takes_a_tuning_file_beside_the_parameters(tmp_path, capsys):
+    print("loop.py bands: one band's curve in place of the parameter file's curves")
+    path = Path(__file__).resolve().parents[1] / "model" / "rnm" / "params" / "tt.txt"
+    tuning = tmp_path / "tuning.txt"
+    tuning.write_text("".join(f"7 {vtune:.3f} {hertz:.6e}\n" for vtune, hertz in line(200e6, 4.98e9, hold=0.8)))
+    model.bands_command([str(tuning), "--params", str(path), "--vt-hold", "0.8", "--residual", "-30", "30"])
+    text = capsys.readouterr().out
+    assert "   7 lock             0.900" in text
+    assert "   7 residual_high    0.950" in text
+    with pytest.raises(SystemExit):
+        model.bands_command([str(tuning), "--params", str(path), "--residual", "30", "-30"])
 
 
 def test_bands_command_refuses_a_missing_file(tmp_path):

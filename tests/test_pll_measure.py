@@ -150,16 +150,60 @@ def test_drift_needs_enough_cycles():
         measure.drift(np.zeros(10), 32)
 
 
-def test_ramp_capacitance_known():
-    time = np.linspace(0, 10e-9, 1001)
-    slope = 10e6
-    current = 200e-15 * slope * np.ones_like(time)
-    assert measure.ramp_capacitance(time, current, slope, 2e-9, 8e-9) == pytest.approx(200e-15, rel=1e-9)
-    assert measure.ramp_capacitance(time, -current, -slope, 2e-9, 8e-9) == pytest.approx(200e-15, rel=1e-9)
-    assert measure.ramp_capacitance(time, 2 * current, slope, 2e-9, 8e-9) == pytest.approx(400e-15, rel=1e-9)
+def test_period_means_known():
+    print("a sine about 3 averages to 3 over each period, and a line to its value at each middle")
+    time = np.arange(0, 2e-9 + 1e-15, 2e-12)
+    middles, means = measure.period_means(time, 3 + np.sin(2 * np.pi * 5e9 * time), 5e9)
+    assert means.size == 10 and means == pytest.approx(3, abs=1e-4)
+    middles, means = measure.period_means(time, time, 5e9, start=0.5e-9)
+    assert middles[0] == pytest.approx(0.6e-9) and means == pytest.approx(middles, rel=1e-9)
 
 
-def test_ramp_capacitance_needs_a_window():
+def step_charge(farads, span=0.1, ripple=0.0, hertz=5.2e9, stop=12e-9, step=4e-12):
+    """Charge that a step of span volts puts on a capacitance settling with 6 ns, and its current."""
+    time = np.arange(0, stop + step / 2, step)
+    rise = np.clip((time - 0.1e-9) / 0.2e-9, 0, 1)
+    charge = farads * span * rise * (1 - 0.25 * np.exp(-np.maximum(time - 0.3e-9, 0) / 6e-9))
+
+    # the swing's charge at its first two harmonics, from zero as the swing starts
+    omega = 2 * np.pi * hertz
+    charge += ripple / omega * (np.sin(omega * time) + 0.3 * np.sin(2 * omega * time))
+    return time, np.gradient(charge, time)
+
+
+@pytest.mark.parametrize("ripple", [0.0, 2e-3])
+def test_settled_capacitance_known(ripple):
+    print(f"190 fF settling with 6 ns reads 190 fF under {ripple * 1e3:g} mA of swing current, 380 fF twice that")
+    time, drawn = step_charge(190e-15, ripple=ripple)
+    assert measure.settled_capacitance(time, drawn, 0.1, 5.2e9, 6e-9) * 1e15 == pytest.approx(190, rel=0.005)
+    time, drawn = step_charge(380e-15, ripple=ripple)
+    assert measure.settled_capacitance(time, drawn, 0.1, 5.2e9, 6e-9) * 1e15 == pytest.approx(380, rel=0.005)
+    print("the current's sign swapped reads a negative capacitance")
+    assert measure.settled_capacitance(time, -drawn, 0.1, 5.2e9, 6e-9) * 1e15 == pytest.approx(-380, rel=0.005)
+
+
+def test_a_charge_still_rising_is_refused():
+    print("a ramp current's charge never settles and is refused")
+    time = np.arange(0, 12e-9, 4e-12)
     with pytest.raises(measure.MeasureError):
-        measure.ramp_capacitance([0, 1e-9], [1, 1], 1e6, 5e-9, 6e-9)
+        measure.settled_capacitance(time, np.full_like(time, 2e-6), 0.1, 5.2e9, 6e-9)
+
+
+@pytest.mark.parametrize("case", ["short", "unequal", "not finite", "no span", "no frequency"])
+def test_settled_capacitance_refuses_bad_input(case):
+    print(f"settled capacitance refused: {case}")
+    time, drawn = step_charge(190e-15)
+    span, hertz = 0.1, 5.2e9
+    if case == "short":
+        time, drawn = time[time < 7e-9], drawn[time < 7e-9]
+    elif case == "unequal":
+        drawn = drawn[:-3]
+    elif case == "not finite":
+        drawn[100] = np.nan
+    elif case == "no span":
+        span = 0.0
+    else:
+        hertz = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settled_capacitance(time, drawn, span, hertz, 6e-9)
 

@@ -63,18 +63,139 @@ def test_bands_must_be_adjacent():
         tank.band_overlap({0: line(0.0), 2: line(-50e6)})
 
 
-def test_fine_range_either_gain_sign():
+WINDOW = (0.4, 1.4)
+
+
+def test_fine_range_of_straight_curves_in_either_order():
+    print("gains of 150 and 300 MHz/V, vt_hold 0.8 V, window 0.4 to 1.4 V")
     for curves in ({3: line(0.0), 4: line(-40e6, gain=2 * GAIN)}, {3: line(0.0, gain=2 * GAIN), 4: line(-40e6)}):
-        below, above = tank.fine_range(curves, 0.8)
-        assert below == pytest.approx(0.4 * GAIN)
-        assert above == pytest.approx(0.6 * GAIN)
-    falling = {3: line(0.0, gain=-GAIN)}
-    assert tank.fine_range(falling, 0.8) == pytest.approx((0.4 * GAIN, 0.6 * GAIN))
+        found = tank.fine_range(curves, 0.8, WINDOW)
+        assert found["below"] == pytest.approx(0.4 * GAIN)
+        assert found["above"] == pytest.approx(0.6 * GAIN)
+        assert found["smallest"] == pytest.approx(0.4 * GAIN)
+        assert found["worst_side"] == "below"
+    print("the smaller band is picked whichever key it has")
+    assert tank.fine_range({3: line(0.0), 4: line(0.0, gain=2 * GAIN)}, 0.8, WINDOW)["worst_band"] == 3
+    assert tank.fine_range({3: line(0.0, gain=2 * GAIN), 4: line(0.0)}, 0.8, WINDOW)["worst_band"] == 4
 
 
-def test_fine_range_outside_the_curve_fails():
+def test_fine_range_window_ends_on_the_secant():
+    print("points every 0.2 V, window 0.45 to 1.25 V: both ends fall between points")
+    curve = line(0.0, points=(0.4, 0.6, 0.8, 1.0, 1.2, 1.4))
+    found = tank.fine_range({0: curve}, 0.8, (0.45, 1.25))
+    assert found["below"] == pytest.approx(0.35 * GAIN)
+    assert found["above"] == pytest.approx(0.45 * GAIN)
+    print("a bent curve: the end takes the secant, not the line through vt_hold")
+    bent = [(0.4, 4.90e9), (0.8, 5.00e9), (1.0, 5.08e9), (1.4, 5.10e9)]
+    found = tank.fine_range({0: bent}, 0.8, (0.3, 1.2))
+    assert found["above"] == pytest.approx(90e6)
+    assert found["below"] == pytest.approx(100e6)
+
+
+def test_fine_range_clips_the_window_to_the_measured_span():
+    curve = line(0.0, points=(0.5, 0.8, 1.1, 1.3))
+    found = tank.fine_range({0: curve}, 0.8, (0.39, 1.43))
+    assert found["below"] == pytest.approx(0.3 * GAIN)
+    assert found["above"] == pytest.approx(0.5 * GAIN)
+
+
+def test_fine_range_ends_at_the_last_rising_point():
+    print("a curve that peaks at 1.2 V and falls to 1.4 V, window up to 1.37 V")
+    folded = [(0.4, 4.90e9), (0.8, 4.98e9), (1.0, 5.02e9), (1.2, 5.044e9), (1.3, 5.0441e9), (1.4, 5.0376e9)]
+    found = tank.fine_range({7: folded}, 0.8, (0.39, 1.37))
+    assert found["above"] == pytest.approx(64.1e6)
+    print("the same fold above the window end does not shorten the span")
+    assert tank.fine_range({7: folded}, 0.8, (0.39, 1.25))["above"] == pytest.approx(64.05e6)
+    print("a fold below vt_hold ends the span below")
+    low_fold = [(0.4, 4.95e9), (0.6, 4.94e9), (0.8, 4.98e9), (1.4, 5.05e9)]
+    assert tank.fine_range({0: low_fold}, 0.8, WINDOW)["below"] == pytest.approx(40e6)
+    print("a falling curve has no fine range on either side")
+    assert tank.fine_range({0: line(0.0, gain=-GAIN)}, 0.8, WINDOW)["smallest"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("vt_hold, window", [(1.6, WINDOW), (0.8, (0.9, 1.3)), (0.8, (1.3, 0.5)),
+                                             (0.8, (float("nan"), 1.3)), (float("nan"), WINDOW)])
+def test_fine_range_outside_its_window_fails(vt_hold, window):
     with pytest.raises(MeasureError):
-        tank.fine_range({0: line(0.0)}, 1.6)
+        tank.fine_range({0: line(0.0)}, vt_hold, window)
+
+
+def test_garbled_curves_fail_the_fine_range():
+    with pytest.raises(MeasureError):
+        tank.fine_range({0: [(0.4, 5e9), (1.4, float("nan"))]}, 0.8, WINDOW)
+
+
+def test_tuning_peak_is_the_highest_point():
+    folded = [(1.4, 5.0376e9), (0.8, 4.98e9), (1.2, 5.0443e9), (1.3, 5.0441e9), (0.4, 4.90e9)]
+    peak = tank.tuning_peak(folded)
+    assert peak["vtune"] == pytest.approx(1.2) and peak["hertz"] == pytest.approx(5.0443e9)
+    assert not peak["at_end"]
+    print("a curve still rising at 1.4 V peaks at or above its last point")
+    peak = tank.tuning_peak(line(0.0))
+    assert peak["vtune"] == pytest.approx(1.4) and peak["at_end"]
+
+
+@pytest.mark.parametrize("bad", [[], [(0.4, 5e9)], [(0.4, 5e9), (0.5, float("nan"))], [(0.4, 5e9), (0.5, -1.0)]])
+def test_garbled_curves_have_no_peak(bad):
+    with pytest.raises(MeasureError):
+        tank.tuning_peak(bad)
+
+
+def test_peak_margin_takes_the_lower_peak_in_either_order():
+    early = {"vtune": 1.2, "hertz": 5.4e9, "at_end": False}
+    late = {"vtune": 1.4, "hertz": 4.6e9, "at_end": True}
+    for peaks in ({0: early, 15: late}, {0: late, 15: early}):
+        margin, band = tank.peak_margin(peaks, 1.367)
+        assert margin == pytest.approx(-0.167)
+        assert peaks[band] is early
+    assert tank.peak_margin({0: late}, 1.25)[0] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("peaks, vt_high", [({}, 1.3), ({0: {"vtune": 1.2}}, float("nan"))])
+def test_garbled_peak_margin_fails(peaks, vt_high):
+    with pytest.raises(MeasureError):
+        tank.peak_margin(peaks, vt_high)
+
+
+def test_peak_points_step_from_vt_hold_to_short_of_1v4():
+    print("vt_hold 0.793 V: 1.013, 1.113, 1.213 and 1.313 V")
+    assert tank.peak_points(0.793) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42), ("hold", 0.52)]
+    print("a point within the clearance of 1.4 V is left out")
+    assert tank.peak_points(0.875) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42)]
+    assert tank.peak_points(0.86)[-1] == ("hold", 0.52)
+    with pytest.raises(MeasureError):
+        tank.peak_points(float("nan"))
+
+
+def test_bank_dnl_is_the_worst_share_of_the_neighbours_mean():
+    print("steps 40, 60, 40, 40 MHz: the step from code 1 is 0.5 off its neighbours' mean")
+    steps = {0: 40e6, 1: 60e6, 2: 40e6, 3: 40e6}
+    assert tank.bank_dnl(steps) == (pytest.approx(0.5), 1)
+    print("the same steps in the reverse order of codes")
+    assert tank.bank_dnl({0: 40e6, 1: 40e6, 2: 60e6, 3: 40e6}) == (pytest.approx(0.5), 2)
+    print("an end step takes its one neighbour: 30 against 60 is 0.5")
+    assert tank.bank_dnl({4: 30e6, 5: 60e6, 6: 60e6, 7: 60e6}) == (pytest.approx(0.5), 4)
+    print("a step of the wrong sign")
+    assert tank.bank_dnl({0: 40e6, 1: -40e6, 2: 40e6})[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [{}, {0: 40e6}, {0: 40e6, 2: 40e6}, {0: 40e6, 1: float("nan")},
+                                 {0: 40e6, 1: 0.0}])
+def test_garbled_steps_fail_the_dnl(bad):
+    with pytest.raises(MeasureError):
+        tank.bank_dnl(bad)
+
+
+def test_window_figures_print_the_peak_margin_and_fine_range(capsys):
+    tuning = {"curves": {0: line(60e6), 1: line(0.0)}, "vt_hold_v": 0.8,
+              "peaks": {0: {"vtune": 1.2, "hertz": 5.2e9, "at_end": False},
+                        15: {"vtune": 1.4, "hertz": 4.6e9, "at_end": True}}}
+    figures = tank.window_figures(tuning, 0.45, 1.3)
+    assert figures["tuning_peak_margin_v"] == pytest.approx(-0.1)
+    assert figures["fine_below_mhz"] == pytest.approx(0.35 * GAIN / 1e6)
+    assert figures["fine_above_mhz"] == pytest.approx(0.5 * GAIN / 1e6)
+    assert figures["fine_range_mhz"] == pytest.approx(0.35 * GAIN / 1e6)
+    assert "at or above 1.400 V" in capsys.readouterr().out
 
 
 def test_gain_window_picks_both_ends_in_either_order():
@@ -255,7 +376,7 @@ def test_garbled_steps_fail(bad):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_confirmation_takes_the_two_smallest_swings_and_the_largest_difference(monkeypatch, order):
+def test_confirmation_takes_the_two_smallest_swings_and_the_largest_magnitude(monkeypatch, order):
     shifts = {3: 0.05e6, 12: -0.15e6}
     points = [(3, ("hold", 0.0), {"amplitude": 0.5, "hertz": 5.0e9}),
               (7, 0.4, {"amplitude": 0.9, "hertz": 5.1e9}),
@@ -270,7 +391,7 @@ def test_confirmation_takes_the_two_smallest_swings_and_the_largest_difference(m
         return {"hertz": short["hertz"] + shifts[band]}
 
     monkeypatch.setattr(tank, "tuning_point", fake_point)
-    assert tank.confirm({}, 10, points) == pytest.approx(-0.15e6)
+    assert tank.confirm({}, 10, points) == pytest.approx(0.15e6)
     assert len(set(names)) == 2
 
 

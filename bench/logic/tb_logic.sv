@@ -99,6 +99,17 @@ module tb_logic;
 
   localparam int StStart = 2, StTrim = 3, StBand = 4, StRecheck = 6, StAcquire = 7, StFailed = 10;
 
+  // Pump code of every band outside manual mode
+  localparam logic [1:0] PumpCode = 2'd1;
+
+  // Bands seen outside manual mode, and those seen with another pump code
+  bit [15:0] pump_bands, pump_wrong;
+  always @(negedge clk_logic)
+    if (rst_n && !ctrl.ctrl_manual && !$isunknown(band)) begin
+      pump_bands[band] = 1'b1;
+      if (icp !== PumpCode) pump_wrong[band] = 1'b1;
+    end
+
   // Register port
   task automatic reg_write(input logic [2:0] address, input logic [7:0] data);
     @(negedge clk_logic);
@@ -201,6 +212,8 @@ module tb_logic;
     reg_read(3'd4, status);
     check(status[2] && !status[3], "cal_done set, cal_fail clear");
     check(band != 4'd0 && band != 4'd15, "band search ended inside the bank");
+    $display("  bands seen %b, with another pump code %b", pump_bands, pump_wrong);
+    check($countones(pump_bands) >= 4 && pump_wrong == '0, $sformatf("pump code %0d in every band the search tried", PumpCode));
     if (locked) hold_lock(5.0, "lock holds for 5 us after the flag");
   endtask
 
@@ -216,6 +229,7 @@ module tb_logic;
     start_up();
     expect_failure(2'd2, 20.0, $sformatf("target %.2f GHz outside the bands", 32.0 * reference_hz / 1e9));
     check(band == end_code, $sformatf("band left at end code %0d", end_code));
+    check(icp == PumpCode && pump_wrong == '0, $sformatf("pump code %0d at end code %0d and on the way", PumpCode, end_code));
   endtask
 
   task automatic run_no_lock();
@@ -326,7 +340,7 @@ module tb_logic;
   task automatic run_manual();
     bit locked;
     real found_us, phase_ps;
-    logic [7:0] band_code, bias_code;
+    logic [7:0] band_code, bias_code, icp_code;
     lock_from_reset(20.0, locked);
     reg_read(3'd1, band_code);
     reg_read(3'd2, bias_code);
@@ -342,6 +356,9 @@ module tb_logic;
     check(!visited[StTrim] && !visited[StBand], "manual mode skips calibration");
     reg_write(3'd1, band_code + 8'd1);
     check(band == band_code[3:0] + 4'd1, "band follows the register in manual mode");
+    reg_write(3'd3, 8'd2);
+    reg_read(3'd3, icp_code);
+    check(icp == 2'd2 && icp_code == 8'd2, "pump code follows the ICP register in manual mode");
   endtask
 
   task automatic run_manual_during_calibration();

@@ -137,7 +137,7 @@ Writes take effect on the clk_logic edge where reg_we is high. Reads are combina
 | 0 | CTRL | [0] enable, [1] recal, [2] hold, [3] manual, [4] auto-recal | 0x11 | read/write, recal reads 0 |
 | 1 | BAND | [3:0] band in use; a write sets the manual band | 8 | read/write |
 | 2 | BIAS | [4:0] bias in use; a write sets the manual bias | 31 | read/write |
-| 3 | ICP | [1:0] pump code in use (read); override in manual mode (write). Outside manual mode the code follows the band: 0 for bands 0 to 2, 1 for bands 3 to 10, 2 for bands 11 to 15 | 1 | read/write |
+| 3 | ICP | [1:0] pump code in use (read); override in manual mode (write). Outside manual mode the code is 1 in every band | 1 | read/write |
 | 4 | STATUS | [0] lock, [1] sticky loss of lock, [2] cal_done, [3] cal_fail, [5:4] failure reason, [6] no feedback, [7] amp_ok | 0 | read; write 1 to bit 1 to clear it |
 | 5 | LOCKCFG | [7:0] in_window run needed for lock, in clk_logic cycles | 96 | read/write |
 | 6 | MARGIN | [2:0] bias codes added after the trim | 1 | read/write |

@@ -124,6 +124,13 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - `>` in a `.control` expression is read as an output redirection, which stopped runs and left stray files. Benches use `gt` and `lt`.
 - A 30 ps clock edge during the bias start-up stopped ngspice with "time step too small". The amplitude detector bench holds en high from the start, and start-up is tested in the bias bench.
 
+## Tank measurement
+
+- The bank-only load deck read each band's capacitance on vtune from the mean current of a 0.1 V ramp over 10 ns. The vtune source carries about 134 uA rms at 5 and 10 GHz against a ramp current near 1.9 uA, and the read window held no whole number of cycles, so the ripple aliased into the mean: the ff_cold loads of bands 0 to 15 scattered from 96 to 216 fF. Read again over whole periods, the same runs gave 163 to 170 fF, smooth but still 13 to 16% low. The varactor bodies settle behind 40 kohm with time constants near 3 and 8 ns, so a 10 ns ramp never reached its settled current (about 20 fF low), and the bodies' own settling after the swing started added another 4 to 12 fF. An exponential fitted to the per-period current left the reading 9% low, a raw charge difference 4% low, and a two-exponential fit moved with its start time and the time step. The deck now holds two copies of the bank on the same swung tank nodes, steps their vtune 50 mV apart in 0.2 ns from one operating point, averages the difference of their charges over whole periods and fits its settling tail. At ff_cold the sixteen loads read 191.8 to 193.0 fF, 1.0 to 1.4% under 44 ns settled runs at two DC values of vtune, for no more CPU than before.
+- Tuning points of 10 ns, read from 4 ns with the settling tail fitted, agree with 30 ns runs at the two smallest swings within 0.25 MHz at tt, 0.06 MHz at ss_hot and 0.19 MHz at ff_cold (one `signoff sim` of bench blocks a corner). The points of 12 ns had agreed within 0.18 MHz.
+- The peak points of bands 0 and 15 stop 10 mV short of the 1.4 V point, because the secant across a 5 mV gap would carry about 80 MHz/V of gain error from 0.2 MHz of point noise into the loop model.
+- With the plan's nominal filter (16 kohm, 15 pF, 0.25 pF) at every corner, no single pump code kept the bandwidth inside 2 to 5 MHz over 174 to 264 MHz/V: code 1 reached 5.91 MHz at ff_cold and code 0 fell to 1.75 MHz at ss_hot. With each corner's measured filter (ff_cold's is 13.35 kohm and 13.3 pF) code 1 gives 2.72 to 4.91 MHz, and the controller sets it in every band.
+
 ## CI time and landings
 
 - Three submissions in a row were refused by CI and did not land. The log of the last refusal keeps only its end: it ran 109 minutes (6,528 s) of the landing's 120 and stopped with exit 2, because the spec check failed and so did the fault check. The fault filter_resistor_half was aimed at an own row, the phase margin at the lock point of the band in use, which failed without the fault at a corner whose lock point sat on a fold of the tuning curve, so the fault could catch nothing. The end of that log does not name the failed spec rows. The two refusals before it left no log in this checkout. Their work is kept apart, unlanded, and lands later in steps.
@@ -150,3 +157,4 @@ Closed-loop bandwidth and phase margin over every band (bench blocks, model), ag
 3. The pump code follows the band (code 0 for bands 0 to 2, 1 for 3 to 10, 2 for 11 to 15): 2.50 to 4.93 MHz and 63.0 degrees at tt; at ss_hot band 1 reaches 5.0 GHz at vtune 0.485 V, where Kvco is 98 MHz/V at 79 uA, and gives 1.20 MHz; at ff_cold bands 11 and 12 give up to 6.21 MHz and 54.6 degrees. No band-to-code table meets all three corners, because Kvco spans about 3:1 inside one band.
 4. The drawn bank extracted, with the coils scaled by 0.922 to re-centre the tank: bandwidth_high is met (at most 4.84 MHz, ff_cold). Every band at mid-range vtune gives 2.04 to 4.37 MHz and at least 56.0 degrees, but the varactors' swing fell by a fifth, and the search's +52 MHz residual reaches the flat top of the C-V curve: 0.53 MHz and 26.3 degrees at tt.
 5. Settled tuning curves (five static points a band), the search residual from the measured steps and one count (+-59 MHz at tt), each band's own varactor load and the comparators' window, with the model failing a point of negative gain: 0.44 MHz and 22.5 degrees at tt, 1.26 MHz and 56.6 degrees at ss_hot, and 0 at ff_cold, where the residual's top end reaches a fold. The same runs give 6.46 MHz at ff_cold (bandwidth_high) and 1.69 MHz and 48.4 degrees at mid-range vtune there, where the mid-range point at 0.922 V lies between the static points at 0.89 and 1.4 V.
+6. The loop model judged only on measured secants, with mid-range at vt_hold, the points every 0.1 V above vt_hold + 0.12 V in bands 0 and 15, the mended varactor loads (185 to 193 fF) and one pump code, 01, in every band: bandwidth_low 1.32 MHz and phase_margin 49.96 degrees at tt, both at band 7's residual top end railed at vt_high (1.367 V) on the secant from 0.913 to 1.4 V (62.6 MHz/V); 1.57 MHz and 60.8 degrees at ss_hot, band 3's residual top end on the secant from 0.985 to 1.4 V (92.3 MHz/V); 0 at ff_cold, where vt_high (1.432 V) lies beyond the measured 1.4 V and the residual's top end of bands 9 to 11 is railed there. bandwidth_high reads 5.34 MHz at ff_cold, band 0 at vt_hold (288 MHz/V), a band that does not reach 5.0 GHz at that corner; 4.85 at tt and 4.16 at ss_hot. Code 0 would bring ff_cold's band 0 under 5 MHz but gives about 1.9 MHz in band 15 at vt_hold at ss_hot. Every band at vt_hold now meets both mid-range rows at every corner (3.49, 2.80 and 4.07 MHz; 65.4, 67.0 and 63.1 degrees at tt, ss_hot and ff_cold). One `signoff sim` of bench blocks a corner, extracted bank.

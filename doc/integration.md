@@ -55,7 +55,7 @@ Writes take effect on the clk_logic edge where `reg_we` is high. `reg_rdata` is 
 | 0 | CTRL | enable, recal, hold, manual, auto-recal | 0x11 |
 | 1 | BAND | band in use; a write sets the manual band | 8 |
 | 2 | BIAS | bias code in use; a write sets the manual bias | 31 |
-| 3 | ICP | pump code in use; a write overrides it in manual mode | 1 |
+| 3 | ICP | pump code in use, 1 in every band; a write overrides it in manual mode | 1 |
 | 4 | STATUS | lock, sticky loss, cal_done, cal_fail, failure reason, no feedback, amp_ok | 0 |
 | 5 | LOCKCFG | in_window run needed for lock, in clk_logic cycles | 96 |
 | 6 | MARGIN | bias codes added after the trim | 1 |

@@ -57,18 +57,18 @@ Note that the flow extracts one set of nominal parasitics, which both corners us
 
 ## Results
 
-These figures come from `signoff sim signoff/reuna.toml flow` on the RTL in rtl/. The flow took 7.4 minutes.
+These figures come from `signoff sim signoff/reuna.toml flow` on the RTL in rtl/. The flow took 5.5 minutes and 8.1 CPU-minutes.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns (setup, hold) | 0.306 (1.029, 0.306) |
-| slack_fast_ns (setup, hold) | 0.114 (2.909, 0.114) |
+| slack_slow_ns (setup, hold) | 0.337 (0.595, 0.337) |
+| slack_fast_ns (setup, hold) | 0.134 (2.877, 0.134) |
 | constraint_warnings | 0 |
-| cell_count | 1,665 |
-| cell_area_um2 | 15,377 |
-| core_area_um2 | 34,628 (40% utilization) |
-| power_mw (typical) | 3.08 |
+| cell_count | 1,610 |
+| cell_area_um2 | 15,108 |
+| core_area_um2 | 33,868 (40% utilization) |
+| power_mw (typical) | 3.05 |
 
 The worst setup path at the slow corner runs from the fb-domain flop reference_lost to reg_rdata[0] within the 6.4 ns crossing bound. The worst hold paths at the fast corner are the removal checks from the reset synchroniser of clk_logic.
 

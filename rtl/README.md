@@ -46,6 +46,8 @@ After reset the controller enables the analog blocks and calibrates without any 
 
 A band search step counts halved feedback cycles over 192 clk_logic cycles. In lock both run at 78.125 MHz, so the count is 192. A count above 192 means the oscillator is fast, and the search keeps the trial bit set to add capacitance. The search measures both codes that bracket the target, and the nearer one is kept.
 
+The pump runs at code 1 in every band outside manual mode. On the settled tuning curves the oscillator's gain at 5.0 GHz is 174 to 264 MHz/V in every band, with no trend in the band. At code 1 bench blocks' loop model keeps every band's lock point inside 2.98 to 4.64 MHz of bandwidth with at least 62 degrees of phase margin over the three corners, with the filter and the pump currents measured at each corner. Code 0 gives only 2.04 MHz at ss_hot, and code 2 reaches 6.25 MHz at ff_cold (one `signoff sim` of bench blocks a corner).
+
 After a failure the codes stay where they were, cal and hold stay high and the lock flag stays low. Write recal, or clear and set enable, to start again.
 
 ## Lock and loss of lock
@@ -80,7 +82,7 @@ Writes take effect on the clk_logic edge where reg_we is high. Reads are combina
 | 0 | CTRL | [0] enable, [1] recal, [2] hold, [3] manual, [4] auto-recal | 0x11 | read/write, recal reads 0 |
 | 1 | BAND | [3:0] band in use; a write sets the manual band | 8 | read/write |
 | 2 | BIAS | [4:0] bias in use; a write sets the manual bias | 31 | read/write |
-| 3 | ICP | [1:0] pump code in use (read); override in manual mode (write). Outside manual mode the code follows the band: 0 for bands 0 to 2, 1 for bands 3 to 10, 2 for bands 11 to 15 | 1 | read/write |
+| 3 | ICP | [1:0] pump code in use (read); override in manual mode (write). Outside manual mode the code is 1 in every band | 1 | read/write |
 | 4 | STATUS | [0] lock, [1] sticky loss of lock, [2] cal_done, [3] cal_fail, [5:4] failure reason, [6] no feedback, [7] amp_ok | 0 | read; write 1 to bit 1 to clear it |
 | 5 | LOCKCFG | [7:0] in_window run needed for lock, in clk_logic cycles | 96 | read/write |
 | 6 | MARGIN | [2:0] bias codes added after the trim | 1 | read/write |
@@ -98,15 +100,15 @@ The logic bench (`python3 bench/logic.py`, signoff bench logic) lints the contro
 
 | Case | What it checks |
 |---|---|
-| cold_start (tt, ss_hot, ff_cold) | lock flag within 20 us of reset release, model phase error under 50 ps when it rises, cal_done, lock held for 5 us |
+| cold_start (tt, ss_hot, ff_cold) | lock flag within 20 us of reset release, model phase error under 50 ps when it rises, cal_done, pump code 1 in every band the search tried, lock held for 5 us |
 | no_amplitude | amplitude scaled to 0.1, calibration fails with reason 1, lock low, codes kept |
-| target_above, target_below | reference at 1.15 and 0.85 times nominal, failure with reason 2 on band 0 and band 15 |
+| target_above, target_below | reference at 1.15 and 0.85 times nominal, failure with reason 2 on band 0 and band 15, pump code 1 there |
 | no_lock | reference moved 3% after the band search, failure with reason 3 |
 | loss_and_recovery | reference moved 2.5% in lock, lock drops, auto-recal locks again, sticky bit set and cleared |
 | hold | hold in lock with auto-recal on, then the reference moved 2.5%: lock drops, codes frozen, no recalibration, lock again after release |
 | hold_during_calibration | hold in the band search freezes it, and calibration finishes after release |
 | power_down | lock and en cleared, registers reachable, lock again after enable |
-| manual, manual_during_calibration | codes from the registers, calibration skipped or ended at once |
+| manual, manual_during_calibration | band, bias and pump codes from the registers, calibration skipped or ended at once |
 | recal | recal clears lock and runs the trim and band search again |
 | stopped_feedback | lock drops and the no-feedback bit is set |
 | in_phase (two phases) | clk_logic and fb edges within 3 ps of each other, counts read 191 and 193, no loss of lock over ten windows |
@@ -119,22 +121,25 @@ The logic bench (`python3 bench/logic.py`, signoff bench logic) lints the contro
 
 ## Results
 
-These figures come from bench logic on the real-number model with the draft parameter files in model/rnm/params, and from bench/logic_power.py at tt.
+These figures come from bench logic on the real-number model with the parameter files in model/rnm/params, and from bench/logic_power.py at tt.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reset release to lock flag | 13.89 us | 13.84 us | 13.89 us |
-| Model phase error when the flag rises | 2.5 ps | -4.8 ps | 7.2 ps |
-| Band and bias codes chosen | 7, 18 | 5, 31 | 11, 10 |
+| Reset release to lock flag | 14.23 us | 14.79 us | 14.66 us |
+| Model phase error when the flag rises | -0.1 ps | -2.2 ps | 0.1 ps |
+| Band and bias codes chosen | 7, 11 | 3, 22 | 11, 1 |
 
-The bench reads failures = 12 and reset_unknowns = 0. Every case passes in both simulators except three drift cases, each failing its two checks in Icarus and in Verilator:
+The bench reads failures = 0 and reset_unknowns = 0. Every case passes in both simulators except six drift cases, which stay in the run as listed misses and fail the same checks in Icarus and in Verilator:
 
-| Case | Calibrated at 1.71 V, 125 C | vt_low first asserted | Lock lost |
-|---|---|---|---|
-| drift_hot_to_cold_ff_cold | band 9, vtune 0.745 V | 1.83 V, 13 C | 1.89 V, -38 C |
-| drift_hot_to_cold_edge_tt | band 6, vtune 0.709 V | 1.82 V, 26 C | 1.89 V, -35 C |
-| drift_hot_to_cold_edge_ff_cold | band 9, vtune 0.718 V | 1.82 V, 28 C | 1.87 V, -24 C |
+| Case | Calibrated at | Band, vtune at calibration | Comparator first asserted | Lock lost |
+|---|---|---|---|---|
+| drift_cold_to_hot_ss_hot | 1.89 V, -40 C | 4, 0.962 V | vt_high at 1.77 V, 74 C | no |
+| drift_cold_to_hot_ff_cold | 1.89 V, -40 C | 11, 0.697 V | vt_high at 1.75 V, 89 C | 1.75 V, 92 C |
+| drift_cold_to_hot_edge_tt | 1.89 V, -40 C | 7, 0.769 V | vt_high at 1.73 V, 104 C | 1.73 V, 110 C |
+| drift_hot_to_cold_tt | 1.71 V, 125 C | 5, 0.768 V | vt_low at 1.87 V, -22 C | no |
+| drift_hot_to_cold_ff_cold | 1.71 V, 125 C | 8, 0.807 V | vt_low at 1.87 V, -17 C | no |
+| drift_hot_to_cold_edge_ff_cold | 1.71 V, 125 C | 8, 0.667 V | vt_low at 1.80 V, 41 C | no |
 
-The parameter files give the tank -0.695 MHz/C and about -130 MHz/V, so the move from 125 C and 1.71 V to -40 C and 1.89 V raises the frequency by about 92 MHz with the codes frozen. This is more than the fine range below the lock point, so vtune rails and lock is lost. Auto-recalibration then locks again. The controller keeps the codes in lock by design, so this is the open supply and temperature drift finding (S1) of the design review, and the cases stay in the bench until the tank's fine range or its drift is changed.
+The parameter files give the tank -0.59 to -0.64 MHz/C and -129 to -166 MHz/V, so the move between 125 C at 1.71 V and -40 C at 1.89 V shifts the frequency by 126 to 132 MHz with the codes frozen. This is more than the fine range on one side of the lock point, so vtune reaches a comparator threshold, and in two cases the lock is lost, which starts auto-recalibration. The controller keeps the codes in lock by design, so these cases stay in the bench until the tank's fine range or its drift is changed.
 
-At ss_hot the trim ends on the top bias code, so no margin code is left there. The synthesized controller holds 1,207 cells, and its power is estimated at 1.30 mW at tt, about 80% of it in the flip-flops' clock pins and the two clock nets. Leakage is 5 nW.
+The synthesized controller holds 1,231 cells, and its power is estimated at 1.30 mW at tt, about 80% of it in the flip-flops' clock pins and the two clock nets. Leakage is 5 nW.
