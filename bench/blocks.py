@@ -66,18 +66,11 @@ def environment():
     }
 
 
-def pump_code(band):
-    """Pump current code that the controller sets for a band, one code in every band."""
-    if band not in range(16):
-        raise ValueError(f"band {band!r} is not a code of 0 to 15")
-    return PUMP_CODE
-
-
 def code_lines(corner, band):
     """Every code pin tied to a rail through 1 kohm."""
     codes = [(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
     codes += [(f"b{bit}", (corner["bias"] >> bit) & 1) for bit in range(5)]
-    codes += [(f"icp{bit}", (pump_code(band) >> bit) & 1) for bit in range(2)]
+    codes += [(f"icp{bit}", (PUMP_CODE >> bit) & 1) for bit in range(2)]
     codes += [("cal", 0), ("en", 1)]
     return [f"r{pin} {pin} {'vcode' if bit else '0'} 1k" for pin, bit in codes]
 
@@ -412,7 +405,7 @@ def model_comparison(corner, trim, start, varactor, pump, errors):
     params.write_params(path, fits.loop_fits(corner, trim, start, pump, varactor, startup),
                      origin=f"bench loop at {corner['corner']} (schematic; band {start['band']} measured alone)")
     model = rnm.step_response(path, corner["folder"] / "rnm", start["band"], corner["bias"], start["vtune"],
-                              pump_code(start["band"]), PHASE_STEP, errors.size)
+                              PUMP_CODE, PHASE_STEP, errors.size)
     return rnm.model_error_pct(model, errors, PHASE_STEP)
 
 
@@ -639,10 +632,10 @@ def band_loads(corner, states):
 
 
 def lock_loop(fitted, row):
-    """The loop model at one row of the band table: its Kvco, its band's pump current and the measured filter."""
+    """The loop model at one row of the band table: its Kvco, the pump current and the measured filter."""
     import loop as loop_model
 
-    up, down = fitted["icp"][pump_code(row["band"])]
+    up, down = fitted["icp"][PUMP_CODE]
     network = fitted["filter"]
     return loop_model.Loop(icp=(up + down) / 2, kvco=row["kvco_hz_per_v"], resistor=network["r_ohm"],
                            c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"])

@@ -145,7 +145,7 @@ def varactor_load(corner, state):
 
 def judge(values, pair, c_pump, kvco, load):
     """Closed-loop bandwidth in Hz and phase margin in degrees, the loop built as bench blocks builds it."""
-    code = blocks.pump_code(BAND)
+    code = blocks.PUMP_CODE
     fitted = {"icp": {code: pair}, "filter": {"r_ohm": values["r_ohm"], "c1_f": values["c1_f"],
                                                "c2_f": values["c2_f"], "c_vtune_f": c_pump + load}}
     loop = blocks.lock_loop(fitted, {"band": BAND, "kvco_hz_per_v": kvco})
@@ -154,7 +154,7 @@ def judge(values, pair, c_pump, kvco, load):
 
 def run(corner):
     """Filter, pump, trim, gain and load at band 8 and vt_hold, then the loop model."""
-    code = blocks.pump_code(BAND)
+    code = blocks.PUMP_CODE
     values = filter_values(corner)
     pair, c_pump = pump_values(corner, code)
 

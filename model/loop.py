@@ -322,8 +322,9 @@ def band_rows(tuning, icp, loop_filter, vt_hold, residual=RESIDUAL_HZ, target=TA
     A secant of zero or negative gain lies on a fold, where the loop pushes vtune away from lock, and a lock
     point or railed window end beyond the band's measured span has no secant at all. Both read zero
     bandwidth and zero phase margin and say why. A residual end that the window does not reach is judged at
-    the window end that the loop rails against, the upper end for the upper residual. loads maps each band to its whole vtune load in farads
-    (varactor and pump), added to C2; without it every band takes loop_filter["c_vtune_f"]."""
+    the window end that the loop rails against, the upper end for the upper residual. loads maps each band to
+    its whole vtune load in farads (varactor and pump), added to C2; without it every band takes
+    loop_filter["c_vtune_f"]."""
     names = ["r_ohm", "c1_f", "c2_f"] + ([] if loads is not None else ["c_vtune_f"])
     missing = [name for name in names if name not in loop_filter]
     if missing:
