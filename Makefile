@@ -4,7 +4,7 @@ CONFIG := signoff/reuna.toml
 CORNER ?= tt
 RUNS := build/signoff/reuna.sim
 
-.PHONY: all setup loop loop-full blocks noise params plots missed test unit signoff behavioural pending clean layout bank-picture crossings datasheet
+.PHONY: all setup loop loop-full blocks noise params plots missed test unit signoff cpu behavioural pending clean layout bank-picture crossings datasheet
 
 all: setup loop blocks plots missed
 
@@ -66,7 +66,7 @@ layout:
 bank-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/bank.gds doc/bank_layout.png
 
-test: setup unit signoff pending
+test: setup unit signoff cpu pending
 
 unit:
 	python3 -m pytest -q tests
@@ -74,6 +74,10 @@ unit:
 signoff: layout
 	$(SIGNOFF) run signoff/bank.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# CPU-minutes of every spec run against the plan's budget lines
+cpu:
+	python3 bench/cpu_report.py build/signoff/reuna/spec
 
 # crossed corners, outside CI: each block's shortest bench, the drawn bank and the loop model
 crossings: CROSSINGS := slow_cold,fast_hot_low,slow_passives_low,fast_passives_high

@@ -520,16 +520,20 @@ def run_full(corner):
     return figures
 
 
-def drift_probes(corner, jobs):
-    """Frequency at band 8 and vt_hold at both supply ends and 40 degrees above the corner, codes frozen."""
-    nominal = point(corner, BAND_START, above_hold=0.0)
-    vt_hold = nominal["vt_hold"]
+def drift_probes(corner, nominal, jobs):
+    """Band 8's frequency at both supply ends and 40 degrees above the corner, with its codes and vtune frozen.
+
+    nominal is band 8's tuning point at vt_hold, and each probe is a tuning point at the same vtune.
+    """
+    import tank
+
     low, high = dict(corner, vdd=1.71), dict(corner, vdd=1.89)
     warm = dict(corner, temp=corner["temp"] + 40)
     cases = ((low, "drift_1v71"), (high, "drift_1v89"), (warm, "drift_warm"))
     with ThreadPoolExecutor(jobs) as pool:
-        low_hz, high_hz, warm_hz = pool.map(lambda case: point(case[0], BAND_START, vt_hold, name=case[1])["hertz"],
-                                            cases)
+        low_hz, high_hz, warm_hz = pool.map(
+            lambda case: tank.tuning_point(case[0], BAND_START, corner["bias"], case[1], nominal["vtune"])["hertz"],
+            cases)
     return {
         "supply_drift_hz_per_v": (high_hz - low_hz) / (1.89 - 1.71),
         "temp_drift_hz_per_c": (warm_hz - nominal["hertz"]) / 40,
@@ -553,7 +557,7 @@ def run_blocks(corner):
     loads = band_loads(corner, tuning["states"])
     with ThreadPoolExecutor(workers(2)) as pool:
         pumping = pool.submit(pump_fit.pump_fit, corner)
-        drift, startup_fit = drift_probes(corner, max(1, workers(3) - 1))
+        drift, startup_fit = drift_probes(corner, tuning["states"][BAND_START], max(1, workers(3) - 1))
         pump = pumping.result()
     write_tuning(corner["folder"] / "tuning.txt", tuning["curves"],
                  {"vt_hold_v": tuning["vt_hold_v"], "vt_low_v": pump["vt_low_v"], "vt_high_v": pump["vt_high_v"]})

@@ -209,19 +209,51 @@ def pump_deck(corner):
         "let cpin = imag(i(vmeas)/v(vtune))/(2*pi*frequency)",
         "let c40 = cpin[3]",
         "echo \"c_vtune = $&c40\"",
-        'echo "progress: limit thresholds"',
-        "dc vvt 0.2 1.7 0.005",
-        "let half = $hi/2",
-        "meas dc th_low find v(vtune) when v(vt_low)=$&half fall=1",
-        "meas dc th_high find v(vtune) when v(vt_high)=$&half rise=1",
-        "if th_low gt 0",
-        "  echo \"vt_low = $&th_low\"",
-        "end",
-        "if th_high gt 0",
-        "  echo \"vt_high = $&th_high\"",
-        "end",
-        "quit",
     ]
+
+    # bracket each threshold with a coarse sweep
+    # Each sweep starts one step below its bracket, because ngspice's meas misreads a crossing between the
+    # first two points of a DC sweep. The bracket is read as the source value, since vtune lags it across the
+    # kit resistor. A measure that fails leaves its zero, which skips the fine sweep and the figure.
+    first, last, coarse, fine = 0.2, 1.7, 0.05, 0.005
+    limits = (("low", "fall"), ("high", "rise"))
+    steps += [
+        'echo "progress: limit thresholds, coarse"',
+        f"dc vvt {first - coarse:g} {last:g} {coarse:g}",
+        "let half = $hi/2",
+    ]
+    for side, edge in limits:
+        steps += [
+            f"let src_{side} = 0",
+            f"meas dc src_{side} find v(vsrc) when v(vt_{side})=$&half {edge}=1",
+            f"let from_{side} = {first:g} + {coarse:g}*floor((src_{side} - {first:g})/{coarse:g}) - {fine:g}",
+            f"let to_{side} = from_{side} + {coarse + 2 * fine:g}",
+            f"if from_{side} lt {first:g}",
+            f"  let from_{side} = {first:g}",
+            "end",
+            f"if to_{side} gt {last:g}",
+            f"  let to_{side} = {last:g}",
+            "end",
+            f'set {side}_found = "$&src_{side}"',
+            f'set {side}_from = "$&from_{side}"',
+            f'set {side}_to = "$&to_{side}"',
+        ]
+
+    # interpolate each threshold on the fine grid
+    for side, edge in limits:
+        steps += [
+            f"if ${side}_found gt 0",
+            f'  echo "progress: vt_{side}, source from ${side}_from to ${side}_to V"',
+            f"  dc vvt ${side}_from ${side}_to {fine:g}",
+            "  let half = $hi/2",
+            f"  let th_{side} = 0",
+            f"  meas dc th_{side} find v(vtune) when v(vt_{side})=$&half {edge}=1",
+            f"  if th_{side} gt 0",
+            f'    echo "vt_{side} = $&th_{side}"',
+            "  end",
+            "end",
+        ]
+    steps.append("quit")
     return "\n".join(lines + control(steps))
 
 

@@ -1,5 +1,6 @@
 """Oscillator trim and tuning on the loaded tank"""
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -41,6 +42,8 @@ TAIL_LIMIT = 5e6
 COUNT_HZ = 32 * 156.25e6 / 192
 # lowest code with amp_ok on the loaded tank at band 8, from the fresh-clone CI run of 474ea3b
 EXPECTED_LOWEST = {"tt": 10, "ss_hot": 21, "ff_cold": 0}
+# nodes that a static point's own sources and start-up kick set
+SET_ELSEWHERE = re.compile(r"^(band\d|b\d)(_src)?$|^(vt_src|vtune|vtune_pin|da|db)$")
 
 
 # deck parts
@@ -101,8 +104,8 @@ def code_sources(name, width, steps, vdd):
     return lines
 
 
-def deck(corner, title, body, saves, stop, name, before=()):
-    lines = [
+def deck_head(corner, title, body):
+    return [
         f"Reuna {title} at {corner['corner']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
@@ -118,6 +121,12 @@ def deck(corner, title, body, saves, stop, name, before=()):
         "",
         *body,
         "",
+    ]
+
+
+def deck(corner, title, body, saves, stop, name, before=()):
+    lines = [
+        *deck_head(corner, title, body),
         ".control",
         "set num_threads=1",
         "option trtol=1",
@@ -391,6 +400,85 @@ def trim(corner, expected=None):
 
 # static points
 
+def static_body(vdd, band, bias_code, vtune):
+    return [
+        *loaded_tank(vdd),
+        "",
+        "* codes through 1 kohm",
+        *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
+        *code_sources("band", 4, [(0.0, band)], vdd),
+        "",
+        "* vtune at DC through 300 ohm",
+        f"vvt vt_src 0 {vtune:.5f}",
+        "rvt vt_src vtune 300",
+    ]
+
+
+def read_nodes(path):
+    """Node voltages that ngspice's print all wrote, one "name = value" a line; branch currents are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no node voltages")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        parts = line.split(" = ")
+        try:
+            value = float(parts[1]) if len(parts) == 2 else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: not a node voltage: {line[:60]!r}")
+        if "#" not in parts[0]:
+            nodes[parts[0].strip()] = value
+    if "vt_hold" not in nodes:
+        raise MeasureError(f"{path}: no vt_hold among {len(nodes)} nodes")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    """A .nodeset of every node that no source or .ic of a static point sets."""
+    kept = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items()) if not SET_ELSEWHERE.match(name)]
+    if not kept:
+        raise MeasureError("no node to seed")
+    lines = [".nodeset"]
+    for entry in kept:
+        if len(lines[-1]) + len(entry) > 200:
+            lines.append("+")
+        lines[-1] += " " + entry
+    return lines
+
+
+def operating_point(corner, bias_code):
+    """vt_hold and a nodeset for the corner's static points, from one operating point of the loaded tank.
+
+    At ff_cold the kit's operating point of the loaded tank fails plain Newton and takes about 4,000
+    iterations of gmin stepping, some 2 s in every deck; seeded with this one it converges in about ten and
+    lands on the same solution. Band 15 seeds every band, while band 7 left band 15 gmin-stepping.
+    """
+    name = "operating_point"
+    body = static_body(corner["vdd"], BAND_COUNT - 1, bias_code, 0.8)
+    lines = [*deck_head(corner, "operating point", body), ".control", "set num_threads=1", "op",
+             f"print all > {name}_nodes.txt", "quit", ".endc", ".end"]
+    run_deck(corner["folder"], name, "\n".join(lines) + "\n")
+    nodes = read_nodes(Path(corner["folder"]) / f"{name}_nodes.txt")
+    path = Path(corner["folder"]) / "nodeset.spice"
+    path.write_text("\n".join(["* seed for the static points, written by bench/tank.py", *nodeset_lines(nodes)]) + "\n")
+    print(f"  operating point: vt_hold {nodes['vt_hold']:.4f} V, {len(nodes)} nodes seed the static points",
+          flush=True)
+    return {"vt_hold": nodes["vt_hold"], "nodeset": str(path), "vdd": corner["vdd"], "temp": corner.get("temp"),
+            "bias_code": bias_code}
+
+
+def seed_for(corner, bias_code):
+    """The corner's operating point where it was taken at this supply, temperature and bias code, else None."""
+    seed = corner.get("operating")
+    if seed and (seed["vdd"], seed["temp"], seed["bias_code"]) == (corner["vdd"], corner.get("temp"), bias_code):
+        return seed
+    return None
+
+
 def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP, read_from=STATIC_READ,
                  tail=False):
     """Frequency and swing of the loaded tank with vtune and the codes at DC, read once the amplitude has settled.
@@ -401,21 +489,15 @@ def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, sto
     """
     if (vtune is None) == (above_hold is None):
         raise ValueError("give exactly one of vtune and above_hold")
-    vdd = corner["vdd"]
-    body = [
-        *loaded_tank(vdd),
-        "",
-        "* codes through 1 kohm",
-        *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
-        *code_sources("band", 4, [(0.0, band)], vdd),
-        "",
-        "* vtune at DC through 300 ohm",
-        f"vvt vt_src 0 {0.8 if vtune is None else vtune:.5f}",
-        "rvt vt_src vtune 300",
-    ]
+    seed = seed_for(corner, bias_code)
     before = []
-    if above_hold is not None:
+    if above_hold is not None and seed:
+        vtune = seed["vt_hold"] + above_hold
+    elif above_hold is not None:
         before = ["op", "let held = v(vt_hold)", f"let wanted = held + {above_hold:.5f}", "alter vvt dc = $&wanted"]
+    body = static_body(corner["vdd"], band, bias_code, 0.8 if vtune is None else vtune)
+    if seed:
+        body += ["", f".include {seed['nodeset']}"]
     saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)"]
     text = deck(corner, f"static point, band {band}", body, saves, stop, name, before)
     wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold"])
@@ -543,14 +625,15 @@ def tuning(corner, bias_code):
     """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, steps, peaks and gain."""
     print("  tuning: five static points a band and points every 0.1 V above vt_hold + 0.12 V in bands "
           f"{PEAK_BANDS[0]} and {PEAK_BANDS[1]}, each from its own operating point with the band fixed, "
-          "so no point has a sweep direction", flush=True)
+          "seeded by the corner's one, so no point has a sweep direction", flush=True)
     wanted = tuning_points()
     hold = wanted.index(("hold", 0.0))
-    jobs = [(band, index) for band in range(BAND_COUNT) for index in range(len(wanted))]
-
-    # run the peak bands' vt_hold points first, since their further points count up from the vt_hold they read
-    jobs.sort(key=lambda job: not (job[0] in PEAK_BANDS and job[1] == hold))
+    if not seed_for(corner, bias_code):
+        corner["operating"] = operating_point(corner, bias_code)
     places = {band: list(wanted) for band in range(BAND_COUNT)}
+    for band in PEAK_BANDS:
+        places[band] += peak_points(corner["operating"]["vt_hold"])
+    jobs = [(band, index) for band in range(BAND_COUNT) for index in range(len(places[band]))]
 
     def run(band, index):
         return tuning_point(corner, band, bias_code, f"tuning_b{band}_p{index}", places[band][index])
@@ -559,11 +642,6 @@ def tuning(corner, bias_code):
     pool = ThreadPoolExecutor(workers(len(jobs)))
     try:
         futures = {job: pool.submit(run, *job) for job in jobs}
-        for band in PEAK_BANDS:
-            for where in peak_points(futures[(band, hold)].result()["vt_hold"]):
-                places[band].append(where)
-                job = (band, len(places[band]) - 1)
-                futures[job] = pool.submit(run, *job)
         measured = {job: future.result() for job, future in futures.items()}
     finally:
         pool.shutdown(cancel_futures=True)

@@ -613,9 +613,11 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
      - The CPU lines came to 162 against 160, a static point cost 10.4 to 14.9 CPU-seconds rather than 10,
        and the added peak and tracking points would push bench blocks near 81 CPU-minutes for three corners.
      - Tuning points run 10 ns, and the confirmation at the two smallest swings, three times longer, must
-       agree within 0.5 MHz. Every bar on CI time is the plan's CPU budget.
-     - Own row tuning_settled (bench blocks' confirmation, every corner) and the CPU minutes that each
-       bench and ``.ci/run`` print.
+       agree within 0.5 MHz. One operating point a corner seeds every static point's own, and the pump's
+       limit thresholds come from a coarse sweep and two fine brackets. Every bar on CI time is the plan's
+       CPU budget.
+     - Own row tuning_settled (bench blocks' confirmation, every corner), the CPU minutes that each
+       bench and ``.ci/run`` print, and ``make cpu``, which CI runs after the sign-off.
    * - G12
      - serious
      - vt_high is 0.759 VDD at every corner. Bringing it under ff_cold's peak puts it at 1.05 V at tt, where

@@ -1,5 +1,7 @@
 """Pump and filter fit tests"""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,8 +11,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import pump_fit  # noqa: E402
 from pll_measure import MeasureError  # noqa: E402
+from spice_run import run_deck  # noqa: E402
 
 FREQUENCY = np.geomspace(1e3, 1e9, 61)
+CORNER = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+PUMP_FIGURES = [f"i_{side}_{code}" for code in pump_fit.CODES for side in ("up", "down")] + \
+    ["c_vtune", "vt_low", "vt_high"]
 
 
 def impedance(r_ohm, c1_f, c2_f):
@@ -72,6 +78,90 @@ def test_figures_are_read_and_checked():
         pump_fit.read_figures("i_up_0 = nan\n", ["i_up_0"])
     with pytest.raises(MeasureError):
         pump_fit.read_figures("i_up_0 = 9.9e-05uA\n", ["i_up_0"])
+
+
+def test_a_missing_threshold_fails():
+    print("reading a pump log that printed no vt_high")
+    text = "".join(f"{name} = 1e-4\n" for name in PUMP_FIGURES if name != "vt_high")
+    assert pump_fit.read_figures(text, PUMP_FIGURES[:-1])["vt_low"] == 1e-4
+    with pytest.raises(MeasureError, match="vt_high"):
+        pump_fit.read_figures(text, PUMP_FIGURES)
+
+
+def sweeps(text):
+    """Start, stop and step of each DC sweep of vtune's source, with a variable kept as its name."""
+    found = []
+    for start, stop, step in re.findall(r"(?m)^\s*dc vvt (\S+) (\S+) (\S+)\s*$", text):
+        found.append(tuple(value if value.startswith("$") else float(value) for value in (start, stop, step)))
+    return found
+
+
+def test_limit_sweeps_are_coarse_then_bracketed():
+    print("reading the DC sweeps of the pump deck")
+    found = sweeps(pump_fit.pump_deck(CORNER))
+    assert found[0] == (0.15, 1.7, 0.05)
+    assert found[1:] == [("$low_from", "$low_to", 0.005), ("$high_from", "$high_to", 0.005)]
+    print("no fine sweep across the whole span")
+    for start, stop, step in found:
+        if step == 0.005:
+            assert isinstance(start, str) and isinstance(stop, str)
+
+
+def stand_in_deck(low_v, high_v, ratio=0.8):
+    """The pump deck's threshold steps on behavioural comparators, with vtune a fixed fraction of its source."""
+    deck = pump_fit.pump_deck(CORNER)
+    steps = deck[deck.index('echo "progress: limit thresholds'):deck.index("quit")]
+    return "\n".join([
+        "threshold stand-in",
+        "vvt vsrc 0 dc 0.9",
+        f"rs vsrc vtune {1 - ratio:g}k",
+        f"rl vtune 0 {ratio:g}k",
+        f"bl vt_low 0 v = 0.9*(1 - tanh(40*(v(vsrc) - {low_v:g})))",
+        f"bh vt_high 0 v = 0.9*(1 + tanh(40*(v(vsrc) - {high_v:g})))",
+        ".control",
+        "set num_threads=1",
+        "set hi = 1.8",
+        steps,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def full_sweep(low_v, high_v, ratio=0.8):
+    """Thresholds that one sweep at 5 mV across the whole span interpolates."""
+    source = 0.2 + 0.005 * np.arange(301)
+    low = 0.9 * (1 - np.tanh(40 * (source - low_v)))
+    high = 0.9 * (1 + np.tanh(40 * (source - high_v)))
+    return np.interp(0.9, low[::-1], ratio * source[::-1]), np.interp(0.9, high, ratio * source)
+
+
+@pytest.mark.parametrize("low_v, high_v", [(0.4123, 1.3671), (0.2131, 1.6988), (0.4499, 1.2502)])
+def test_thresholds_match_the_full_sweep(tmp_path, low_v, high_v):
+    print(f"stand-in comparators at {low_v} V and {high_v} V of the source")
+    printed, _ = run_deck(tmp_path, "thresholds", stand_in_deck(low_v, high_v))
+    figures = pump_fit.read_figures(printed, ["vt_low", "vt_high"])
+    expected_low, expected_high = full_sweep(low_v, high_v)
+    print(f"vt_low {figures['vt_low']:.6f} against {expected_low:.6f}, "
+          f"vt_high {figures['vt_high']:.6f} against {expected_high:.6f}")
+    assert figures["vt_low"] == pytest.approx(expected_low, abs=1e-5)
+    assert figures["vt_high"] == pytest.approx(expected_high, abs=1e-5)
+    assert figures["vt_low"] == pytest.approx(0.8 * low_v, abs=2e-4)
+    assert figures["vt_high"] == pytest.approx(0.8 * high_v, abs=2e-4)
+
+
+def test_a_threshold_outside_the_span_stays_unprinted(tmp_path):
+    print("stand-in vt_high comparator at 1.9 V, beyond the sweep")
+    (tmp_path / "missing.sp").write_text(stand_in_deck(0.4123, 1.9))
+    result = subprocess.run(["ngspice", "-b", "missing.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert pump_fit.read_figures(result.stdout, ["vt_low"])["vt_low"] == pytest.approx(0.8 * 0.4123, abs=2e-4)
+    assert "vt_high =" not in result.stdout
+    with pytest.raises(MeasureError, match="vt_high"):
+        pump_fit.read_figures(result.stdout, ["vt_low", "vt_high"])
+    print("the bench's runner refuses the same deck")
+    with pytest.raises(MeasureError):
+        run_deck(tmp_path, "runner", stand_in_deck(0.4123, 1.9))
 
 
 def edge_wave(offsets, window_s, vdd=1.8, lead_window_s=None):

@@ -401,3 +401,76 @@ def test_two_confirmations_in_one_band_run_apart(monkeypatch):
     monkeypatch.setattr(tank, "tuning_point", lambda *args: names.append(args[3]) or {"hertz": 4.6e9})
     tank.confirm({}, 10, points)
     assert len(set(names)) == 2
+
+
+def test_read_nodes_keeps_voltages_and_drops_branches(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vt_hold = 7.7249803398e-01\nxbank.line3 = 9.45e-01\nvdd#branch = -6.29e-03\n"
+                    "m.xbank.x25.msky130_fd_pr__pfet_01v8_lvt#sbody = 1.89e+00\n")
+    nodes = tank.read_nodes(path)
+    assert nodes == {"vt_hold": pytest.approx(0.77249803398), "xbank.line3": pytest.approx(0.945)}
+
+
+@pytest.mark.parametrize("text", ["vt_hold = 0.77\ns1 = nan\n", "vt_hold = 0.77\ns1 0.8\n", "vt_hold = 0.77\ns1 = 0.8 V\n",
+                                  "s1 = 0.8\n", ""])
+def test_garbled_or_partial_nodes_fail(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        tank.read_nodes(path)
+    with pytest.raises(MeasureError):
+        tank.read_nodes(tmp_path / "missing.txt")
+
+
+def test_nodeset_leaves_out_what_the_point_sets():
+    nodes = {"vt_hold": 0.7725, "s1": 0.838, "da": 0.112, "db": 0.112, "vtune": 0.8, "vtune_pin": 0.8, "vt_src": 0.8,
+             "band3": 1.89, "band3_src": 1.89, "b4_src": 0.0, "b0": 1.89, "xbank.line3": 0.0, "bias_node": 0.5}
+    text = " ".join(tank.nodeset_lines(nodes))
+    assert text.startswith(".nodeset ")
+    for name in ("vt_hold", "s1", "xbank.line3", "bias_node"):
+        assert f"v({name})=" in text
+    for name in ("da", "db", "vtune", "vtune_pin", "vt_src", "band3", "band3_src", "b4_src", "b0"):
+        assert f"v({name})=" not in text
+    assert "v(vt_hold)=0.7725" in text
+    with pytest.raises(MeasureError):
+        tank.nodeset_lines({"vtune": 0.8, "da": 0.1})
+
+
+def test_a_long_nodeset_continues_on_short_lines():
+    lines = tank.nodeset_lines({f"xdiv16.x{index}.n1": 0.9 for index in range(200)})
+    assert len(lines) > 10 and all(len(line) <= 240 for line in lines)
+    assert all(line.startswith("+") for line in lines[1:])
+
+
+def test_a_seed_serves_only_its_own_supply_temperature_and_code():
+    seed = {"vt_hold": 0.79, "nodeset": "nodeset.spice", "vdd": 1.8, "temp": 27.0, "bias_code": 11}
+    corner = {"vdd": 1.8, "temp": 27.0, "operating": seed}
+    assert tank.seed_for(corner, 11) is seed
+    assert tank.seed_for(corner, 12) is None
+    assert tank.seed_for(dict(corner, vdd=1.71), 11) is None
+    assert tank.seed_for(dict(corner, temp=67.0), 11) is None
+    assert tank.seed_for({"vdd": 1.8, "temp": 27.0}, 11) is None
+
+
+def test_a_seeded_hold_point_runs_at_the_seeds_vt_hold(monkeypatch):
+    decks = []
+
+    def fake(corner, name, text, names):
+        decks.append(text)
+        raise MeasureError("stop after the deck")
+
+    monkeypatch.setattr(tank, "simulate", fake)
+    seed = {"vt_hold": 0.7915, "nodeset": "/run/nodeset.spice", "vdd": 1.8, "temp": 27.0, "bias_code": 11}
+    corner = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "temp": 27.0, "operating": seed}
+    for place in ({"above_hold": -0.12}, {"vtune": 0.4}):
+        with pytest.raises(MeasureError):
+            tank.static_point(corner, 3, 11, "probe", **place)
+    seeded_hold, seeded_low = decks
+    assert "vvt vt_src 0 0.67150" in seeded_hold and "alter vvt" not in seeded_hold
+    assert ".include /run/nodeset.spice" in seeded_hold and ".include /run/nodeset.spice" in seeded_low
+    assert "vvt vt_src 0 0.40000" in seeded_low
+
+    # without a seed of its own the point finds vt_hold at its own operating point
+    with pytest.raises(MeasureError):
+        tank.static_point(dict(corner, vdd=1.71), 3, 11, "probe", above_hold=0.12)
+    assert "let wanted = held + 0.12000" in decks[-1] and "nodeset" not in decks[-1]

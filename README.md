@@ -129,7 +129,7 @@ Every bench that runs several simulations prints `cpu_minutes` beside `bench_min
 
 | Bench | CPU-minutes, CI run of cdc9efd | Budget line | One `signoff sim` on the sources of this commit |
 |---|---|---|---|
-| blocks | 10.5, 9.8, 11.2 at tt, ss_hot, ff_cold, before the settled tuning points | 17 a corner, tuning 13 | 18.8, 18.8 and 23.2 (tuning 12.4, 12.3 and 16.9) at tt, ss_hot and ff_cold, three benches side by side (**over**) |
+| blocks | 10.5, 9.8, 11.2 at tt, ss_hot, ff_cold, before the settled tuning points | 17 a corner, tuning 13 | 14.2 at ff_cold (tuning 9.9), alone; the commit before took 18.8, 18.8 and 23.2 at tt, ss_hot and ff_cold |
 | loop | 16.2, 16.2, 16.8 | 18 a corner | 12.7, 12.5 and 13.8, three corners side by side |
 | pump, corner runs | 3.3, 3.4, 3.3 (**over**) | 3 a corner | 2.4 |
 | pump, ten samples at tt | 0.55 to 0.82 each, 6.8 in all | 1.2 a sample | |
@@ -139,7 +139,7 @@ Every bench that runs several simulations prints `cpu_minutes` beside `bench_min
 | ampdet, cml_div2, div16, cp, buffer | not printed in that run; about 18 from their runs alone (ampdet 1.1 a run at two temperatures, buffer 0.6 a run in 13 runs) (**over**) | 8 in all | |
 | faults, bank sign-off, unit tests, layout | the rest, under 8 | 10 and 1 | |
 
-Four lines are over and stand in `signoff/pending` (cpu_budget_lines). The total was inside the budget in the CI run of cdc9efd, and the settled tuning points have added 8 to 12 CPU-minutes a corner to bench blocks since, which puts the total near 170 CPU-minutes against 160. The closing lines of this commit's fresh-clone run give the total.
+Three lines were over in the CI run of cdc9efd and stand in `signoff/pending` (cpu_budget_lines). Bench blocks went over its line with the settled tuning points and came back under it at ff_cold, its costliest corner, once one operating point a corner seeded every static point's own (the design failures, section CI time and landings). CI now runs `make cpu` after the sign-off, which prints every spec run's CPU-minutes from its own log against its line, and the closing lines of the fresh-clone run give the total.
 
 ## Set-up
 
@@ -150,7 +150,7 @@ On a fresh machine two commands do the whole set-up and run:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, runs the closed loop (bench loop) and bench blocks at tt, draws `doc/tuning_tt.png` and `doc/lock_tt.png`, and prints the rows that missed; a missed row does not stop it, and only a bench that cannot run does (13.5 minutes and 23.9 CPU-minutes in a fresh clone of eb55abf with an empty HOME, on 8 cores with two other benches running beside it) |
-| `make test` | installs the Python packages, runs the unit tests of the project's own measurement code, then `make layout`, `signoff run signoff/bank.toml` and `signoff run signoff/reuna.toml`, then the pending list; this is what CI runs |
+| `make test` | installs the Python packages, runs the unit tests of the project's own measurement code, then `make layout`, `signoff run signoff/bank.toml` and `signoff run signoff/reuna.toml`, then `make cpu` and the pending list; this is what CI runs |
 
 Other targets:
 
@@ -163,6 +163,7 @@ Other targets:
 | `make behavioural` | the behavioural loop around the planned filter, in a few seconds |
 | `make layout` | draws the bank into `build/layout/bank.gds` (seconds); `make bank-picture` renders `doc/bank_layout.png` |
 | `make crossings` | each block's shortest bench, the drawn bank and bench blocks at the four crossed corners, outside CI (52 minutes; `doc/crossings.md`) |
+| `make cpu` | after `signoff run`, every spec run's CPU-minutes from its own log against the plan's budget lines (`bench/cpu_report.py`) |
 | `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` in `build/signoff/` |
 | `python3 flow/run_flow.py` | the controller through the stock OpenROAD flow alone (bench flow, about 8 minutes) |
 

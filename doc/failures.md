@@ -136,6 +136,8 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - Three submissions in a row were refused by CI and did not land. The log of the last refusal keeps only its end: it ran 109 minutes (6,528 s) of the landing's 120 and stopped with exit 2, because the spec check failed and so did the fault check. The fault filter_resistor_half was aimed at an own row, the phase margin at the lock point of the band in use, which failed without the fault at a corner whose lock point sat on a fold of the tuning curve, so the fault could catch nothing. The end of that log does not name the failed spec rows. The two refusals before it left no log in this checkout. Their work is kept apart, unlanded, and lands later in steps.
 - The refused work was timed with a faster ngspice build than the stock one that CI runs, which took about 2.2 times as long for the same tuning deck, so its fresh-clone runs hid that CI needed about 100 to 115 minutes.
 - A quiet fresh-clone CI of the landed design took 48 minutes and 251 CPU-minutes on 8 cores, which is past the landing's 120 minutes on 2 cores. The largest parts were the filter fault, which reran bench blocks at every corner (about 54 CPU-minutes), whole-top probes of 25 to 40 ns (about 3 s of CPU a simulated nanosecond) for the loop's band, vtune and drift, and trims of six or seven runs in every bench. Every oscillator point is now a static point of the loaded tank (16 ns, about 12 s of CPU), every trim a two-run bracket, and the filter fault is caught by bench filter (about 1 CPU-minute a corner). At tt bench loop fell from 27.0 to 13.1 CPU-minutes and bench blocks from 17.8 to 8.3 (one `signoff sim` each).
+- With its peak points and ten-nanosecond points, bench blocks took 18.8 and 23.0 CPU-minutes at tt and ff_cold (one `signoff sim` each) against its line of 17. At ff_cold the kit's operating point of the loaded tank fails plain Newton and dynamic gmin stepping, and true gmin stepping then takes about 4,100 iterations, some 2 s, in every deck. A point placed from vt_hold paid it twice, once to read vt_hold and once for its transient, so tuning took 17.2 of the 23.0 CPU-minutes. The pump deck spent 72 of its 79 s at tt on a 301-point DC sweep for the two limit thresholds. One operating point a corner now gives vt_hold and a nodeset for every static point at that supply, temperature and code, which then converges in about ten iterations, and the drift probes reuse band 8's tuning point and run as ten-nanosecond points. The thresholds come from a 50 mV sweep and two 5 mV brackets on the same grid, which read the same two figures to seven digits in 20 s. At ff_cold bench blocks fell to 14.2 CPU-minutes (tuning 9.9) and gave every figure of the run before within 0.001 MHz, 0.5 kHz/C and 0.2 MHz/V (one `signoff sim`, alone).
+- The first bracketed threshold sweep started at 0.2 V. A crossing at 0.2031 V failed with "measure out of interval", because ngspice 45's meas misreads a crossing between the first two points of a DC sweep. Each sweep now starts one step below its bracket.
 - The static points read the loaded tank about 1.2 MHz below the whole top at the same vtune at tt (5.0024 against 5.0036 GHz at 0.893 V, the top's figure from its own edges run). The loop's preset vtune at tt therefore moved from 0.886 to 0.893 V, the transistor run's tenth error from 102 to 90 ps and model_agreement from 7.4 to 4.2%. lock_typical stayed at 25.8 ps, and bench blocks gave every tt figure of the last CI run again to the printed digits.
 - Bench osc's `reset` undid its earlier `alter` of the vtune sources, so its stress runs ran with vtune at vt_hold, not at 0.4 and 1.4 V, and its supply runs let vtune follow vt_hold with the supply. The bench now sets every altered source again after each reset. stress_bank_v at tt rose from 1.467 to 1.671 V while stress_max_v stayed at the supply, and the supply drift with vtune frozen reads -31 MHz over 1.71 to 1.89 V at tt, not +12.7 MHz.
 - Bench pump read Kvco 2 to 5 ns after a 0.1 V vtune step, while the frequency still rose 0.6 MHz a ns, and took the vtune load from the step's charge over 2 ns, so both read 23% low at tt (199 against 245 MHz/V, 157 against 193 fF). Two static points and the bank-only load deck give the settled figures, and a settled 20 ns step of the loaded tank gives 186 fF. Its zero-charge offsets were extrapolated from runs up to 73 ps out that had not settled, across the point where the up and down currents swap. Every lock run is now placed near zero charge and the offset interpolated between two runs either side of it: at tt the offsets read 1.4, 6.4 and -5.9 ps at vtune 0.4, 0.9 and 1.4 V (0.5, 5.7 and -8.6 before), and the worst of the ten samples 51.6 ps (60.1 before). The spur at tt moved from -70.9 to -70.1 dBc.
