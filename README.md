@@ -127,19 +127,19 @@ CI runs `.ci/run`, which installs what it needs and runs `make test`, and prints
 
 Every bench that runs several simulations prints `cpu_minutes` beside `bench_minutes`, and the ngspice decks print their own run's CPU time from `bench/ngspice_cpu.py`. A bench starts at most a quarter of the cores in parallel runs of its own, and one on two cores, because the sign-off tool already runs one bench a core. The load still reached 12 on 8 cores in that run, and a bench measured alone takes about a fifth less CPU than beside the others.
 
-| Bench | CPU-minutes, CI run of cdc9efd | Budget line | One `signoff sim` on the sources of this commit |
-|---|---|---|---|
-| blocks | 10.5, 9.8, 11.2 at tt, ss_hot, ff_cold, before the settled tuning points | 17 a corner, tuning 13 | 14.2 at ff_cold (tuning 9.9), alone; the commit before took 18.8, 18.8 and 23.2 at tt, ss_hot and ff_cold |
-| loop | 16.2, 16.2, 16.8 | 18 a corner | 12.7, 12.5 and 13.8, three corners side by side |
-| pump, corner runs | 3.3, 3.4, 3.3 (**over**) | 3 a corner | 2.4 |
-| pump, ten samples at tt | 0.55 to 0.82 each, 6.8 in all | 1.2 a sample | |
-| osc | at most 3.1, 2.8, 2.5 (its own elapsed time, one thread) | 3 a corner | 1.4 |
-| filter | 1.3, 1.3, 1.1 | none: paid for by the cuts in blocks and loop | |
-| logic and flow | 2.0 and 7.6 (**over**) | 8 | 2.1 and 8.1 |
-| ampdet, cml_div2, div16, cp, buffer | not printed in that run; about 18 from their runs alone (ampdet 1.1 a run at two temperatures, buffer 0.6 a run in 13 runs) (**over**) | 8 in all | |
-| faults, bank sign-off, unit tests, layout | the rest, under 8 | 10 and 1 | |
+| Bench | CPU-minutes, CI run of 34f061f (`make cpu`) | Budget line |
+|---|---|---|
+| blocks | 16.0, 15.7 and 16.6 at tt, ss_hot and ff_cold (tuning 11.0, 10.7 and 11.7) | 17 a corner, tuning 13 |
+| loop | 13.8, 13.4 and 14.1 | 18 a corner |
+| pump, corner runs | 2.47, 2.47 and 2.44 | 3 a corner |
+| pump, ten samples at tt | 0.46 to 0.53 each | 1.2 a sample |
+| osc | 1.64, 1.48 and 1.32 | 3 a corner |
+| filter | 1.06, 1.04 and 0.97 | none: paid for by the cuts in blocks and loop |
+| logic and flow | 1.74 and 6.75, 8.5 in all (**over**) | 8 |
+| ampdet, cml_div2, div16, cp, buffer | 16.2 in all: ampdet 0.89 to 0.94 a run in six runs, the buffer 0.54 to 0.61 a run in 13 runs (**over**) | 8 in all |
+| faults, bank sign-off, unit tests, layout | the rest | 10 and 1 |
 
-Three lines were over in the CI run of cdc9efd and stand in `signoff/pending` (cpu_budget_lines). Bench blocks went over its line with the settled tuning points and came back under it at ff_cold, its costliest corner, once one operating point a corner seeded every static point's own (the design failures, section CI time and landings). CI now runs `make cpu` after the sign-off, which prints every spec run's CPU-minutes from its own log against its line, and the closing lines of the fresh-clone run give the total.
+The fresh-clone `.ci/run` of 34f061f (CI=true, an empty HOME, 8 cores) printed 19.6 wall minutes and 140.4 CPU-minutes, inside the plan's 160. Two lines are over and stand in `signoff/pending` (cpu_budget_lines). Bench blocks came back under its line once one operating point a corner seeded every static point's own (the design failures, section CI time and landings).
 
 ## Set-up
 
