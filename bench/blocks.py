@@ -635,16 +635,6 @@ def band_loads(corner, states):
         return dict(zip(bands, loads))
 
 
-def lock_loop(fitted, row):
-    """The loop model at one row of the band table: its Kvco, the pump current and the measured filter."""
-    import loop as loop_model
-
-    up, down = fitted["icp"][PUMP_CODE]
-    network = fitted["filter"]
-    return loop_model.Loop(icp=(up + down) / 2, kvco=row["kvco_hz_per_v"], resistor=network["r_ohm"],
-                           c1=network["c1_f"], c2=network["c2_f"] + network["c_vtune_f"])
-
-
 def write_tuning(path, curves, marks=None):
     """Every band's frequency against vtune, for the tuning plot, after "# name value" lines for vt_hold and the window."""
     lines = [f"# {name} {value:.4f}" for name, value in (marks or {}).items()]

@@ -145,10 +145,9 @@ def varactor_load(corner, state):
 
 def judge(values, pair, c_pump, kvco, load):
     """Closed-loop bandwidth in Hz and phase margin in degrees, the loop built as bench blocks builds it."""
-    code = blocks.PUMP_CODE
-    fitted = {"icp": {code: pair}, "filter": {"r_ohm": values["r_ohm"], "c1_f": values["c1_f"],
-                                               "c2_f": values["c2_f"], "c_vtune_f": c_pump + load}}
-    loop = blocks.lock_loop(fitted, {"band": BAND, "kvco_hz_per_v": kvco})
+    fitted = {"icp": {blocks.PUMP_CODE: pair}, "filter": {name: values[name] for name in ("r_ohm", "c1_f", "c2_f")}}
+    loop = loop_model.loop_at(fitted, {"band": BAND, "kvco_hz_per_v": kvco, "c_vtune_f": c_pump + load},
+                              blocks.PUMP_CODE)
     return loop_model.bandwidth(loop), loop_model.phase_margin(loop)
 
 

@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
 import loop as model  # noqa: E402
+from blocks import PUMP_CODE  # noqa: E402
 from pll_measure import MeasureError, crossings  # noqa: E402
 from spice_run import run_deck  # noqa: E402
 
@@ -774,13 +775,16 @@ def find_state(corner):
     except tank.MeasureError as error:
         raise BenchError(str(error)) from None
     band = tuned["lock_band"]
-    curve = model.Curve(tuned["curves"][band])
+    curve = model.Secants(tuned["curves"][band])
     vtune = curve.solve(TARGET_HZ, tuned["vt_hold_v"])
     if vtune is None:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:g} GHz inside vtune 0.4 to 1.4 V")
+
+    # take the smaller gain where the lock point sits on a measured point
+    kvco = min(curve.gain(index) for index in curve.secants(vtune))
     print(f"  found: bias code {trimmed['code']}, band {band}, vtune {vtune:.3f} V, "
-          f"Kvco {curve.gain(vtune) / 1e6:.0f} MHz/V, vt_hold {tuned['vt_hold_v']:.3f} V", flush=True)
-    return {"band": band, "bias_code": trimmed["code"], "vtune": vtune, "kvco": curve.gain(vtune)}, tuned
+          f"Kvco {kvco / 1e6:.0f} MHz/V on measured secants, vt_hold {tuned['vt_hold_v']:.3f} V", flush=True)
+    return {"band": band, "bias_code": trimmed["code"], "vtune": vtune, "kvco": kvco}, tuned
 
 
 def main():
@@ -790,7 +794,7 @@ def main():
     parser.add_argument("--bias", type=int, help="oscillator bias code")
     parser.add_argument("--vtune", type=float, help="lock vtune, V")
     parser.add_argument("--kvco", type=float, help="oscillator gain at the lock point, Hz/V")
-    parser.add_argument("--icp-code", type=int, default=0)
+    parser.add_argument("--icp-code", type=int, default=PUMP_CODE, help="pump code, the controller's by default")
     parser.add_argument("--icp", type=float, help="pump current, A, else the mean of the measured up and down currents")
     parser.add_argument("--c2", type=float, default=0.25e-12, help="filter C2, F")
     parser.add_argument("--c-vtune", type=float, default=0.2e-12, help="varactor and pump capacitance on vtune, F")
@@ -802,7 +806,6 @@ def main():
         tuned = None
         if options.find:
             chosen, tuned = find_state(corner)
-            options.c_vtune = tuned["c_vtune_f"]
         else:
             chosen = {"band": options.band, "bias_code": options.bias, "vtune": options.vtune, "kvco": options.kvco}
             missing = [name for name, value in chosen.items() if value is None]
@@ -818,7 +821,8 @@ def main():
         budget = model.jitter(loop, inputs)
         if tuned:
             network = {"r_ohm": loop.resistor, "c1_f": loop.c1, "c2_f": options.c2, "c_vtune_f": options.c_vtune}
-            model.print_rows(model.band_rows(tuned["curves"], icp, network, tuned["vt_hold_v"]))
+            model.print_rows(model.band_rows(tuned["curves"], icp, network, tuned["vt_hold_v"],
+                                             residual=tuned["residual_hz"]))
     except (BenchError, ValueError) as error:
         sys.exit(f"noise.py: {error}")
     print_inputs(inputs, budget)
@@ -833,6 +837,7 @@ def main():
         for index, offset in enumerate(hertz):
             values = [offset, total[index]] + [budget["sources"][name][index] for name in names]
             rows.append(" ".join(f"{value:.6g}" for value in values))
+        Path(options.save).parent.mkdir(parents=True, exist_ok=True)
         Path(options.save).write_text("\n".join(rows) + "\n")
     print(f"noise_minutes = {(time.time() - started) / 60:.3g}", flush=True)
 

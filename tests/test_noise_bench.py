@@ -191,3 +191,35 @@ def test_feedback_load_copies_the_detector_input(tmp_path):
     netlist.write_text(".subckt pfd ref fb up upb dn dnb in_window vdd vss\nXa ref vss vss vdd vdd a sky130_fd_sc_hd__inv_2\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.feedback_load(netlist)
+
+
+def fake_tuning(monkeypatch, curve, vt_hold=0.79):
+    import tank
+
+    monkeypatch.setattr(tank, "trim", lambda corner: {"code": 11})
+    monkeypatch.setattr(tank, "tuning", lambda corner, code: {"lock_band": 7, "curves": {7: curve},
+                                                               "vt_hold_v": vt_hold})
+
+
+def test_find_state_solves_on_measured_secants(monkeypatch):
+    print("noise bench: lock point on the secant between 0.79 and 0.91 V")
+    fake_tuning(monkeypatch, [(0.4, 4.90e9), (0.79, 4.98e9), (0.91, 5.03e9), (1.4, 5.06e9)])
+    state, _ = bench.find_state({"corner": "test"})
+    assert state["vtune"] == pytest.approx(0.79 + 0.12 * 20 / 50)
+    assert state["kvco"] == pytest.approx(50e6 / 0.12)
+    assert (state["band"], state["bias_code"]) == (7, 11)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_find_state_on_a_measured_point_takes_the_smaller_secant(monkeypatch, order):
+    points = [(0.4, 4.90e9), (0.79, 5.00e9), (0.91, 5.03e9), (1.4, 5.06e9)]
+    fake_tuning(monkeypatch, points[::order])
+    state, _ = bench.find_state({"corner": "test"})
+    assert state["vtune"] == pytest.approx(0.79)
+    assert state["kvco"] == pytest.approx(min(0.1e9 / 0.39, 30e6 / 0.12))
+
+
+def test_find_state_without_the_target_fails(monkeypatch):
+    fake_tuning(monkeypatch, [(0.4, 4.70e9), (0.79, 4.80e9), (1.4, 4.90e9)])
+    with pytest.raises(bench.BenchError):
+        bench.find_state({"corner": "test"})
