@@ -19,6 +19,11 @@ vvt vtsrc 0 0.9
 rvt vtsrc vtune 1k
 xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF, the filter's ripple capacitor
 
+* hold vtrack at mid-span through 10 kohm
+* The bench has no bias block, so mid-span is a fixed 0.84 V, where vt_hold_ref sits at tt.
+vtrk trksrc 0 0.84
+rtrk trksrc vtrack 10k
+
 * bias the secondary at the centre tap
 * The 1 mH feeds add under 0.01 fF of negative capacitance at 5 GHz, which is left in.
 vcm cm 0 1.0
@@ -30,7 +35,7 @@ vdrive drv s2 dc 0 ac 1
 rdrive drv s1 50
 
 * bank under test
-xdut s1 s2 band0 band1 band2 band3 vtune vdd 0 bank
+xdut s1 s2 band0 band1 band2 band3 vtune vtrack vdd 0 bank
 
 .control
 set num_threads=1

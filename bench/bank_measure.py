@@ -9,6 +9,8 @@ TABLE = "bank_cdiff.txt"
 CODES = range(16)
 VTUNE_LOW = 0.4
 VTUNE_HIGH = 1.4
+VTUNE_STEPS = 0.8
+MIDDLE_CODE = 8
 FREQUENCY = 5.0e9
 
 
@@ -113,6 +115,42 @@ def overlap(points):
     }
 
 
+def code_steps(points, vtune=VTUNE_STEPS):
+    """Capacitance step from every code to the next at one vtune, keyed by the lower code."""
+    key = millivolts(vtune)
+    missing = [code for code in CODES if (code, key) not in points]
+    if missing:
+        raise MeasureError(f"codes {missing} have no point at vtune {vtune} V")
+    return {code: points[(code + 1, key)][0] - points[(code, key)][0] for code in CODES[:-1]}
+
+
+def capacitance(points, code=MIDDLE_CODE, vtune=VTUNE_STEPS):
+    """Differential capacitance of one code at one vtune, in F."""
+    key = (code, millivolts(vtune))
+    if key not in points:
+        raise MeasureError(f"code {code} has no point at vtune {vtune} V")
+    return points[key][0]
+
+
+def step_spread(steps):
+    """Each step's distance from the mean of its two neighbouring steps, as a share of that mean.
+
+    An end step has one neighbour and takes it alone. Returns the shares and the code of the worst.
+    """
+    codes = sorted(steps)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"steps from codes {codes} are not two or more adjacent steps")
+    shares = {}
+    for code in codes:
+        neighbours = [steps[other] for other in (code - 1, code + 1) if other in steps]
+        mean = sum(neighbours) / len(neighbours)
+        if mean <= 0:
+            raise MeasureError(f"the steps beside code {code} do not rise: mean {mean * 1e15:.3f} fF")
+        shares[code] = abs(steps[code] - mean) / mean
+    worst = max(shares, key=shares.get)
+    return shares, worst
+
+
 def main(argv):
     if len(argv) > 1:
         path = Path(argv[1])
@@ -120,7 +158,11 @@ def main(argv):
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / TABLE
     print(f"bank overlap: reading {path}", flush=True)
     try:
-        result = overlap(read_table(path))
+        points = read_table(path)
+        result = overlap(points)
+        steps = code_steps(points)
+        shares, spread_code = step_spread(steps)
+        middle = capacitance(points)
     except MeasureError as error:
         print(f"bank overlap failed: {error}", file=sys.stderr)
         return 1
@@ -131,8 +173,16 @@ def main(argv):
               f"at {pair['vtune']:.2f} V, swing {pair['swing'] * 1e15:6.2f} fF, ratio {pair['ratio']:.3f}")
     worst = result["worst"]
     print(f"worst pair is codes {worst['code']} and {worst['code'] + 1}")
+
+    # report the code steps at one vtune beside their spread
+    print(f"code steps at vtune {VTUNE_STEPS} V, each against the mean of its neighbours:")
+    for code, step in steps.items():
+        print(f"  codes {code:2d}-{code + 1:2d}: step {step * 1e15:6.3f} fF, spread {shares[code]:.3f}")
+    print(f"widest spread is the step from code {spread_code} to {spread_code + 1}")
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")
+    print(f"step_spread_max = {shares[spread_code]:.6g}")
+    print(f"cdiff_code{MIDDLE_CODE}_ff = {middle * 1e15:.6g}")
     return 0
 
 

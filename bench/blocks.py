@@ -158,7 +158,7 @@ def settling_deck(corner, band, fit, vtune, first_feedback, reference_delay, hol
         "* bias, detector, pump and filter on transistors",
         "xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias",
         "xpfd ref_in fb up upb dn dnb in_window vdd 0 pfd",
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_low vt_high en vdd 0 cp",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_hold vt_low vt_high en vdd 0 cp",
         "xlpf vtune vt_hold cal vdd 0 lpf",
         "",
         "* unused bias outputs into diode loads",
@@ -186,11 +186,11 @@ def settling_deck(corner, band, fit, vtune, first_feedback, reference_delay, hol
     return "\n".join(lines + control("settling", LOOP_STOP, SETTLING_STEP, saves)) + "\n"
 
 
-def load_deck(corner, band, vtune, common, amplitude, hertz):
+def load_deck(corner, band, vtune, common, amplitude, hertz, vt_hold):
     """Two copies of the bank alone on the same swung tank nodes, their vtune stepped apart after the operating point.
 
     The swing's onset moves the varactor bodies in both copies alike, so the difference of their gate charges
-    holds only the step's.
+    holds only the step's. vtrack sits at the point's vt_hold, the tracking DAC's mid-code.
     """
     vdd = corner["vdd"]
     below, above = vtune - LOAD_SPAN / 2, vtune + LOAD_SPAN / 2
@@ -213,8 +213,13 @@ def load_deck(corner, band, vtune, common, amplitude, hertz):
         f"vbelow vtune_below 0 pwl(0 {vtune:.4f} {LOAD_STEP_START:.3e} {vtune:.4f} {LOAD_STEP_STOP:.3e} {below:.4f})",
         f"vabove vtune_above 0 pwl(0 {vtune:.4f} {LOAD_STEP_START:.3e} {vtune:.4f} {LOAD_STEP_STOP:.3e} {above:.4f})",
         "",
-        "xbelow s1 s2 band0 band1 band2 band3 vtune_below vdd 0 bank",
-        "xabove s1 s2 band0 band1 band2 band3 vtune_above vdd 0 bank",
+        "* tracking DAC stand-in at mid-code, each copy through its own 10 kohm",
+        f"vtrack track_src 0 {vt_hold:.4f}",
+        "rtrack_below track_src vtrack_below 10k",
+        "rtrack_above track_src vtrack_above 10k",
+        "",
+        "xbelow s1 s2 band0 band1 band2 band3 vtune_below vtrack_below vdd 0 bank",
+        "xabove s1 s2 band0 band1 band2 band3 vtune_above vtrack_above vdd 0 bank",
     ]
     return "\n".join(lines + control("load", LOAD_STOP, LOAD_TIME_STEP, saves)) + "\n"
 
@@ -321,7 +326,7 @@ def step_load(time, below, above, hertz):
 
 def load_capacitance(corner, band, vtune, state):
     """Capacitance that the bank's varactor gates put on vtune, the bank swung as a static point prints."""
-    text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"])
+    text = load_deck(corner, band, vtune, state["common"], state["amplitude"], state["hertz"], state["vt_hold"])
     wave = simulate(corner, "load", text, ["below", "above"])
     farads = step_load(wave["time"], wave["below"], wave["above"], state["hertz"])
     print(f"  varactor load: {farads * 1e15:.1f} fF on vtune at {vtune:.3f} V, band {band}", flush=True)
@@ -530,10 +535,15 @@ def drift_probes(corner, nominal, jobs):
     low, high = dict(corner, vdd=1.71), dict(corner, vdd=1.89)
     warm = dict(corner, temp=corner["temp"] + 40)
     cases = ((low, "drift_1v71"), (high, "drift_1v89"), (warm, "drift_warm"))
+
+    # a supply end that is the corner's own is the nominal point itself
+    def probe(case):
+        if (case[0]["vdd"], case[0]["temp"]) == (corner["vdd"], corner["temp"]):
+            return nominal["hertz"]
+        return tank.tuning_point(case[0], BAND_START, corner["bias"], case[1], nominal["vtune"])["hertz"]
+
     with ThreadPoolExecutor(jobs) as pool:
-        low_hz, high_hz, warm_hz = pool.map(
-            lambda case: tank.tuning_point(case[0], BAND_START, corner["bias"], case[1], nominal["vtune"])["hertz"],
-            cases)
+        low_hz, high_hz, warm_hz = pool.map(probe, cases)
     return {
         "supply_drift_hz_per_v": (high_hz - low_hz) / (1.89 - 1.71),
         "temp_drift_hz_per_c": (warm_hz - nominal["hertz"]) / 40,
@@ -553,12 +563,20 @@ def run_blocks(corner):
     trim = trimmed(corner)
     before = cpu_minutes()
     tuning = tank.tuning(corner, corner["bias"])
-    tuning_minutes = cpu_minutes() - before
+    after_tuning = cpu_minutes()
+    tracking = tank.tracking(corner, corner["bias"], tuning)
+    track_minutes = cpu_minutes() - after_tuning
     loads = band_loads(corner, tuning["states"])
     with ThreadPoolExecutor(workers(2)) as pool:
         pumping = pool.submit(pump_fit.pump_fit, corner)
         drift, startup_fit = drift_probes(corner, tuning["states"][BAND_START], max(1, workers(3) - 1))
         pump = pumping.result()
+
+    # the peak at the far end of the drift, below whose vt_high the points need not start
+    before_far = cpu_minutes()
+    far = tank.far_peak(corner, corner["bias"], tuning, pump["vt_high_v"])
+    far_minutes = cpu_minutes() - before_far
+    tuning_minutes = after_tuning - before + track_minutes + far_minutes
     write_tuning(corner["folder"] / "tuning.txt", tuning["curves"],
                  {"vt_hold_v": tuning["vt_hold_v"], "vt_low_v": pump["vt_low_v"], "vt_high_v": pump["vt_high_v"]})
     figures = {
@@ -574,6 +592,8 @@ def run_blocks(corner):
         "search_residual_high_mhz": tuning["residual_hz"][1] / 1e6,
         "tuning_confirm_mhz": tuning["tuning_confirm_mhz"],
         "tuning_cpu_minutes": tuning_minutes,
+        "track_cpu_minutes": track_minutes,
+        "far_peak_cpu_minutes": far_minutes,
         "vt_hold_v": tuning["vt_hold_v"],
         "varactor_load_ff": loads[tank.TRIM_BAND] * 1e15,
         "varactor_load_min_ff": min(loads.values()) * 1e15,
@@ -581,7 +601,8 @@ def run_blocks(corner):
         "supply_drift_mhz_per_v": drift["supply_drift_hz_per_v"] / 1e6,
         "temp_drift_khz_per_c": drift["temp_drift_hz_per_c"] / 1e3,
     }
-    figures.update(tank.window_figures(tuning, pump["vt_low_v"], pump["vt_high_v"]))
+    figures.update(tracking)
+    figures.update(tank.window_figures(tuning, pump["vt_low_v"], pump["vt_high_v"], far))
     fitted = fits.block_fits(corner, trim, tuning, loads, pump, drift, startup_fit)
 
     figures["vtune_capacitance_ff"] = (max(fitted["c_vtune_by_band"].values()) + fitted["filter"]["c2_f"]) * 1e15

@@ -1,5 +1,6 @@
 * Charge pump static bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias.sp
 .include ../spice/cp.sp
 .param vdd=1.8
 * pump code in use
@@ -16,10 +17,14 @@ Xa in mid vdd vss drvinv
 Xb mid out vdd vss drvinv
 .ends drvbuf
 
-* source the reference from a pfet mirror, 20 uA at 1.8 V in proportion to the supply
-Iset pref 0 {20u*vdd/1.8}
-Xpref pref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpout iref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* take the reference and vt_hold from the corner's bias block, on the drivers' supply
+* The limits step from vt_hold by a resistor ratio of the supply only with the bias block's own reference, so
+* no stand-in current feeds them. The bias block's other outputs sink into diode loads.
+Xbias en ib_osc ib_amp ib_div ib_buf iref vt_hold vdrv 0 bias
+Xlosc ib_osc ib_osc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xldiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Vsup vdd 0 {vdd}
 * supply the drivers and the stand-in separately
@@ -45,11 +50,11 @@ Xdicp1 sicp1 icp1 vdrv 0 drvbuf
 Xden sen en vdrv 0 drvbuf
 
 * force vtune through a small kit resistor and read the current at the pin
-Vvt vsrc 0 dc 0.9 ac 1 pwl(0 0.2 1u 0.2 4u 1.7)
+Vvt vsrc 0 dc 0.9 ac 1 pwl(0 0.15 1u 0.15 4u 1.7)
 Xrs vsrc vres 0 sky130_fd_pr__res_high_po w=1.41 l=1
 Vmeas vres vtune 0
 
-Xcp up upb dn dnb hold icp0 icp1 iref vtune vt_low vt_high en vdd 0 cp
+Xcp up upb dn dnb hold icp0 icp1 iref vtune vt_hold vt_low vt_high en vdd 0 cp
 * load the flags with logic inputs
 Xlh vt_high nc1 vdrv 0 drvinv
 Xll vt_low nc2 vdrv 0 drvinv
@@ -66,6 +71,9 @@ echo "icp_code = $use"
 echo "progress: supply and power"
 alter vvt = 0.9
 op
+let holdv = v(vt_hold)
+set hold = "$&holdv"
+echo "vt_hold_v = $hold"
 let isup_ua = -i(vsup)*1e6
 let power_mw = -i(vsup)*v(vdd)*1e3
 echo "supply_ua = $&isup_ua"
@@ -200,10 +208,16 @@ meas tran th_low find v(vtune) when v(vt_low)=$&half fall=1
 meas tran th_high find v(vtune) when v(vt_high)=$&half rise=1
 if th_low gt 0
   echo "vt_low_v = $&th_low"
+  let lowstep = $hold - th_low
+  echo "vt_low_step_v = $&lowstep"
 end
 if th_high gt 0
   echo "vt_high_v = $&th_high"
+  let highstep = th_high - $hold
+  echo "vt_high_step_v = $&highstep"
 end
+let sixth = $hi/6
+echo "vdd_sixth_v = $&sixth"
 alter vhold = 0
 
 echo "progress: capacitance added to vtune"

@@ -123,8 +123,8 @@ def gain(points):
 
 
 def swing_between(points):
-    """vtune, frequency, swing and common level midway between two static points, where the load ramp is centred."""
-    names = ("vtune", "hertz", "amplitude", "common")
+    """vtune, frequency, swing, common level and vt_hold midway between two static points, where the load ramp is centred."""
+    names = ("vtune", "hertz", "amplitude", "common", "vt_hold")
     for point in points:
         missing = [name for name in names if name not in point]
         if missing:

@@ -167,7 +167,9 @@ def oscillator_lines(corner, state, core_enable=True):
         "xlcp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xcore da db s1 s2 sct b0 b1 b2 b3 b4 en_core ib_osc vddc 0 osc_core",
         "xxfmr da db s1 s2 sct 0 xfmr",
-        "xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank",
+        "xbank s1 s2 band0 band1 band2 band3 vtune vtrack vdd 0 bank",
+        "etrack track_src 0 vt_hold 0 1",
+        "rtrack track_src vtrack 10k",
         "xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet",
         "xdiv2 s1 s2 d2 en ib_div vdd 0 cml_div2",
         "xdiv16 d2 fb vdd 0 div16",
@@ -310,7 +312,7 @@ def pump_deck(corner, state):
         "* switch controls held through the detector's output resistance",
         *[f"v{pin} {pin}_src 0 {vdd if on else 0:g}\nr{pin} {pin}_src {pin} 1k"
           for pin, on in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0))],
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp pump_out vt_low vt_high en vdd 0 cp",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp pump_out vt_hold vt_low vt_high en vdd 0 cp",
         "cw_low vt_low 0 2f",
         "cw_high vt_high 0 2f",
         "",
@@ -379,7 +381,7 @@ def overlap_deck(corner, state):
         *[f"xl{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
           for pin in ("ib_osc", "ib_amp", "ib_div", "ib_buf")],
         "xpfd ref_in fb up upb dn dnb in_window vdd 0 pfd",
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_low vt_high en vdd 0 cp",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_hold vt_low vt_high en vdd 0 cp",
         "xlpf vtune vt_hold cal vdd 0 lpf",
         "cw_up up 0 2f",
         "cw_dn dn 0 2f",

@@ -23,7 +23,11 @@ ren en_src en 1k
 xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias
 xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd_core 0 osc_core
 xxfmr da db s1 s2 sct 0 xfmr
-xbank s1 s2 band0 band1 band2 band3 vtune vdd 0 bank
+xbank s1 s2 band0 band1 band2 band3 vtune vtrack vdd 0 bank
+
+* tracking DAC stand-in at mid-code, vtrack at vt_hold through 10 kohm
+etrack track_src 0 vt_hold 0 1
+rtrack track_src vtrack 10k
 
 * detector, feedback divider and output buffer on the secondary
 xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet
@@ -84,7 +88,7 @@ option trtol=1
 echo "osc bench: start"
 save v(s1) v(s2) v(da) v(db) v(sct) v(vtune) v(vt_hold) v(amp_ok) i(vdd_core) v(vdd)
 save v(xcore.vd) v(xcore.vg) v(xcore.rx)
-save v(xbank.va1) v(xbank.va2) v(xbank.vb1) v(xbank.vb2) v(xbank.vc1) v(xbank.vc2)
+save v(vtrack) v(xbank.vf1) v(xbank.vf2) v(xbank.vt1) v(xbank.vt2)
 save v(xbank.n0a) v(xbank.n0b) v(xbank.n1a) v(xbank.n1b) v(xbank.n2a) v(xbank.n2b) v(xbank.n3a) v(xbank.n3b)
 save v(band0) v(band1) v(band2) v(band3)
 let vsup = @vdd[dc]
@@ -147,7 +151,7 @@ let stress_max = 0
 let scm = 0
 let sbm = 0
 let sc = vector(22)*0
-let sb = vector(18)*0
+let sb = vector(16)*0
 let kv = 0
 let vn = 0
 let t0 = 0
@@ -446,12 +450,10 @@ foreach vtend 0.4 1.4
   let sb[9] = vecmax(abs(v(band3) - v(xbank.n3a)))
   let sb[10] = vecmax(abs(v(band3) - v(xbank.n3b)))
   let sb[11] = vecmax(abs(v(xbank.n3a) - v(xbank.n3b)))
-  let sb[12] = vecmax(abs(v(vtune) - v(xbank.va1)))
-  let sb[13] = vecmax(abs(v(vtune) - v(xbank.va2)))
-  let sb[14] = vecmax(abs(v(vtune) - v(xbank.vb1)))
-  let sb[15] = vecmax(abs(v(vtune) - v(xbank.vb2)))
-  let sb[16] = vecmax(abs(v(vtune) - v(xbank.vc1)))
-  let sb[17] = vecmax(abs(v(vtune) - v(xbank.vc2)))
+  let sb[12] = vecmax(abs(v(vtune) - v(xbank.vf1)))
+  let sb[13] = vecmax(abs(v(vtune) - v(xbank.vf2)))
+  let sb[14] = vecmax(abs(v(vtrack) - v(xbank.vt1)))
+  let sb[15] = vecmax(abs(v(vtrack) - v(xbank.vt2)))
   let scm = vecmax(sc)
   let sbm = vecmax(sb)
   if scm gt stress_core

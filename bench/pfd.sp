@@ -42,13 +42,15 @@ Xdhold slow hold vdrv 0 drvbuf
 Xdcal slow cal vdrv 0 drvbuf
 
 * stand in for the bias block, 20 uA reference and the hold voltage
+* vt_hold is a DC source at its tt value, 0.79 V. It reaches only the open hold switch and the pump's limits,
+* which this bench does not read.
 Iset pref 0 {20u*vdd/1.8}
 Xpref pref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpout iref pref vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vhold vt_hold 0 0.9
+Vhold vt_hold 0 0.79
 
 Xpfd ref fb up upb dn dnb in_window vdd_pfd 0 pfd
-Xcp up upb dn dnb hold icp0 icp1 iref vtpump vt_low vt_high en vdd 0 cp
+Xcp up upb dn dnb hold icp0 icp1 iref vtpump vt_hold vt_low vt_high en vdd 0 cp
 * read the pump current at its pin
 Vpump vtpump vtune 0
 Xlpf vtune vt_hold cal vdd 0 lpf

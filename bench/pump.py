@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import blocks  # noqa: E402
 import pll_measure as measure  # noqa: E402
 import tank  # noqa: E402
+import pump_fit  # noqa: E402
 from pump_fit import DRIVERS, run  # noqa: E402
 from spice_run import cpu_minutes, workers  # noqa: E402
 
@@ -220,9 +221,9 @@ def lock_deck(corner, name, code, vtune, clock_delay, cycles, varactor_f, step=S
         "xdcal slow cal vdrv 0 drvbuf",
         *code_lines(code),
         "",
-        "* detector, pump and filter as in the top, the pump current read at its pin",
+        "* detector, pump and filter as in the top, the pump current read at its pin, vt_hold from the bias block",
         "xpfd ref fb up upb dn dnb in_window vdd 0 pfd",
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtpump vt_low vt_high en vdd 0 cp",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtpump vt_hold vt_low vt_high en vdd 0 cp",
         "vpump vtpump vtune 0",
         "xlpf vtune vt_hold cal vdd 0 lpf",
         "xwinload in_window win_n vdrv 0 drvinv",
@@ -287,7 +288,8 @@ def oscillator_gain(corner):
           f"{high['vtune']:.3f} V, Kvco {found['kvco'] / 1e6:.1f} MHz/V, vt_hold {low['vt_hold']:.3f} V", flush=True)
 
     # the bank alone, swung as between the two points
-    swing = {"common": found["common"], "amplitude": found["amplitude"], "hertz": found["frequency"]}
+    swing = {"common": found["common"], "amplitude": found["amplitude"], "hertz": found["frequency"],
+             "vt_hold": low["vt_hold"]}
     found["varactor"] = blocks.load_capacitance(corner, BAND, found["vtune"], swing)
     print(f"  varactor load: {found['varactor'] * 1e15:.1f} fF at vtune {found['vtune']:.3f} V, swing "
           f"{found['amplitude']:.3f} V at {found['frequency'] / 1e9:.4f} GHz", flush=True)
@@ -358,6 +360,43 @@ def lock_point(corner, code, vtune, varactor, base, guess, gain_guess, kvco, tag
             "spur": spur_dbc(kvco, ripple), "per_charge": charge_ripple(*points)}
 
 
+# the pump at the low limit
+
+def low_end_figures(printed, codes=CODES, in_use=ICP_CODE):
+    """vt_hold, vt_low, and each code's up and down currents and mismatch there, from the low-end deck's log."""
+    names = ["vt_hold", "vt_low"] + [f"i_{side}_low_{code}" for code in codes for side in ("up", "down")]
+    found = pump_fit.read_figures(printed, names)
+    if not 0 < found["vt_low"] < found["vt_hold"]:
+        raise measure.MeasureError(f"vt_low {found['vt_low']:.3f} V does not lie between 0 and vt_hold "
+                                   f"{found['vt_hold']:.3f} V")
+    figures = {"vt_hold_v": found["vt_hold"], "vt_low_v": found["vt_low"],
+               "vt_low_step_v": found["vt_hold"] - found["vt_low"]}
+    mismatch = {}
+    for code in codes:
+        up, down = found[f"i_up_low_{code}"], found[f"i_down_low_{code}"]
+        if not (0 < up < 1e-3 and 0 < down < 1e-3):
+            raise measure.MeasureError(f"code {code} at vt_low: up {up!r} A and down {down!r} A out of range")
+        mismatch[code] = pump_fit.mismatch_pct(up, down)
+        suffix = "" if code == in_use else f"_code{code >> 1}{code & 1}"
+        figures[f"iup_ua_vt_low{suffix}"] = up * 1e6
+        figures[f"idn_ua_vt_low{suffix}"] = down * 1e6
+        figures[f"mismatch_pct_vt_low{suffix}"] = mismatch[code]
+    signed = worst(mismatch.values())
+    figures["mismatch_pct_vt_low_worst_code"] = abs(signed)
+    figures["mismatch_pct_vt_low_worst_code_signed"] = signed
+    return figures
+
+
+def low_end(corner):
+    """The pump's currents and mismatch at every code with vtune at its measured vt_low."""
+    printed = run(corner, "low_end", pump_fit.low_end_deck(corner, CODES))
+    figures = low_end_figures(printed)
+    print(f"  low end: vt_low {figures['vt_low_v']:.3f} V, {figures['vt_low_step_v']:.3f} V below vt_hold, code "
+          f"{ICP_CODE} up {figures['iup_ua_vt_low']:.1f} uA, down {figures['idn_ua_vt_low']:.1f} uA, "
+          f"mismatch {figures['mismatch_pct_vt_low']:+.2f}%", flush=True)
+    return figures
+
+
 def figure_tag(vtune):
     return f"vt{vtune:.2f}".replace(".", "v")
 
@@ -390,9 +429,19 @@ def main():
         # static offset at the code in use
         print(f"progress: zero-charge offsets at vtune {', '.join(f'{vtune:g}' for vtune in VTUNES)} V, "
               f"code {ICP_CODE}", flush=True)
+        # The low-end deck runs beside the middle pair, whose two runs follow one another, where two runs fit.
         middle = VTUNES[1]
-        found = {middle: pair_offset(corner, ICP_CODE, middle, varactor, FIRST_EDGE - FEEDBACK_DELAY, 0.0,
-                                     NOMINAL_CURRENT[ICP_CODE], f"c{ICP_CODE}_{figure_tag(middle)}")}
+        beside = not corner["mismatch"] and workers(2) > 1
+        with ThreadPoolExecutor(1) as pool:
+            if beside:
+                print("progress: the pump at vt_low, beside the middle pair", flush=True)
+            lowest = pool.submit(low_end, corner) if beside else None
+            found = {middle: pair_offset(corner, ICP_CODE, middle, varactor, FIRST_EDGE - FEEDBACK_DELAY, 0.0,
+                                         NOMINAL_CURRENT[ICP_CODE], f"c{ICP_CODE}_{figure_tag(middle)}")}
+        if not corner["mismatch"]:
+            if not beside:
+                print("progress: the pump at vt_low", flush=True)
+            figures.update(lowest.result() if beside else low_end(corner))
 
         # The other vtunes start from the middle one's clock delay and gain, which lie nearer than the
         # nominal current: at ss_hot the gain is half of it and the clock delay 45 ps longer than at tt.

@@ -1,5 +1,6 @@
 """Pump and filter fit"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,6 +20,8 @@ SETTLE_CYCLES = 2
 WINDOW_OFFSETS = np.round(np.arange(0.30e-9, 0.9601e-9, 0.06e-9), 15)
 FIT_FREQUENCIES = (1e3, 1e9, 61)
 FIT_TOLERANCE = 0.02
+LOW_SEARCH_V = 0.1
+LOW_HALVINGS = 10
 FIGURE_PATTERN = re.compile(r"(?m)^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 DRIVERS = """\
@@ -141,9 +144,9 @@ def control(lines):
     return [".control", "set num_threads=1", *lines, ".endc", ".end", ""]
 
 
-def pump_deck(corner):
-    """Up and down currents at every code, the limit thresholds and the pump's output capacitance."""
-    lines = header(corner, "Pump currents and limits") + [
+def pump_netlist(corner):
+    """The pump forced at vtune through a kit resistor, its controls through kit inverters, vt_hold from the bias."""
+    return header(corner, "Pump currents and limits") + [
         "* control levels through kit inverters",
         "vup sup 0 0",
         "vdn sdn 0 0",
@@ -164,60 +167,53 @@ def pump_deck(corner):
         f"vvt vsrc 0 dc {VTUNE} ac 1",
         "xrs vsrc vres 0 sky130_fd_pr__res_high_po w=1.41 l=1",
         "vmeas vres vtune 0",
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_low vt_high en vdd 0 cp",
+        "* both limits step from the bias block's vt_hold, as in the top",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_hold vt_low vt_high en vdd 0 cp",
         "xlh vt_high nc1 vdrv 0 drvinv",
         "xll vt_low nc2 vdrv 0 drvinv",
         "",
     ]
-    steps = [
-        "op",
-        "let vddv = v(vdd)",
-        'set hi = "$&vddv"',
-    ]
-    # Settle vtune on the target by moving the source, because the pin current drops across the resistor.
-    for code in CODES:
-        steps += [
-            f"echo \"progress: code {code}\"",
-            f"alter vicp0 = {'$hi' if code & 1 else '0'}",
-            f"alter vicp1 = {'$hi' if code >> 1 else '0'}",
-        ]
-        for side, up, sign in (("up", "$hi", "-"), ("down", "0", "")):
-            steps += [
-                f"alter vup = {up}",
-                f"alter vdn = {'0' if side == 'up' else '$hi'}",
-                f"set vset = {VTUNE}",
-                "repeat 4",
-                "  alter vvt = $vset",
-                "  op",
-                f"  let next = $vset + {VTUNE} - v(vtune)",
-                '  set vset = "$&next"',
-                "end",
-                f"let current = {sign}i(vmeas)",
-                f"let miss = abs(v(vtune) - {VTUNE})",
-                "if miss lt 1e-4",
-                f"  echo \"i_{side}_{code} = $&current\"",
-                "end",
-            ]
-    steps += [
-        "alter vup = 0",
-        "alter vdn = 0",
-        "alter vicp0 = 0",
-        "alter vicp1 = 0",
-        f"alter vvt = {VTUNE}",
-        'echo "progress: capacitance on vtune"',
-        "ac lin 4 10meg 40meg",
-        "let cpin = imag(i(vmeas)/v(vtune))/(2*pi*frequency)",
-        "let c40 = cpin[3]",
-        "echo \"c_vtune = $&c40\"",
-    ]
 
+
+def current_steps(code, target, suffix):
+    """Up and down currents at one code with vtune settled on the target, printed as i_up{suffix} and i_down{suffix}.
+
+    The source is moved until vtune sits on the target, because the pin current drops across the resistor.
+    A current whose vtune missed the target by more than 0.1 mV stays unprinted.
+    """
+    steps = [
+        f"alter vicp0 = {'$hi' if code & 1 else '0'}",
+        f"alter vicp1 = {'$hi' if code >> 1 else '0'}",
+    ]
+    for side, up, sign in (("up", "$hi", "-"), ("down", "0", "")):
+        steps += [
+            f"alter vup = {up}",
+            f"alter vdn = {'0' if side == 'up' else '$hi'}",
+            f"set vset = {target}",
+            "repeat 4",
+            "  alter vvt = $vset",
+            "  op",
+            f"  let next = $vset + {target} - v(vtune)",
+            '  set vset = "$&next"',
+            "end",
+            f"let current = {sign}i(vmeas)",
+            f"let miss = abs(v(vtune) - {target})",
+            "if miss lt 1e-4",
+            f"  echo \"i_{side}{suffix} = $&current\"",
+            "end",
+        ]
+    return steps + ["alter vup = 0", "alter vdn = 0"]
+
+
+def threshold_steps():
+    """Both limit thresholds in vtune, from a coarse sweep of the source and a fine sweep around each crossing."""
     # bracket each threshold with a coarse sweep
     # Each sweep starts one step below its bracket, because ngspice's meas misreads a crossing between the
     # first two points of a DC sweep. The bracket is read as the source value, since vtune lags it across the
     # kit resistor. A measure that fails leaves its zero, which skips the fine sweep and the figure.
     first, last, coarse, fine = 0.2, 1.7, 0.05, 0.005
     limits = (("low", "fall"), ("high", "rise"))
-    steps += [
+    steps = [
         'echo "progress: limit thresholds, coarse"',
         f"dc vvt {first - coarse:g} {last:g} {coarse:g}",
         "let half = $hi/2",
@@ -240,21 +236,120 @@ def pump_deck(corner):
         ]
 
     # interpolate each threshold on the fine grid
+    # A found threshold is also kept as a variable, because a measure's vector stays behind in its sweep's plot.
     for side, edge in limits:
         steps += [
+            f"let th_{side} = 0",
+            f"set {side}_at = 0",
             f"if ${side}_found gt 0",
             f'  echo "progress: vt_{side}, source from ${side}_from to ${side}_to V"',
             f"  dc vvt ${side}_from ${side}_to {fine:g}",
             "  let half = $hi/2",
-            f"  let th_{side} = 0",
             f"  meas dc th_{side} find v(vtune) when v(vt_{side})=$&half {edge}=1",
             f"  if th_{side} gt 0",
             f'    echo "vt_{side} = $&th_{side}"',
+            f'    set {side}_at = "$&th_{side}"',
             "  end",
             "end",
         ]
+    return steps
+
+
+def pump_deck(corner):
+    """Up and down currents at every code, the limit thresholds and the pump's output capacitance."""
+    steps = [
+        "op",
+        "let vddv = v(vdd)",
+        'set hi = "$&vddv"',
+    ]
+    for code in CODES:
+        steps += [f"echo \"progress: code {code}\"", *current_steps(code, VTUNE, f"_{code}")]
+    steps += [
+        "alter vicp0 = 0",
+        "alter vicp1 = 0",
+        f"alter vvt = {VTUNE}",
+        'echo "progress: capacitance on vtune"',
+        "ac lin 4 10meg 40meg",
+        "let cpin = imag(i(vmeas)/v(vtune))/(2*pi*frequency)",
+        "let c40 = cpin[3]",
+        "echo \"c_vtune = $&c40\"",
+    ]
+    steps += threshold_steps()
     steps.append("quit")
-    return "\n".join(lines + control(steps))
+    return "\n".join(pump_netlist(corner) + control(steps))
+
+
+def low_end_deck(corner, codes, search_v=LOW_SEARCH_V, halvings=LOW_HALVINGS):
+    """vt_hold, the low limit's threshold, and the up and down currents of each code with vtune at it.
+
+    The threshold is halved down from a bracket of search_v either side of vt_hold - VDD/6 by single operating
+    points, which cost a tenth of the DC sweeps of the pump deck. A bracket that the flag does not change
+    across leaves vt_low and every current unprinted.
+    """
+    steps = [
+        "op",
+        "let vddv = v(vdd)",
+        'set hi = "$&vddv"',
+        "let hold = v(vt_hold)",
+        'echo "vt_hold = $&hold"',
+        "let half = vddv/2",
+        'set half = "$&half"',
+        f"let edge = hold - vddv/6 - {search_v:g}",
+        'set below = "$&edge"',
+        f"let edge = hold - vddv/6 + {search_v:g}",
+        'set above = "$&edge"',
+        "",
+        "* check the bracket",
+        "* Values pass between operating points as variables, because each op starts a plot of its own.",
+        'echo "progress: vt_low between $below and $above V of the source"',
+        "set bracketed = 1",
+        "alter vvt = $below",
+        "op",
+        "if v(vt_low) lt $half",
+        "  set bracketed = 0",
+        "end",
+        "alter vvt = $above",
+        "op",
+        "if v(vt_low) gt $half",
+        "  set bracketed = 0",
+        "end",
+        "",
+        "* halve the bracket",
+        "set low_at = 0",
+        "if $bracketed gt 0",
+        f"  repeat {halvings}",
+        "    let middle = ($below + $above)/2",
+        '    set middle = "$&middle"',
+        "    alter vvt = $middle",
+        "    op",
+        "    if v(vt_low) gt $half",
+        "      set below = $middle",
+        "    else",
+        "      set above = $middle",
+        "    end",
+        "  end",
+        "  let middle = ($below + $above)/2",
+        "  alter vvt = $&middle",
+        "  op",
+        "  let found = v(vtune)",
+        '  echo "vt_low = $&found"',
+        '  set low_at = "$&found"',
+        "end",
+        "",
+        "if $low_at gt 0",
+    ]
+    for code in codes:
+        steps += [f'  echo "progress: code {code} at vt_low"',
+                  *(f"  {line}" for line in current_steps(code, "$low_at", f"_low_{code}"))]
+    steps += ["end", "quit"]
+    return "\n".join(pump_netlist(corner) + control(steps))
+
+
+def mismatch_pct(up, down):
+    """Up and down mismatch in percent of their mean, positive where up is the larger."""
+    if not (math.isfinite(up) and math.isfinite(down)) or up <= 0 or down <= 0:
+        raise measure.MeasureError(f"no mismatch from up {up!r} A and down {down!r} A")
+    return 200 * (up - down) / (up + down)
 
 
 def filter_deck(corner):
@@ -316,7 +411,8 @@ def pfd_deck(corner, offsets):
         "xdhold slow hold vdrv 0 drvbuf",
         "xdcal slow cal vdrv 0 drvbuf",
         "xpfd ref fb up upb dn dnb in_window vdd 0 pfd",
-        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_low vt_high en vdd 0 cp",
+        "* both limits step from the bias block's vt_hold, as in the top",
+        "xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_hold vt_low vt_high en vdd 0 cp",
         "xlpf vtune vt_hold cal vdd 0 lpf",
         "xwinload in_window win_n vdrv 0 drvinv",
         "cwup up 0 2f",

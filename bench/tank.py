@@ -35,6 +35,7 @@ CONFIRM_STOP = 3 * TUNING_STOP
 CONFIRM_READ = 2 * TUNING_STOP
 PEAK_BANDS = (0, 15)
 PEAK_STEP = 0.1
+PEAK_TOP = 1.6
 # a peak point closer than this to the 1.4 V point is left out, since the secant between the two would be noise
 PEAK_CLEARANCE = 0.01
 TAIL_LIMIT = 5e6
@@ -42,21 +43,45 @@ TAIL_LIMIT = 5e6
 COUNT_HZ = 32 * 156.25e6 / 192
 # lowest code with amp_ok on the loaded tank at band 8, from the fresh-clone CI run of 474ea3b
 EXPECTED_LOWEST = {"tt": 10, "ss_hot": 21, "ff_cold": 0}
+TRACK_POINTS = 9
+# the far end of the drift: the other supply end, and 40 degrees toward the middle of the temperature range
+SUPPLY_ENDS = (1.71, 1.89)
+DRIFT_DEGREES = 40
+HOTTEST = 125
+# the far end's points start this far below its vt_high, since a peak below them fails the margin anyway
+FAR_BELOW = 0.2
+SPAN_LINE = re.compile(r"^\* tracking span: vt_hold_ref \+- (\d+(?:\.\d+)?) V$")
 # nodes that a static point's own sources and start-up kick set
-SET_ELSEWHERE = re.compile(r"^(band\d|b\d)(_src)?$|^(vt_src|vtune|vtune_pin|da|db)$")
+SET_ELSEWHERE = re.compile(r"^(band\d|b\d)(_src)?$|^(vt_src|vtune|vtune_pin|vtrack|track_src|track_step|da|db)$")
 
 
 # deck parts
 
-def loaded_tank(vdd):
+def tracking_drive(offset=0.0):
+    """vtrack at vt_hold plus an offset through 10 kohm, the tracking DAC's output at and around mid-code.
+
+    The DAC's mid-code follows vt_hold, so a copy of the bias block's vt_hold stands in for it at every supply
+    and temperature, and the copy draws nothing from vt_hold.
+    """
+    return [
+        f"* tracking DAC stand-in, vtrack at vt_hold {offset:+.4f} V through 10 kohm",
+        "etrack track_src track_step vt_hold 0 1",
+        f"vtrack_offset track_step 0 {offset:.5f}",
+        "rtrack track_src vtrack 10k",
+    ]
+
+
+def loaded_tank(vdd, track=0.0):
     """The oscillator with every block that loads it in the top, as spice/reuna.sp wires them."""
     return [
         "* bias, oscillator, tank and bank",
         "xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd 0 bias",
         "xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd_core 0 osc_core",
         "xxfmr da db s1 s2 sct 0 xfmr",
-        "xbank s1 s2 band0 band1 band2 band3 vtune_pin vdd 0 bank",
+        "xbank s1 s2 band0 band1 band2 band3 vtune_pin vtrack vdd 0 bank",
         "vsense vtune vtune_pin 0",
+        "",
+        *tracking_drive(track),
         "",
         "* detector, feedback divider and output buffer",
         "xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet",
@@ -262,11 +287,12 @@ def fine_range(curves, vt_hold, window):
 
 
 def tuning_peak(curve):
-    """vtune and frequency of a curve's highest measured point, and whether that point is the curve's last."""
+    """vtune and frequency of a curve's highest measured point, and whether that point is the curve's last or first."""
     check_curves({"peak": curve})
     ordered = sorted(curve)
     index = max(range(len(ordered)), key=lambda item: ordered[item][1])
-    return {"vtune": ordered[index][0], "hertz": ordered[index][1], "at_end": index == len(ordered) - 1}
+    return {"vtune": ordered[index][0], "hertz": ordered[index][1], "at_end": index == len(ordered) - 1,
+            "at_start": index == 0}
 
 
 def peak_margin(peaks, vt_high):
@@ -277,6 +303,17 @@ def peak_margin(peaks, vt_high):
         raise MeasureError(f"vt_high {vt_high} is not a number")
     band = min(peaks, key=lambda owner: peaks[owner]["vtune"])
     return peaks[band]["vtune"] - vt_high, band
+
+
+def lower_margin(margins):
+    """Smallest of named peak margins in V, with its name."""
+    if not margins:
+        raise MeasureError("no peak margins")
+    for name, value in margins.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"the peak margin at {name} is not a number: {value}")
+    name = min(margins, key=margins.get)
+    return margins[name], name
 
 
 def bank_dnl(steps):
@@ -400,9 +437,9 @@ def trim(corner, expected=None):
 
 # static points
 
-def static_body(vdd, band, bias_code, vtune):
+def static_body(vdd, band, bias_code, vtune, track=0.0):
     return [
-        *loaded_tank(vdd),
+        *loaded_tank(vdd, track),
         "",
         "* codes through 1 kohm",
         *code_sources("b", BIAS_BITS, [(0.0, bias_code)], vdd),
@@ -480,12 +517,13 @@ def seed_for(corner, bias_code):
 
 
 def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP, read_from=STATIC_READ,
-                 tail=False):
+                 tail=False, track=0.0):
     """Frequency and swing of the loaded tank with vtune and the codes at DC, read once the amplitude has settled.
 
-    Give vtune in volts, or above_hold to set it that far from vt_hold at the operating point. The operating
-    point settles the varactor bodies and vt_hold before the first cycle, so the point has no sweep direction.
-    With tail, the frequency is the end value of its settling tail rather than the mean after read_from.
+    Give vtune in volts, or above_hold to set it that far from vt_hold at the operating point; track sets vtrack
+    that far from vt_hold. The operating point settles the varactor bodies and vt_hold before the first cycle,
+    so the point has no sweep direction. With tail, the frequency is the end value of its settling tail rather
+    than the mean after read_from.
     """
     if (vtune is None) == (above_hold is None):
         raise ValueError("give exactly one of vtune and above_hold")
@@ -495,12 +533,12 @@ def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, sto
         vtune = seed["vt_hold"] + above_hold
     elif above_hold is not None:
         before = ["op", "let held = v(vt_hold)", f"let wanted = held + {above_hold:.5f}", "alter vvt dc = $&wanted"]
-    body = static_body(corner["vdd"], band, bias_code, 0.8 if vtune is None else vtune)
+    body = static_body(corner["vdd"], band, bias_code, 0.8 if vtune is None else vtune, track)
     if seed:
         body += ["", f".include {seed['nodeset']}"]
-    saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)"]
+    saves = ["v(s1)", "v(s2)", "v(vtune)", "v(vt_hold)", "v(vtrack)"]
     text = deck(corner, f"static point, band {band}", body, saves, stop, name, before)
-    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold"])
+    wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold", "vtrack"])
     found = static_figures(wave, read_from)
     if tail:
         found["hertz"] = settled_frequency(wave["time"], wave["s1"] - wave["s2"], read_from)
@@ -526,6 +564,7 @@ def static_figures(wave, read_from=STATIC_READ):
         "amplitude": swing,
         "common": float(np.mean((np.asarray(wave["s1"], float)[late] + np.asarray(wave["s2"], float)[late]) / 2)),
         "vt_hold": float(np.mean(np.asarray(wave["vt_hold"], float)[late])),
+        **({"vtrack": float(np.mean(np.asarray(wave["vtrack"], float)[late]))} if "vtrack" in wave else {}),
         "startup": {"bias_settle_s": 0.0, "osc_start_s": float(time[grown[0]])},
     }
 
@@ -554,10 +593,11 @@ def settled_frequency(time, differential, read_from):
     return settled
 
 
-def tuning_point(corner, band, bias_code, name, where, stop=TUNING_STOP, read_from=TUNING_READ, tail=True):
+def tuning_point(corner, band, bias_code, name, where, stop=TUNING_STOP, read_from=TUNING_READ, tail=True, track=0.0):
     """One tuning point as a static point of its own, where is a vtune in volts or ("hold", offset)."""
     place = {"above_hold": where[1]} if isinstance(where, tuple) else {"vtune": where}
-    return static_point(corner, band, bias_code, name, stop=stop, read_from=read_from, tail=tail, **place)
+    return static_point(corner, band, bias_code, name, stop=stop, read_from=read_from, tail=tail, track=track,
+                        **place)
 
 
 def tuning_points():
@@ -565,16 +605,21 @@ def tuning_points():
     return [VTUNE_LOW, ("hold", -HOLD_SPAN), ("hold", 0.0), ("hold", HOLD_SPAN), VTUNE_HIGH]
 
 
-def peak_points(vt_hold):
-    """Points every PEAK_STEP above vt_hold + HOLD_SPAN, up to short of the 1.4 V point, as offsets from vt_hold."""
+def peak_points(vt_hold, first=1, clear=VTUNE_HIGH):
+    """Points every PEAK_STEP above vt_hold + HOLD_SPAN up to PEAK_TOP, as offsets from vt_hold.
+
+    first is the first step counted, 0 to include vt_hold + HOLD_SPAN itself. A point within PEAK_CLEARANCE
+    of clear, a vtune that another point already measures, is left out.
+    """
     if not np.isfinite(vt_hold):
         raise MeasureError(f"vt_hold {vt_hold} is not a number")
     offsets = []
-    for count in range(1, 100):
+    for count in range(first, 100):
         offset = round(HOLD_SPAN + count * PEAK_STEP, 6)
-        if vt_hold + offset >= VTUNE_HIGH - PEAK_CLEARANCE:
+        if vt_hold + offset > PEAK_TOP + 1e-9:
             break
-        offsets.append(("hold", offset))
+        if clear is None or abs(vt_hold + offset - clear) >= PEAK_CLEARANCE:
+            offsets.append(("hold", offset))
     return offsets
 
 
@@ -621,11 +666,21 @@ def confirm(corner, bias_code, points):
     return max(differences)
 
 
+def run_points(jobs, run):
+    """Every job's point from a pool of the bench's workers, dropping the queued ones once one point fails."""
+    pool = ThreadPoolExecutor(workers(len(jobs)))
+    try:
+        futures = {job: pool.submit(run, job) for job in jobs}
+        return {job: future.result() for job, future in futures.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+
 def tuning(corner, bias_code):
     """Every band over vtune 0.4 to 1.4 V on the loaded tank, with its coverage, overlap, steps, peaks and gain."""
-    print("  tuning: five static points a band and points every 0.1 V above vt_hold + 0.12 V in bands "
-          f"{PEAK_BANDS[0]} and {PEAK_BANDS[1]}, each from its own operating point with the band fixed, "
-          "seeded by the corner's one, so no point has a sweep direction", flush=True)
+    print("  tuning: five static points a band and points every 0.1 V above vt_hold + 0.12 V up to "
+          f"{PEAK_TOP:g} V in bands {PEAK_BANDS[0]} and {PEAK_BANDS[1]}, each from its own operating point with "
+          "the band fixed, seeded by the corner's one, so no point has a sweep direction", flush=True)
     wanted = tuning_points()
     hold = wanted.index(("hold", 0.0))
     if not seed_for(corner, bias_code):
@@ -638,13 +693,7 @@ def tuning(corner, bias_code):
     def run(band, index):
         return tuning_point(corner, band, bias_code, f"tuning_b{band}_p{index}", places[band][index])
 
-    # drop the queued points once one point fails, rather than running them for nothing
-    pool = ThreadPoolExecutor(workers(len(jobs)))
-    try:
-        futures = {job: pool.submit(run, *job) for job in jobs}
-        measured = {job: future.result() for job, future in futures.items()}
-    finally:
-        pool.shutdown(cancel_futures=True)
+    measured = run_points(jobs, lambda job: run(*job))
 
     found = {band: [measured[(band, index)] for index in range(len(places[band]))] for band in range(BAND_COUNT)}
     curves = {band: sorted((point["vtune"], point["hertz"]) for point in points) for band, points in found.items()}
@@ -665,14 +714,17 @@ def tuning(corner, bias_code):
     print(f"  bank dnl: {dnl:.3f} at the step from code {dnl_code} to {dnl_code + 1}", flush=True)
     print(f"  search residual: {residual[0] / 1e6:.1f} to {residual[1] / 1e6:+.1f} MHz, half the largest step "
           f"and one count of {COUNT_HZ / 1e6:.2f} MHz", flush=True)
-    low, high = coverage(curves)
+    # coverage and overlap over vtune 0.4 to 1.4 V, leaving out the peak points above it
+    window = {band: [point for point in curve if VTUNE_LOW - 1e-3 <= point[0] <= VTUNE_HIGH + 1e-3]
+              for band, curve in curves.items()}
+    low, high = coverage(window)
     slowest, fastest = gain_window(curves, vt_hold)
     lock_band = min(curves, key=lambda band: abs(frequency_at(curves[band], vt_hold) - TARGET_HZ))
     lock_slowest, lock_fastest = gain_window({lock_band: curves[lock_band]}, vt_hold)
     return {
         "f_low_ghz": low / 1e9,
         "f_high_ghz": high / 1e9,
-        "band_overlap_mhz": band_overlap(curves) / 1e6,
+        "band_overlap_mhz": band_overlap(window) / 1e6,
         "vt_hold_v": vt_hold,
         "curves": curves,
         "states": states,
@@ -692,15 +744,173 @@ def tuning(corner, bias_code):
     }
 
 
-def window_figures(tuning, vt_low, vt_high):
-    """Peak margin above vt_high and fine range inside the comparators' window, printed with their parts."""
+# tracking varactor
+
+def tracking_span(path=ROOT / "spice" / "bank.sp"):
+    """The tracking span in V from the bank netlist's one line "* tracking span: vt_hold_ref +- 0.40 V"."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no bank netlist to read the tracking span from")
+    lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()
+             if line.lstrip().startswith("*") and "tracking span" in line.lower()]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: {len(lines)} tracking span lines, exactly one needed")
+    found = SPAN_LINE.match(lines[0])
+    if not found:
+        raise MeasureError(f"{path}: garbled tracking span line {lines[0]!r}")
+    span = float(found[1])
+    if not 0 < span < 1:
+        raise MeasureError(f"{path}: a tracking span of {span:g} V lies outside 0 to 1 V")
+    return span
+
+
+def track_offsets(span, count=TRACK_POINTS):
+    """vtrack offsets from vt_hold_ref, evenly spread from -span to +span with 0 among them."""
+    if not (np.isfinite(span) and span > 0) or count < 3 or count % 2 == 0:
+        raise MeasureError(f"no tracking points from a span of {span} V and {count} points")
+    return [round(float(value), 6) for value in np.linspace(-span, span, count)]
+
+
+def track_figures(curve, span):
+    """Frequency gained from vt_hold_ref - span up to vt_hold_ref, and from there up to vt_hold_ref + span, in Hz.
+
+    curve holds (vtrack offset from vt_hold_ref, frequency) points, with one at each end and one at 0.
+    """
+    def at(offset):
+        found = [hertz for volts, hertz in curve if abs(volts - offset) < 1e-6]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} tracking points at vt_hold_ref {offset:+.3f} V, one needed")
+        if not (np.isfinite(found[0]) and found[0] > 0):
+            raise MeasureError(f"a bad tracking point at vt_hold_ref {offset:+.3f} V: {found[0]}")
+        return found[0]
+
+    if not (np.isfinite(span) and span > 0):
+        raise MeasureError(f"a tracking span of {span} V")
+    low, centre, high = at(-span), at(0.0), at(span)
+    below, above = centre - low, high - centre
+    return {"low_hz": below, "high_hz": above, "range_hz": min(below, above)}
+
+
+def tracking(corner, bias_code, tuned):
+    """The kept band's frequency against vtrack over vt_hold_ref +- the bank's tracking span, vtune at vt_hold.
+
+    The point at vt_hold_ref is the band's own tuning point at vt_hold, with vtrack already at mid-span.
+    """
+    if not seed_for(corner, bias_code):
+        raise MeasureError("the tracking points need the corner's operating point from the tuning")
+    span = tracking_span()
+    band = tuned["lock_band"]
+    offsets = track_offsets(span)
+    print(f"  tracking: band {band}, vtune at vt_hold, vtrack over vt_hold_ref +- {span:.2f} V at "
+          f"{len(offsets)} static points", flush=True)
+
+    # run every point but the centre, which the tuning measured
+    jobs = [offset for offset in offsets if offset != 0]
+    measured = run_points(jobs, lambda offset: tuning_point(
+        corner, band, bias_code, f"track_b{band}_t{offset:+.3f}", ("hold", 0.0), track=offset))
+    measured[0.0] = tuned["states"][band]
+
+    curve = [(offset, measured[offset]["hertz"]) for offset in offsets]
+    vt_hold_ref = measured[0.0]["vt_hold"]
+    print("  tracking curve, vtrack (V) and frequency (GHz):", flush=True)
+    for offset, hertz in curve:
+        print(f"    {measured[offset].get('vtrack', vt_hold_ref + offset):.3f} {hertz / 1e9:.5f}", flush=True)
+    found = track_figures(curve, span)
+    print(f"  tracking range: {found['low_hz'] / 1e6:.1f} MHz below vt_hold_ref {vt_hold_ref:.3f} V and "
+          f"{found['high_hz'] / 1e6:.1f} MHz above it", flush=True)
+    return {
+        "track_band": band,
+        "track_span_v": span,
+        "track_low_mhz": found["low_hz"] / 1e6,
+        "track_high_mhz": found["high_hz"] / 1e6,
+        "track_range_mhz": found["range_hz"] / 1e6,
+    }
+
+
+# peak at the far end of the drift
+
+def far_end(corner):
+    """The corner moved to the far end of its drift: the other supply end, and 40 degrees toward mid-range.
+
+    At 1.8 V both ends lie equally far, and the higher one is taken, where vt_high sits highest.
+    """
+    vdd = corner["vdd"]
+    supply = max(SUPPLY_ENDS, key=lambda end: (round(abs(end - vdd), 6), end))
+    temp = corner.get("temp", 27.0)
+    warmer = temp + DRIFT_DEGREES
+    return dict(corner, vdd=supply, temp=warmer if warmer <= HOTTEST else temp - DRIFT_DEGREES,
+                folder=Path(corner["folder"]) / "far_end", operating=None)
+
+
+def far_vt_high(vt_high, vt_hold, vdd, far_vt_hold, far_vdd):
+    """vt_high at the far end, moved with vt_hold and with the step of VDD/6 above it.
+
+    The comparator trips a step of VDD/6 above vt_hold, so its measured threshold keeps its own offset from
+    that step and follows the far end's vt_hold and supply.
+    """
+    values = (vt_high, vt_hold, vdd, far_vt_hold, far_vdd)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"no vt_high at the far end from vt_high {vt_high} V, vt_hold {vt_hold} V at {vdd} V "
+                           f"and vt_hold {far_vt_hold} V at {far_vdd} V")
+    return vt_high + (far_vt_hold - vt_hold) + (far_vdd - vdd) / 6
+
+
+def far_places(vt_hold, vt_high):
+    """Peak points at the far end, from vt_hold + HOLD_SPAN on the same grid, but none more than FAR_BELOW under vt_high.
+
+    A peak under the first point leaves that point the highest, with a margin under -FAR_BELOW + PEAK_STEP,
+    so the row fails as it would with the lower points measured.
+    """
+    if not np.isfinite(vt_high):
+        raise MeasureError(f"vt_high {vt_high} is not a number")
+    places = [where for where in peak_points(vt_hold, first=0, clear=None)
+              if vt_hold + where[1] >= vt_high - FAR_BELOW - 1e-9]
+    if len(places) < 3:
+        raise MeasureError(f"{len(places)} far-end points between {vt_high - FAR_BELOW:.3f} and {PEAK_TOP} V, "
+                           "three or more needed")
+    return places
+
+
+def far_peak(corner, bias_code, tuned, vt_high):
+    """The peak of the lower-peaking first or last band at the far end of the drift, the codes frozen."""
+    band = min(PEAK_BANDS, key=lambda owner: tuned["peaks"][owner]["vtune"])
+    far = far_end(corner)
+    far["operating"] = operating_point(far, bias_code)
+    far_high = far_vt_high(vt_high, tuned["vt_hold_v"], corner["vdd"], far["operating"]["vt_hold"], far["vdd"])
+    print(f"  far end of the drift: band {band} at {far['vdd']:g} V and {far['temp']:g} C, bias code {bias_code} "
+          f"frozen, vt_high {far_high:.3f} V there", flush=True)
+    places = far_places(far["operating"]["vt_hold"], far_high)
+    measured = run_points(places, lambda where: tuning_point(far, band, bias_code,
+                                                             f"far_b{band}_h{where[1]:+.3f}", where))
+    curve = sorted((point["vtune"], point["hertz"]) for point in measured.values())
+    peak = tuning_peak(curve)
+    edge = ", the last point, so the peak lies at or above it" if peak["at_end"] else ""
+    edge = ", the first point, so the peak lies at or below it" if peak["at_start"] else edge
+    print(f"  peak of band {band} at the far end: {peak['hertz'] / 1e9:.5f} GHz at {peak['vtune']:.3f} V{edge}",
+          flush=True)
+    return {"band": band, "vdd": far["vdd"], "temp": far["temp"], "vt_high": far_high, "curve": curve, "peak": peak}
+
+
+def window_figures(tuning, vt_low, vt_high, far=None):
+    """Peak margin above vt_high and fine range inside the comparators' window, printed with their parts.
+
+    With far, the peak at the far end of the drift, the margin is the smaller of the two.
+    """
     margin, margin_band = peak_margin(tuning["peaks"], vt_high)
     for band, peak in sorted(tuning["peaks"].items()):
         bound = ("at or above ", "at least ") if peak["at_end"] else ("", "")
         print(f"  peak of band {band} {bound[0]}{peak['vtune']:.3f} V, vt_high {vt_high:.3f} V, "
               f"margin {bound[1]}{peak['vtune'] - vt_high:+.3f} V", flush=True)
-    bound = "at least " if tuning["peaks"][margin_band]["at_end"] else ""
-    print(f"  peak margin: {bound}{margin:+.3f} V, band {margin_band}", flush=True)
+    margins = {"the trimmed code": margin}
+    bounds = {"the trimmed code": "at least " if tuning["peaks"][margin_band]["at_end"] else ""}
+    if far:
+        far_high = far["vt_high"]
+        margins["the far end"] = far["peak"]["vtune"] - far_high
+        bounds["the far end"] = "at least " if far["peak"]["at_end"] else ""
+        print(f"  peak of band {far['band']} at the far end {far['peak']['vtune']:.3f} V, vt_high {far_high:.3f} V "
+              f"there, margin {bounds['the far end']}{margins['the far end']:+.3f} V", flush=True)
+    lowest, where = lower_margin(margins)
+    print(f"  peak margin: {bounds[where]}{lowest:+.3f} V, at {where}", flush=True)
 
     spans = fine_range(tuning["curves"], tuning["vt_hold_v"], (vt_low, vt_high))
     print(f"  fine range inside vt_low {vt_low:.3f} V to vt_high {vt_high:.3f} V, clipped to the measured span, "
@@ -710,10 +920,14 @@ def window_figures(tuning, vt_low, vt_high):
     print(f"  smallest fine range: {spans['smallest'] / 1e6:.1f} MHz, band {spans['worst_band']} "
           f"{spans['worst_side']} vt_hold", flush=True)
     figures = {f"tuning_peak_band{band}_v": peak["vtune"] for band, peak in sorted(tuning["peaks"].items())}
+    if far:
+        figures["tuning_peak_far_v"] = far["peak"]["vtune"]
+        figures["tuning_peak_margin_far_v"] = margins["the far end"]
     figures.update({
         "vt_low_v": vt_low,
         "vt_high_v": vt_high,
-        "tuning_peak_margin_v": margin,
+        "tuning_peak_margin_trim_v": margin,
+        "tuning_peak_margin_v": lowest,
         "fine_range_mhz": spans["smallest"] / 1e6,
         "fine_below_mhz": spans["below"] / 1e6,
         "fine_above_mhz": spans["above"] / 1e6,

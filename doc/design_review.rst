@@ -625,3 +625,32 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
      - The peak itself moves above the window. Its margin is read at the trimmed code and at the far end of
        the drift with the codes frozen.
      - Own row tuning_peak_margin. Mended in the bank's redraw, listed until then.
+
+The bank drawn again
+--------------------
+
+The bank is drawn once more with the tracking varactor, even code steps and a monotonic, centred fine range
+(G1, G3, G8, G9 and G12). Its topology changes in three ways, entered here before the cell was redrawn:
+
+- A second varactor pair joins the cell on its own port ``vtrack``, AC-coupled to s1 and s2 like the fine
+  varactor, with its source, drain and well fed from VDD. Until the tracking DAC is built, every bench and
+  the top drive ``vtrack`` from a source at vt_hold_ref through 10 kΩ, which is what the DAC gives at
+  mid-code.
+- The fine varactor's segments lose their body taps at 0.9 and 0.8 VDD, and with them the tap divider. The
+  likely cause of G1 is the segment whose body sits at 0.8 VDD: under the swing it enters accumulation near
+  1.2 V, inside the window. With every body at VDD the transition of each varactor is centred near vt_hold,
+  which follows VDD less a pfet threshold, so the fine range is centred there too.
+- The pump gains a ``vt_hold`` input, and its low comparator trips at vt_hold − VDD/6 rather than at 2/9 VDD
+  (the plan's pump row). At the slow, cold crossing vt_hold is 0.597 V, where 2/9 VDD left only 0.22 V
+  below it.
+- With every body at VDD the capacitance minimum, and with it the frequency peak, sits about 0.55 V above
+  vt_hold at every corner, under the old vt_high of 0.759 VDD. The high comparator therefore trips at
+  vt_hold + VDD/6 too, so the window is vt_hold ± VDD/6 and the peak lies about 0.2 V above its top. Both
+  steps are a reference current of VDD/3 over 30 kΩ through a copy of that resistor, and the two branches'
+  currents into vt_hold cancel to under 0.1 µA.
+- The replica that sets vt_hold runs at a quarter of its former current density, so vt_hold lands on the
+  varactors' C-V midpoint rather than 0.05 V below it.
+- Each varactor's coupling capacitor carries about 0.43 of the tank swing onto its node. At 0.8 of the swing
+  the gates saw 2.12 V at the top bias code at ff_cold with vtune at 0.4 V.
+
+The results of the redraw and the rows that cover each finding are given with the findings above.

@@ -54,12 +54,36 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 # assign the metal3 trunks between the halves
-set trunk {vss -2.45 band0 -1.75 band1 -1.05 band2 -0.35 band3 0.35 vtune 1.05 vdd 1.75 vmid 2.45 tap1 -1.75 tap2 -1.05}
+set trunk {vss -2.45 band0 -1.75 band1 -1.05 band2 -0.35 band3 0.35 vtune 1.05 vdd 1.75 vmid 2.45 vtrack -1.75}
 proc at {net} {dict get $::trunk $net}
+
+# size the bit cells: switch fingers and their width, capacitor width and length
+set bits {
+    0 1 2.67 2.37 2.37
+    1 2 2.67 1.65 6.22
+    2 4 2.67 1.33 14.42
+    3 8 2.67 1.24 30.0
+}
+
+# size the varactor pairs: gate, instance names, finger width and length, fingers, coupling capacitor side, feed length
+set varactors {
+    fine vtune {cv var rv} 15.0 1.0 2 9.5 5.9
+    tracking vtrack {ct trk rtk} 35.0 2.0 1 14.1 5.9
+}
+
+# place the tank lines clear of the widest capacitor
+set line 15.0
+foreach {bit fingers finger width length} $bits {
+    set line [expr {max($line, 8.2 + $width + 1.36)}]
+}
+foreach {pair gate names width length fingers coupling feedlength} $varactors {
+    set outer [expr {max(1.53 + ($length + 0.29) * $fingers, 2.4)}]
+    set line [expr {max($line, $outer + $coupling + 3.59)}]
+}
 
 # draw the mid-supply divider
 # Magic counts a bend as less than a full square, so each snaked segment is longer than l/nx.
-# Every segment length in this file extracts within 0.1% of the schematic's l.
+# Every segment length in this file extracts within 0.3% of the schematic's l.
 puts "bank: mid-supply divider"
 set yd 12.0
 set head [expr {$yd - 19.16 / 2}]
@@ -83,30 +107,33 @@ wire metal1 -10.12 [expr {$guard - 0.115}] 10.12 [expr {$guard + 0.115}]
 stack [at vss] $guard
 
 # draw one row for each bank bit
-foreach {bit fingers width length} {
-    0 1 1.91 1.91
-    1 2 1.91 3.83
-    2 4 3.83 3.83
-    3 8 3.83 7.65
-} {
-    set yb [expr {25.0 + 16.5 * $bit}]
-    set ys [expr {$yb + 4.6}]
+# Tall capacitors sit higher than their switch and push the next row up.
+set yb 8.5
+set clear 0.0
+foreach {bit fingers finger width length} $bits {
+    set yb [expr {max($yb + 16.5, $clear)}]
+    set extra [expr {$finger / 2.0 - 0.935}]
+    set ys [expr {$yb + 4.6 + $extra}]
+    set yc [expr {max($ys, $yb + $length / 2.0 - 0.3)}]
+    set clear [expr {$yc + $length / 2.0 + 3.4}]
     set band [at band$bit]
     puts "bank: bit $bit"
 
     # place the capacitor pair, top plates outward to s1 and s2
     # The generator raises sides under 2 um to 2 um unless wmin and lmin are lowered (capm.1 allows 1 um).
-    set half [expr {$width / 2 + 0.93}]
-    set cap "w $width l $length wmin 1.9 lmin 1.9"
-    device xc${bit}a cap_mim_m3_1 [expr {-8.2 - $half}] $ys $cap
-    device xc${bit}b cap_mim_m3_1 [expr {8.2 + $half}] $ys $cap h
-    set plate [expr {$length / 2 - 0.195}]
-    lappend tank [expr {$ys - $plate}] [expr {$ys + $plate}]
-    wire metal4 -15.0 [expr {$ys - $plate}] [expr {-8.2 - 2 * $half + 0.9}] [expr {$ys + $plate}]
-    wire metal4 15.0 [expr {$ys - $plate}] [expr {8.2 + 2 * $half - 0.9}] [expr {$ys + $plate}]
+    # Narrow capacitors in the larger bits carry enough fringe capacitance, which moves with the corner, to keep their weights in step.
+    set cap "w $width l $length wmin 1.0 lmin 1.0"
+    set half [expr {$width / 2.0 + 0.93}]
+    device xc${bit}a cap_mim_m3_1 [expr {-8.2 - $half}] $yc $cap
+    device xc${bit}b cap_mim_m3_1 [expr {8.2 + $half}] $yc $cap h
+    # Top-plate straps stay 2 um tall, because metal4 over the substrate loads the tank.
+    set plate [expr {min($length / 2.0 - 0.195, 1.0)}]
+    lappend tank [expr {$yc - $plate}] [expr {$yc + $plate}]
+    wire metal4 -$line [expr {$yc - $plate}] [expr {-8.2 - 2 * $half + 0.9}] [expr {$yc + $plate}]
+    wire metal4 $line [expr {$yc - $plate}] [expr {8.2 + 2 * $half - 0.9}] [expr {$yc + $plate}]
 
     # place the switch between the bottom plates
-    device xsw$bit nfet_01v8 0 $ys "w 1.87 l 0.15 nf $fingers viagb 100"
+    device xsw$bit nfet_01v8 0 $ys "w $finger l 0.15 nf $fingers viagb 100"
     if {$fingers == 1} {
         set strips {-0.22 0.22}
         set upper {0}
@@ -131,39 +158,41 @@ foreach {bit fingers width length} {
     foreach x $strips {
         if {$k % 2} {
             via 1 $x [expr {$ys + 0.5}]
-            wire metal2 [expr {$x - 0.13}] [expr {$ys + 0.37}] [expr {$x + 0.13}] [expr {$ys + 2.45}]
+            wire metal2 [expr {$x - 0.13}] [expr {$ys + 0.37}] [expr {$x + 0.13}] [expr {$ys + 2.45 + $extra}]
             set drain $x
         } else {
             via 1 $x [expr {$ys - 0.5}]
-            wire metal2 [expr {$x - 0.13}] [expr {$ys - 2.45}] [expr {$x + 0.13}] [expr {$ys - 0.37}]
+            wire metal2 [expr {$x - 0.13}] [expr {$ys - 2.45 - $extra}] [expr {$x + 0.13}] [expr {$ys - 0.37}]
         }
         incr k
     }
-    wire metal2 -3.6 [expr {$ys + 2.15}] [expr {$drain + 0.13}] [expr {$ys + 2.45}]
-    wire metal2 -3.6 [expr {$ys + 1.6}] -3.0 [expr {$ys + 2.45}]
-    wire metal2 [expr {[lindex $strips 0] - 0.13}] [expr {$ys - 2.45}] 3.6 [expr {$ys - 2.15}]
-    wire metal2 3.0 [expr {$ys - 2.45}] 3.6 [expr {$ys - 1.6}]
+    set yt [expr {$ys + $extra}]
+    set yl [expr {$ys - $extra}]
+    wire metal2 -3.6 [expr {$yt + 2.15}] [expr {$drain + 0.13}] [expr {$yt + 2.45}]
+    wire metal2 -3.6 [expr {$yt + 1.6}] -3.0 [expr {$yt + 2.45}]
+    wire metal2 [expr {[lindex $strips 0] - 0.13}] [expr {$yl - 2.45}] 3.6 [expr {$yl - 2.15}]
+    wire metal2 3.0 [expr {$yl - 2.45}] 3.6 [expr {$yl - 1.6}]
     foreach dy {1.8 2.2} {
-        via 2 -3.3 [expr {$ys + $dy}]
-        via 2 3.3 [expr {$ys - $dy}]
+        via 2 -3.3 [expr {$yt + $dy}]
+        via 2 3.3 [expr {$yl - $dy}]
     }
 
     # link the bottom plates, wide because they carry the tank current
-    wire metal3 -3.6 $ys -3.0 [expr {$ys + 2.5}]
+    wire metal3 -3.6 $ys -3.0 [expr {$yt + 2.5}]
     wire metal3 -8.2 [expr {$ys - 0.5}] -3.0 [expr {$ys + 0.5}]
-    wire metal3 3.0 [expr {$ys - 2.5}] 3.6 $ys
+    wire metal3 3.0 [expr {$yl - 2.5}] 3.6 $ys
     wire metal3 3.0 [expr {$ys - 0.5}] 8.2 [expr {$ys + 0.5}]
 
     # join the upper and lower gate heads on the right
     set c1 [expr {$edge + 0.1}]
     set c2 [expr {$edge + 0.4}]
-    wire metal1 [expr {[lindex $upper 0] - 0.145}] [expr {$ys + 1.095}] $c2 [expr {$ys + 1.325}]
-    wire metal1 [expr {[lindex $lower 0] - 0.145}] [expr {$ys - 1.325}] $c2 [expr {$ys - 1.095}]
-    wire metal1 $c1 [expr {$yb + 1.45}] $c2 [expr {$ys + 1.325}]
+    wire metal1 [expr {[lindex $upper 0] - 0.145}] [expr {$yt + 1.095}] $c2 [expr {$yt + 1.325}]
+    wire metal1 [expr {[lindex $lower 0] - 0.145}] [expr {$yl - 1.325}] $c2 [expr {$yl - 1.095}]
+    wire metal1 $c1 [expr {$yb + 1.45}] $c2 [expr {$yt + 1.325}]
 
     # tie the switch guard ring to the vss spine
-    wire metal1 -2.6 [expr {$ys - 1.835}] [expr {0.235 - $edge}] [expr {$ys - 1.605}]
-    wire metal1 -2.6 [expr {$yb - 1.9}] -2.3 [expr {$ys - 1.605}]
+    wire metal1 -2.6 [expr {$yl - 1.835}] [expr {0.235 - $edge}] [expr {$yl - 1.605}]
+    wire metal1 -2.6 [expr {$yb - 1.9}] -2.3 [expr {$yl - 1.605}]
 
     # place the pull devices and drive their gates from band
     device xdn$bit nfet_01v8 -1.4 $yb {w 0.5 l 0.15 nf 1 viagb 100}
@@ -209,94 +238,100 @@ foreach {bit fingers width length} {
 }
 set vmidtop [expr {$yb + 0.2}]
 
-# draw the varactor segments, bodies fed from tap2, tap1 and vdd going up
-set row 0
-foreach {segment supply width} {c tap2 4.38 b tap1 4.38 a vdd 3.83} {
-    set yv [expr {90.0 + 13.5 * $row}]
-    set yp [expr {$yv + 10.4}]
-    incr row
-    puts "bank: varactor segment $segment"
+# draw the varactor pairs, fine on vtune and tracking on vtrack, bodies fed from vdd
+set yv [expr {max($yb + 15.5, $clear - 1.5)}]
+foreach {pair gate names width length fingers coupling feedlength} $varactors {
+    set pitch [expr {$length + 0.29}]
+    lassign $names capname varname feedname
 
-    # place the varactors, gates on vtune across both halves
-    device xvarv${segment}1 pfet_01v8 -3.9 $yp {w 1.9 l 0.5 nf 6 viagb 100}
-    device xvarv${segment}2 pfet_01v8 3.9 $yp {w 1.9 l 0.5 nf 6 viagb 100} h
-    wire metal1 -6.105 [expr {$yp + 1.155}] 6.105 [expr {$yp + 1.385}]
-    stack [at vtune] [expr {$yp + 1.27}]
+    # Magic extracts a two-segment feed as twice the segment less 4.03 um, and a segment off the 10 nm grid extracts long.
+    set segments 2
+    set feed [expr {round(($feedlength + 4.03) * 50) / 100.0}]
+    set yp [expr {max($yv + 9.45, $yv + 3.17 + $feed) + $width / 2.0}]
+    puts "bank: varactor pair $pair"
+
+    # place the varactors, gates across both halves
+    # A small varactor moves out, so that its link to the coupling capacitor clears the vss trunk.
+    set half [expr {$pitch * $fingers / 2.0}]
+    set centre [expr {max(1.53 + $half, 2.4 - $half)}]
+    set ring [expr {$centre + $half + 0.38}]
+    set link [expr {$ring + 0.685}]
+    set inner [expr {$ring + 1.85}]
+    set gatey [expr {$yp + $width / 2.0 + 0.205}]
+    device x${varname}1 pfet_01v8 -$centre $yp "w $width l $length nf $fingers viagb 100"
+    device x${varname}2 pfet_01v8 $centre $yp "w $width l $length nf $fingers viagb 100" h
+    wire metal1 [expr {0.165 - $centre - $half}] $gatey [expr {$centre + $half - 0.165}] [expr {$gatey + 0.23}]
+    stack [at $gate] [expr {$gatey + 0.115}]
+    if {![info exists gatelow($gate)]} {set gatelow($gate) [expr {$gatey - 0.1}]}
+    set gatetop($gate) [expr {$gatey + 0.33}]
+
+    # widen the lower gate heads to the minimum metal1 area
+    foreach side {-1 1} {
+        for {set j 0} {$j < $fingers} {incr j} {
+            set x [expr {$centre * $side + $pitch * ($j - ($fingers - 1) / 2.0)}]
+            wire metal1 [expr {$x - 0.19}] [expr {$yp - $width / 2.0 - 0.435}] [expr {$x + 0.19}] [expr {$yp - $width / 2.0 - 0.205}]
+        }
+    }
 
     # join source, drain and well, then link to the coupling capacitor
     foreach side {-1 1} {
-        set centre [expr {3.9 * $side}]
-        for {set k 0} {$k <= 6} {incr k} {
-            via 1 [expr {$centre + 0.79 * ($k - 3)}] $yp
+        set middle [expr {$centre * $side}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            via 1 [expr {$middle + $pitch * ($k - $fingers / 2.0)}] $yp
         }
-        wire metal2 [expr {$centre - 2.55}] [expr {$yp - 0.18}] [expr {$centre + 2.55}] [expr {$yp + 0.18}]
-        wire metal2 [expr {7.335 * $side}] [expr {$yp - 0.18}] [expr {$centre + 2.55 * $side}] [expr {$yp + 0.18}]
-        via 1 [expr {6.65 * $side}] [expr {$yp - 1.78}]
-        wire metal2 [expr {6.52 * $side}] [expr {$yp - 1.91}] [expr {7.335 * $side}] $yp
-        foreach dy {-0.2 0.2} {via 2 [expr {7.0 * $side}] [expr {$yp + $dy}]}
-        wire metal3 [expr {8.5 * $side}] [expr {$yp - 0.5}] [expr {6.8 * $side}] [expr {$yp + 0.5}]
+        wire metal2 [expr {$middle - $half - 0.18}] [expr {$yp - 0.18}] [expr {$middle + $half + 0.18}] [expr {$yp + 0.18}]
+        wire metal2 [expr {$link * $side}] [expr {$yp - 0.18}] [expr {$middle + ($half + 0.18) * $side}] [expr {$yp + 0.18}]
+        via 1 [expr {$ring * $side}] [expr {$yp - $width / 2.0 - 0.83}]
+        wire metal2 [expr {($ring - 0.13) * $side}] [expr {$yp - $width / 2.0 - 0.96}] [expr {$link * $side}] $yp
+        foreach dy {-0.2 0.2} {via 2 [expr {($ring + 0.35) * $side}] [expr {$yp + $dy}]}
+        wire metal3 [expr {$inner * $side}] [expr {$yp - 0.5}] [expr {($link - 0.535) * $side}] [expr {$yp + 0.5}]
     }
 
     # place the coupling capacitors
-    set half [expr {$width / 2 + 0.93}]
-    set cap "w $width l $width"
-    device xcv${segment}1 cap_mim_m3_1 [expr {-8.5 - $half}] $yp $cap
-    device xcv${segment}2 cap_mim_m3_1 [expr {8.5 + $half}] $yp $cap h
-    set plate [expr {$width / 2 - 0.195}]
+    set halfcap [expr {$coupling / 2.0 + 0.93}]
+    set cap "w $coupling l $coupling"
+    device x${capname}1 cap_mim_m3_1 [expr {-$inner - $halfcap}] $yp $cap
+    device x${capname}2 cap_mim_m3_1 [expr {$inner + $halfcap}] $yp $cap h
+    set plate [expr {min($coupling / 2.0 - 0.195, 1.0)}]
     lappend tank [expr {$yp - $plate}] [expr {$yp + $plate}]
-    wire metal4 -15.0 [expr {$yp - $plate}] [expr {-8.5 - 2 * $half + 0.9}] [expr {$yp + $plate}]
-    wire metal4 15.0 [expr {$yp - $plate}] [expr {8.5 + 2 * $half - 0.9}] [expr {$yp + $plate}]
+    wire metal4 -$line [expr {$yp - $plate}] [expr {-$inner - 2 * $halfcap + 0.9}] [expr {$yp + $plate}]
+    wire metal4 $line [expr {$yp - $plate}] [expr {$inner + 2 * $halfcap - 0.9}] [expr {$yp + $plate}]
 
-    # feed the bodies, outer heads to the varactor node and inner heads to the tap
-    set yr [expr {$yv + 4.0}]
-    device xrv${segment}1 res_high_po_0p35 -4.3 $yr {w 0.35 l 6.28 nx 8 snake 1 viagb 100}
-    device xrv${segment}2 res_high_po_0p35 4.3 $yr {w 0.35 l 6.28 nx 8 snake 1 viagb 100} h
-    foreach x {-7.205 -1.395 1.395 7.205} {head $x [expr {$yr - 3.14}]}
+    # feed the bodies, outer heads to the varactor node and inner heads to vdd
+    set foot [expr {$yv + 0.86}]
+    set yr [expr {$foot + $feed / 2.0}]
+    device x${feedname}1 res_high_po_0p35 -4.3 $yr "w 0.35 l $feed nx $segments snake 1 viagb 100"
+    device x${feedname}2 res_high_po_0p35 4.3 $yr "w 0.35 l $feed nx $segments snake 1 viagb 100" h
+    set near [expr {4.3 - 0.415 * ($segments - 1)}]
+    set far [expr {4.3 + 0.415 * ($segments - 1)}]
+    foreach x [list -$far -$near $near $far] {head $x $foot}
     foreach side {-1 1} {
-        via 1 [expr {7.205 * $side}] [expr {$yv + 2.4}]
-        wire metal2 [expr {7.075 * $side}] [expr {$yv + 2.27}] [expr {7.335 * $side}] $yp
-        via 1 [expr {1.395 * $side}] [expr {$yv + 1.5}]
+        via 1 [expr {$far * $side}] [expr {$yv + 2.4}]
+        wire metal2 [expr {($far - 0.13) * $side}] [expr {$yv + 2.27}] [expr {$link * $side}] [expr {$yv + 2.53}]
+        set drop [expr {min($link - 0.26, $far - 0.13)}]
+        wire metal2 [expr {$drop * $side}] [expr {$yv + 2.27}] [expr {$link * $side}] $yp
+        via 1 [expr {$near * $side}] [expr {$yv + 1.5}]
     }
-    set x [at $supply]
-    wire metal2 [expr {min($x - 0.14, -1.525)}] [expr {$yv + 1.31}] [expr {max($x + 0.14, 1.525)}] [expr {$yv + 1.69}]
+    set x [at vdd]
+    wire metal2 [expr {-$near - 0.13}] [expr {$yv + 1.31}] [expr {max($x + 0.14, $near + 0.13)}] [expr {$yv + 1.69}]
     via 2 $x [expr {$yv + 1.5}]
-    set supplyrow($supply) [expr {$yv + 1.3}]
+    set vddtop [expr {$yv + 1.7}]
 
     # tie the resistor guard rings to vss
-    wire metal1 -0.7 [expr {$yv + 0.18}] 0.7 [expr {$yv + 0.41}]
+    set tie [expr {$near - 0.4}]
+    wire metal1 -$tie [expr {$yv + 0.18}] $tie [expr {$yv + 0.41}]
     stack [at vss] [expr {$yv + 0.295}]
+    set vsstop [expr {$yv + 0.5}]
+
+    set top [expr {$yp + max($width / 2.0, $coupling / 2.0) + 1.2}]
+    set yv [expr {$top + 1.0}]
 }
-set vtunetop [expr {$yp + 1.47}]
-
-# draw the varactor body tap divider
-puts "bank: tap divider"
-set head 131.5
-device xrt0 res_high_po_0p35 4.0 [expr {$head + 6.26}] {w 0.35 l 12.52 nx 2 snake 1 viagb 100}
-device xrt1 res_high_po_0p35 7.0 [expr {$head + 6.26}] {w 0.35 l 12.52 nx 2 snake 1 viagb 100}
-device xrt2 res_high_po_0p35 -6.2 [expr {$head + 10.705}] {w 0.35 l 21.41 nx 8 snake 1 viagb 100}
-foreach x {3.585 4.415 6.585 7.415 -9.105 -3.295} {head $x $head}
-via 1 3.585 131.9
-wire metal2 [at vdd] 131.77 3.715 132.03
-via 2 [at vdd] 131.9
-foreach x {-9.105 7.415} {via 1 $x 132.55}
-wire metal2 -9.235 132.42 7.545 132.68
-via 2 [at tap2] 132.55
-foreach x {4.415 6.585} {via 1 $x 133.2}
-wire metal2 [expr {[at tap1] - 0.14}] 133.07 6.715 133.33
-via 2 [at tap1] 133.2
-
-# tie the lower head of xrt2 and the guard rings to vss
-set guard [expr {$head - 0.565}]
-wire metal1 -3.41 [expr {$guard - 0.115}] -3.18 [expr {$head + 0.3}]
-wire metal1 -9.82 [expr {$guard - 0.115}] 8.13 [expr {$guard + 0.115}]
-stack [at vss] $guard
 
 # draw the trunks
 foreach {net y1 y2} [list \
-        vss 0.3 [expr {$guard + 0.2}] \
+        vss 0.3 $vsstop \
         band0 0.3 $bandtop(0) band1 0.3 $bandtop(1) band2 0.3 $bandtop(2) band3 0.3 $bandtop(3) \
-        vtune 0.3 $vtunetop vdd 0.3 132.1 vmid 2.8 $vmidtop \
-        tap1 $supplyrow(tap1) 133.4 tap2 $supplyrow(tap2) 132.75] {
+        vtune 0.3 $gatetop(vtune) vdd 0.3 $vddtop vmid 2.8 $vmidtop vtrack $gatelow(vtrack) [expr {$top + 0.9}]] {
     set x [at $net]
     wire metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
@@ -304,16 +339,21 @@ foreach {net y1 y2} [list \
 # draw the tank lines over the span of the top plates
 set low [tcl::mathfunc::min {*}$tank]
 set high [tcl::mathfunc::max {*}$tank]
-wire metal4 -17.0 $low -15.0 $high
-wire metal4 15.0 $low 17.0 $high
+wire metal4 [expr {-$line - 2.0}] $low -$line $high
+wire metal4 $line $low [expr {$line + 2.0}] $high
 
 # label the ports
-pin s1 1 metal4 -17.0 76.0 -15.0 78.0
-pin s2 2 metal4 15.0 76.0 17.0 78.0
+set middle [expr {($low + $high) / 2}]
+pin s1 1 metal4 [expr {-$line - 2.0}] [expr {$middle - 1.0}] -$line [expr {$middle + 1.0}]
+pin s2 2 metal4 $line [expr {$middle - 1.0}] [expr {$line + 2.0}] [expr {$middle + 1.0}]
 set index 3
-foreach net {band0 band1 band2 band3 vtune vdd vss} {
+foreach net {band0 band1 band2 band3 vtune vtrack vdd vss} {
     set x [at $net]
-    pin $net $index metal3 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] 0.9
+    if {$net eq "vtrack"} {
+        pin $net $index metal3 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$top + 0.6}]
+    } else {
+        pin $net $index metal3 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] 0.9
+    }
     incr index
 }
 

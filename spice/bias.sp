@@ -52,7 +52,10 @@ xpco iref_cp aout vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 
 
 * bias the varactor threshold replica
 xrs vrep ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one eighth, 2.5 uA
-xrp vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 10, near threshold at 2.5 uA
+* Run the replica at a low current density, so that vt_hold lands on the varactors' C-V midpoint
+* in the oscillator at tt. No density also follows the midpoint over temperature, so vt_hold sits
+* about 0.01 V above it at ss_hot and 0.04 V below it at ff_cold.
+xrp vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ W/L 60 at 2.5 uA, channel length of the fine varactor
 
 * buffer vt_hold, input stage
 xbt btail ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 10 uA tail

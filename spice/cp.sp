@@ -1,12 +1,15 @@
 * Charge pump with replica matching
 
-.subckt cp up upb dn dnb hold icp0 icp1 iref vtune vt_low vt_high en vdd vss
+.subckt cp up upb dn dnb hold icp0 icp1 iref vtune vt_hold vt_low vt_high en vdd vss
 
 * Parallel units are one kit instance with m= and the same mult=, because the kit scales its mismatch
 * by mult alone and m= without it draws one unit's mismatch for the whole group.
 
 * sink the reference
+* The nfet alone dropped 0.8 V at the slow, cold crossing and pushed the bias block's copy device out of
+* saturation, which cut the reference by a tenth, so a pfet joins it as a transmission gate.
 XMirefsw iref en vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series switch, opens with en low
+XMirefswp iref en_b vbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series switch, opens with en low
 XMdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  $ 20 uA in, 10 uA a unit
 XMvbnoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static clamp
 XMvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static clamp
@@ -138,31 +141,40 @@ XMa2px a2px a2px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 XMa2po4 vx a2px vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four times the area, offset
 XCdummy vx vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF, absorbs steering steps
 
-* divide the supply for the limits
-XMdivsw dtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 1% of the divider
-XRdiv0 dtop d1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv1 d1 vhi vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv2 vhi d2 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv6 d5 vlo vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv7 vlo d6 vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
-XRdiv8 d6 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm unit
+* step down from vt_hold for the low limit
+* One reference unit, VDD/6 over the bias block's reference resistor, through a copy of that resistor drops
+* VDD/6 at every resistor corner and temperature.
+XRstep vt_hold vlo vss sky130_fd_pr__res_high_po w=1.41 l=128.9  $ 30 kohm, copy of the reference resistor
+XMstep vlo vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one 10 uA unit
 
-* compare vtune with 1.4 V
+* step up from vt_hold for the high limit
+* One nfet unit sets a pfet pair whose copy pushes 10 uA up through a second copy of the reference resistor.
+* The low step draws its unit from vt_hold and this one returns it, so vt_hold carries only their difference,
+* under 0.1 uA at the corners. A copy of Mbiasp ran 2% short of the low unit, so the pair is long.
+XMhref vhr vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one 10 uA unit
+XMhdiode vhr vhr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA
+XMhstep vhi vhr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of Mhdiode, 0.56 V from vdd at ss_hot
+XMvhroff vhr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static clamp
+XRhstep vhi vt_hold vss sky130_fd_pr__res_high_po w=1.41 l=128.9  $ 30 kohm, copy of the reference resistor
+* Power-down leaves vt_hold undriven, and vhi floating with it let the high comparator's pair conduct from
+* chd into the clamped cho, 17 uA, so vhi is pulled low as well.
+XMvhioff vhi en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static clamp
+
+* compare vtune with vt_hold + VDD/6
 XMchn1 chd vtune cht vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small load on vtune
 XMchn2 cho vhi cht vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches Mchn1
 XMchp1 chd chd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 XMchp2 cho chd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 XMcht cht vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 5 uA
 XMchoff cho en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clamp when off
-XMchinv1n chb cho vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic
-XMchinv1p chb cho vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum logic
+* The second stage copies the mirror load against a quarter unit, so it trips where cho equals chd and the
+* pair's drains sit at one voltage. An inverter here tripped near VDD/2 and put 21 mV of offset on vt_high.
+XMchs2p chb cho vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of Mchp2
+XMchs2n chb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ 2.5 uA, half the tail
 XMchinv2n vt_high chb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic
 XMchinv2p vt_high chb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum logic
 
-* compare vtune with 0.4 V
+* compare vtune with vt_hold - VDD/6
 XMclp1 cld vlo clt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches Mclp2
 XMclp2 clo vtune clt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small load on vtune
 XMcln1 cld cld vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror load

@@ -2,12 +2,14 @@
 .subckt osc_core da db s1 s2 sct b0 b1 b2 b3 b4 en ibias vdd vss
 
 * lower cross-coupled pair
-xm1 da s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; sets the DC current from VB
-xm2 db s1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; matches xm1
+* Width rather than current alone sets the start-up margin, because at ss_hot a narrower pair
+* fed more current sits in triode and the grown tank does not start.
+xm1 da s2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; sets the DC current from VB
+xm2 db s1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; matches xm1
 
 * upper switching current sources
-xm3 vd s1 da vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 ; 4x lower pair for start-up
-xm4 vd s2 db vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 ; matches xm3
+xm3 vd s1 da vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02 ; 4x lower pair for start-up
+xm4 vd s2 db vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02 ; matches xm3
 
 * primary tuning capacitors
 xcpa da vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 ; 300 fF, sinks the upper pair's harmonics
@@ -20,41 +22,41 @@ xrft vdd vg vss sky130_fd_pr__res_high_po w=0.35 l=29 ; upper leg
 xrfb vg vgsw vss sky130_fd_pr__res_high_po w=0.35 l=97 ; lower leg, vg at 0.77 VDD
 xmfsw vgsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider off with en
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, supply filter
-xmf vdd vg vd vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 ; lvt, 2 mA at low drop
-xcvd vd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, carries the 2f ripple
+xmf vdd vg vd vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98 ; lvt, 3 mA at low drop
+xcvd vd vss sky130_fd_pr__cap_mim_m3_1 w=36.74 l=36.74 ; 2.7 pF, carries the 2f ripple
 
 * enable inverter
 xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static logic
 xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static logic
 
 * reference diode and enable foot
-xmref ibias ibias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=4 ; four 5 uA units
+xmref ibias ibias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=4 mult=4 ; four 5 uA units
 xmfoot nsrc en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; carries the whole DAC current
 
 * fixed base
-xmbase pg ibias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=6 ; 30 uA
+xmbase pg ibias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=8 mult=8 ; 40 uA
 
 * binary current DAC, 1.2 uA LSB
-xmd0 dac0 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; 1.2 uA unit
+xmd0 dac0 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 ; 1.2 uA unit
 xms0 pg b0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit switch
-xmd1 dac1 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; 1.2 uA unit
+xmd1 dac1 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; 1.2 uA unit
 xms1 pg b1 dac1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bit switch
-xmd2 dac2 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; 1.2 uA unit
+xmd2 dac2 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 ; 1.2 uA unit
 xms2 pg b2 dac2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; bit switch
-xmd3 dac3 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; 1.2 uA unit
+xmd3 dac3 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; 1.2 uA unit
 xms3 pg b3 dac3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; bit switch
-xmd4 dac4 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; 1.2 uA unit
+xmd4 dac4 ibias nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; 1.2 uA unit
 xms4 pg b4 dac4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; bit switch
 
 * pfet mirror into the replica
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; up to 67 uA, low overdrive
-xmpo sct pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 m=4 ; four times the DAC current
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; up to 77 uA, low overdrive
+xmpo sct pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 m=4 mult=4 ; four times the DAC current
 
-* replica of the upper-over-lower stack, one sixth of a core half
+* replica of the upper-over-lower stack, one ninth of a core half
 * The lower replica's gate is tied to vdd, because an upper device conducts
 * while the opposite lower device has its gate near the secondary peak, not at VB.
-xmr3 sct sct rx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; xm3 fingers / 6, diode
-xmr1 rx vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; xm1 fingers / 6
+xmr3 sct sct rx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; xm3 fingers / 9, diode
+xmr1 rx vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; xm1 fingers / 9
 
 * VB off when disabled
 xmoff sct en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges the decap

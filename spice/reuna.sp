@@ -8,7 +8,7 @@ xbias en ib_osc ib_amp ib_div ib_buf iref_cp vt_hold vdd vss bias
 * oscillator, tank and bank
 xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd vss osc_core
 xxfmr da db s1 s2 sct vss xfmr
-xbank s1 s2 band0 band1 band2 band3 vtune vdd vss bank
+xbank s1 s2 band0 band1 band2 band3 vtune vtrack vdd vss bank
 xamp s1 s2 clk_logic amp_ok en ib_amp vdd vss ampdet
 
 * feedback divider and logic clock
@@ -18,8 +18,13 @@ xrefdiv ref_in clk_logic clk_logic_b vdd vss tspc_div2
 
 * detector, pump and filter
 xpfd ref_in fb up upb dn dnb in_window vdd vss pfd
-xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_low vt_high en vdd vss cp
+xcp up upb dn dnb hold icp0 icp1 iref_cp vtune vt_hold vt_low vt_high en vdd vss cp
 xlpf vtune vt_hold cal vdd vss lpf
+
+* tracking DAC stand-in
+* The DAC at mid-code gives vt_hold_ref through its output resistor, so vt_hold feeds vtrack through
+* 10 kohm of the kit's resistor until the DAC is built.
+xrtrack vt_hold vtrack vss sky130_fd_pr__res_high_po w=0.35 l=11.8
 
 * output buffer
 xbuf s1 s2 clk_p clk_n en ib_buf vdd vss cml_buf

@@ -165,3 +165,81 @@ def test_flat_varactor_fails():
 def test_negative_conductance_fails():
     with pytest.raises(measure.MeasureError, match="non-positive conductance"):
         measure.overlap(table(conductance=-1e-5))
+
+
+def test_even_steps_have_no_spread():
+    shares, _ = measure.step_spread(measure.code_steps(table()))
+    assert max(shares.values()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_large_step_spreads_by_its_excess():
+    steps = measure.code_steps(table(extra={7: 3e-15}))
+    assert steps[7] == pytest.approx(6e-15)
+    shares, worst = measure.step_spread(steps)
+    assert worst == 7
+    assert shares[7] == pytest.approx(1.0)
+    assert shares[6] == pytest.approx(1.5 / 4.5)
+
+
+def test_small_step_spreads_by_its_shortfall():
+    shares, worst = measure.step_spread(measure.code_steps(table(extra={3: -1.5e-15})))
+    assert worst == 3
+    assert shares[3] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("extra, code, share", [({2: 3e-15, 11: 1.5e-15}, 2, 1.0), ({2: 1.5e-15, 11: 3e-15}, 11, 1.0)])
+def test_widest_spread_in_either_order(extra, code, share):
+    shares, worst = measure.step_spread(measure.code_steps(table(extra=extra)))
+    assert worst == code
+    assert shares[worst] == pytest.approx(share)
+
+
+def test_end_step_takes_its_one_neighbour():
+    shares, worst = measure.step_spread(measure.code_steps(table(extra={0: 3e-15})))
+    assert worst == 0
+    assert shares[0] == pytest.approx(1.0)
+
+
+def test_steps_are_read_at_the_mid_vtune():
+    points = table(swings={8: 9e-15})
+    steps = measure.code_steps(points)
+    assert steps[7] == pytest.approx(3e-15 - 3e-15 * 0.4)
+    assert steps[8] == pytest.approx(3e-15 + 3e-15 * 0.4)
+
+
+def test_missing_mid_vtune_point_fails():
+    points = table()
+    del points[(5, 800)]
+    with pytest.raises(measure.MeasureError, match=r"\[5\]"):
+        measure.code_steps(points)
+
+
+def test_falling_neighbours_fail():
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.step_spread(measure.code_steps(table(step=-3e-15)))
+
+
+def test_main_prints_the_step_spread(tmp_path, capsys):
+    path = write(tmp_path / "bank_cdiff.txt", table(extra={7: 3e-15}))
+    assert measure.main(["bank_measure.py", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "codes  7- 8: step  6.000 fF, spread 1.000" in out
+    assert "step_spread_max = 1\n" in out
+
+
+def test_middle_code_capacitance():
+    assert measure.capacitance(table()) == pytest.approx(51.6e-15)
+    assert measure.capacitance(table(), code=3, vtune=1.4) == pytest.approx(33e-15)
+
+
+def test_missing_middle_code_point_fails():
+    points = table()
+    del points[(8, 800)]
+    with pytest.raises(measure.MeasureError, match="code 8 has no point"):
+        measure.capacitance(points)
+
+
+def test_main_prints_the_middle_code_capacitance(tmp_path, capsys):
+    path = write(tmp_path / "bank_cdiff.txt", table())
+    assert measure.main(["bank_measure.py", str(path)]) == 0
+    assert "cdiff_code8_ff = 51.6\n" in capsys.readouterr().out

@@ -126,13 +126,15 @@ def test_step_load_refuses_bad_runs():
 
 
 def test_load_deck_steps_two_copies_apart_from_one_point():
-    print("two banks on one swing, vtune stepped 50 mV below and above 0.773 V")
+    print("two banks on one swing, vtune stepped 50 mV below and above 0.773 V, vtrack at vt_hold 0.862 V")
     text = blocks.load_deck({"corner": "ff_cold", "vdd": 1.89, "header": "h.spice", "netlist": "n.spice"},
-                            5, 0.773, 0.838, 1.04, 5.256e9)
+                            5, 0.773, 0.838, 1.04, 5.256e9, 0.862)
     assert "vbelow vtune_below 0 pwl(0 0.7730 1.000e-10 0.7730 3.000e-10 0.7230)" in text
     assert "vabove vtune_above 0 pwl(0 0.7730 1.000e-10 0.7730 3.000e-10 0.8230)" in text
-    assert "xbelow s1 s2 band0 band1 band2 band3 vtune_below vdd 0 bank" in text
-    assert "xabove s1 s2 band0 band1 band2 band3 vtune_above vdd 0 bank" in text
+    assert "xbelow s1 s2 band0 band1 band2 band3 vtune_below vtrack_below vdd 0 bank" in text
+    assert "xabove s1 s2 band0 band1 band2 band3 vtune_above vtrack_above vdd 0 bank" in text
+    assert "vtrack track_src 0 0.8620" in text
+    assert "rtrack_below track_src vtrack_below 10k" in text and "rtrack_above track_src vtrack_above 10k" in text
     assert "vs1 s1 0 sin(0.8380 0.5200 5.256000e+09 0 0 0)" in text and "vband0 band0 0 1.89" in text
     assert "tran 4e-12 1.200000e-08 0 4e-12" in text
 
@@ -182,3 +184,24 @@ def test_band_loads_read_each_band_at_its_own_point(monkeypatch):
     assert blocks.band_loads({"folder": Path("run")}, states) == pytest.approx({0: 1e-13, 1: 2e-13, 2: 3e-13})
     assert sorted(seen) == [(0, 0.7, "load_b0"), (1, 0.71, "load_b1"), (2, 0.72, "load_b2")]
 
+
+
+@pytest.mark.parametrize("vdd, runs", [(1.8, ["drift_1v71", "drift_1v89", "drift_warm"]),
+                                       (1.71, ["drift_1v89", "drift_warm"]), (1.89, ["drift_1v71", "drift_warm"])])
+def test_drift_probes_reuse_the_nominal_point_at_the_corners_own_supply(monkeypatch, vdd, runs):
+    import tank
+
+    print(f"at {vdd} V the probes run {', '.join(runs)}")
+    ran = []
+
+    def fake(corner, band, code, name, where):
+        ran.append(name)
+        return {"hertz": 5e9 - 150e6 * (corner["vdd"] - 1.8) - 0.6e6 * (corner["temp"] - 27)}
+
+    monkeypatch.setattr(tank, "tuning_point", fake)
+    corner = {"vdd": vdd, "temp": 27.0, "bias": 11}
+    nominal = {"vtune": 0.79, "hertz": 5e9 - 150e6 * (vdd - 1.8), "startup": {}}
+    drift, _ = blocks.drift_probes(corner, nominal, 1)
+    assert sorted(ran) == runs
+    assert drift["supply_drift_hz_per_v"] == pytest.approx(-150e6)
+    assert drift["temp_drift_hz_per_c"] == pytest.approx(-0.6e6)

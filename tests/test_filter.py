@@ -62,11 +62,12 @@ def test_garbled_points_fail(points):
 
 def test_swing_between_is_the_middle():
     print("filter bench: vtune, frequency and swing midway between two points")
-    found = bench.swing_between([point(0.74, 4.90e9, 0.80, 0.88), point(0.84, 4.92e9, 0.90, 0.92)])
-    assert found == pytest.approx({"vtune": 0.79, "hertz": 4.91e9, "amplitude": 0.85, "common": 0.90})
+    found = bench.swing_between([point(0.74, 4.90e9, 0.80, 0.88), point(0.84, 4.92e9, 0.90, 0.92, 0.797)])
+    assert found == pytest.approx({"vtune": 0.79, "hertz": 4.91e9, "amplitude": 0.85, "common": 0.90, "vt_hold": 0.795})
 
 
-@pytest.mark.parametrize("name, value", [("amplitude", 0.0), ("common", float("inf")), ("hertz", None)])
+@pytest.mark.parametrize("name, value", [("amplitude", 0.0), ("common", float("inf")), ("hertz", None),
+                                         ("vt_hold", None), ("vt_hold", float("nan"))])
 def test_swing_between_refuses_a_missing_or_dead_point(name, value):
     print(f"filter bench: a point with {name} {value} refused")
     low, high = point(0.74, 4.90e9), point(0.84, 4.92e9)
@@ -175,9 +176,9 @@ def test_varactor_load_known_answer(monkeypatch):
     decks = []
     monkeypatch.setattr(bench.blocks, "load_deck", lambda *arguments: decks.append(arguments) or "deck")
     monkeypatch.setattr(bench.blocks, "simulate", lambda corner, name, text, names: ramp_wave(150e-15))
-    state = {"vtune": 0.793, "hertz": 4.91e9, "amplitude": 0.86, "common": 0.9}
+    state = {"vtune": 0.793, "hertz": 4.91e9, "amplitude": 0.86, "common": 0.9, "vt_hold": 0.795}
     assert bench.varactor_load(CORNER, state) == pytest.approx(150e-15, rel=1e-6)
-    assert decks == [(CORNER, 8, 0.793, 0.9, 0.86, 4.91e9)]
+    assert decks == [(CORNER, 8, 0.793, 0.9, 0.86, 4.91e9, 0.795)]
 
 
 @pytest.mark.parametrize("farads, sign", [(150e-15, -1.0), (0.0, 1.0), (2e-12, 1.0)])
@@ -186,7 +187,8 @@ def test_varactor_load_out_of_range_fails(monkeypatch, farads, sign):
     monkeypatch.setattr(bench.blocks, "load_deck", lambda *arguments: "deck")
     monkeypatch.setattr(bench.blocks, "simulate", lambda corner, name, text, names: ramp_wave(farads, sign))
     with pytest.raises(measure.MeasureError):
-        bench.varactor_load(CORNER, {"vtune": 0.793, "hertz": 4.91e9, "amplitude": 0.86, "common": 0.9})
+        bench.varactor_load(CORNER, {"vtune": 0.793, "hertz": 4.91e9, "amplitude": 0.86, "common": 0.9,
+                                     "vt_hold": 0.795})
 
 
 # loop

@@ -201,3 +201,55 @@ def test_a_clock_before_the_run_fails():
     print("a clock delay below zero")
     with pytest.raises(MeasureError):
         pump.lock_deck({"corner": "tt"}, "early", 1, 0.9, -5e-12, 2, 190e-15)
+
+
+def low_end_log(currents, vt_hold=0.7922, vt_low=0.4951):
+    lines = ["progress: code 0 at vt_low", f"vt_hold = {vt_hold}", f"vt_low = {vt_low}"]
+    for code, (up, down) in currents.items():
+        lines += [f"i_up_low_{code} = {up:.6e}", f"i_down_low_{code} = {down:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+CURRENTS = {0: (99e-6, 101e-6), 1: (150e-6, 150e-6), 2: (204e-6, 196e-6), 3: (250e-6, 250e-6)}
+
+
+def test_low_end_figures():
+    print("code 1 in use at vt_low 0.4951 V, code 2 the worst at +4%")
+    figures = pump.low_end_figures(low_end_log(CURRENTS), in_use=1)
+    assert figures["vt_low_step_v"] == pytest.approx(0.2971)
+    assert figures["iup_ua_vt_low"] == pytest.approx(150.0)
+    assert figures["mismatch_pct_vt_low"] == pytest.approx(0.0)
+    assert figures["mismatch_pct_vt_low_code00"] == pytest.approx(-2.0)
+    assert figures["mismatch_pct_vt_low_code10"] == pytest.approx(4.0)
+    assert figures["mismatch_pct_vt_low_worst_code"] == pytest.approx(4.0)
+    assert figures["mismatch_pct_vt_low_worst_code_signed"] == pytest.approx(4.0)
+
+
+def test_low_end_worst_keeps_the_sign_in_both_orders():
+    swapped = {code: (down, up) for code, (up, down) in CURRENTS.items()}
+    print("the same currents with up and down swapped read -4%")
+    figures = pump.low_end_figures(low_end_log(swapped), in_use=1)
+    assert figures["mismatch_pct_vt_low_worst_code_signed"] == pytest.approx(-4.0)
+    assert figures["mismatch_pct_vt_low_worst_code"] == pytest.approx(4.0)
+    reordered = {0: CURRENTS[2], 1: CURRENTS[1], 2: CURRENTS[0], 3: CURRENTS[3]}
+    assert pump.low_end_figures(low_end_log(reordered), in_use=1)["mismatch_pct_vt_low_worst_code"] == \
+        pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("case", ["no vt_low", "one current missing", "garbled", "zero current",
+                                  "vt_low above vt_hold"])
+def test_low_end_refuses_a_broken_log(case):
+    print(f"low-end log: {case}")
+    text = low_end_log(CURRENTS)
+    if case == "no vt_low":
+        text = text.replace("vt_low = 0.4951\n", "")
+    elif case == "one current missing":
+        text = text.replace("i_down_low_3", "i_down_high_3")
+    elif case == "garbled":
+        text = text.replace("i_up_low_1 = 1.500000e-04", "i_up_low_1 = 1.5e-04uA")
+    elif case == "zero current":
+        text = text.replace("i_up_low_1 = 1.500000e-04", "i_up_low_1 = 0")
+    elif case == "vt_low above vt_hold":
+        text = text.replace("vt_low = 0.4951", "vt_low = 0.8")
+    with pytest.raises(MeasureError):
+        pump.low_end_figures(text, in_use=1)

@@ -137,7 +137,8 @@ def full_sweep(low_v, high_v, ratio=0.8):
     return np.interp(0.9, low[::-1], ratio * source[::-1]), np.interp(0.9, high, ratio * source)
 
 
-@pytest.mark.parametrize("low_v, high_v", [(0.4123, 1.3671), (0.2131, 1.6988), (0.4499, 1.2502)])
+@pytest.mark.parametrize("low_v, high_v", [(0.4123, 1.3671), (0.2131, 1.6988), (0.4499, 1.2502), (0.3752, 1.4012),
+                                            (0.4156, 1.0781), (0.7219, 1.4344)])
 def test_thresholds_match_the_full_sweep(tmp_path, low_v, high_v):
     print(f"stand-in comparators at {low_v} V and {high_v} V of the source")
     printed, _ = run_deck(tmp_path, "thresholds", stand_in_deck(low_v, high_v))
@@ -189,3 +190,61 @@ def test_window_is_found_on_both_sides():
     print("window that never holds")
     with pytest.raises(MeasureError):
         pump_fit.window(edge_wave(offsets, 0.1e-9), 1.8, offsets)
+
+
+def test_mismatch_sign_and_size():
+    print("up 104 uA, down 96 uA is +8%; swapped, -8%")
+    assert pump_fit.mismatch_pct(104e-6, 96e-6) == pytest.approx(8.0)
+    assert pump_fit.mismatch_pct(96e-6, 104e-6) == pytest.approx(-8.0)
+    for up, down in ((0.0, 1e-4), (1e-4, -1e-4), (float("nan"), 1e-4)):
+        with pytest.raises(MeasureError):
+            pump_fit.mismatch_pct(up, down)
+
+
+def low_end_stand_in(threshold_v, hold_v=0.7922):
+    """The low-end deck's steps on a behavioural comparator and a pump that sources 150 uA and sinks 148 uA."""
+    deck = pump_fit.low_end_deck(CORNER, [1])
+    steps = deck[deck.index(".control") + len(".control"):deck.index(".endc")]
+    return "\n".join([
+        "low-end stand-in",
+        "vdd vdd 0 1.8",
+        f"vh vt_hold 0 {hold_v:g}",
+        "vvt vsrc 0 dc 0.9",
+        "rs vsrc vres 100",
+        "vmeas vres vtune 0",
+        "rl vtune 0 100k",
+        f"bl vt_low 0 v = 0.9*(1 - tanh(200*(v(vtune) - {threshold_v:g})))",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        "vicp0 icp0 0 0",
+        "vicp1 icp1 0 0",
+        "bp 0 vtune i = 150u*v(up)/1.8",
+        "bn vtune 0 i = 148u*v(dn)/1.8",
+        ".control",
+        steps,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.mark.parametrize("threshold_v", [0.4951, 0.3012, 0.6137])
+def test_low_end_halves_to_the_threshold(tmp_path, threshold_v):
+    hold_v = threshold_v + 0.3 + 0.04
+    print(f"stand-in comparator at vtune {threshold_v} V, vt_hold {hold_v:.4f} V")
+    printed, _ = run_deck(tmp_path, "low_end", low_end_stand_in(threshold_v, hold_v))
+    figures = pump_fit.read_figures(printed, ["vt_hold", "vt_low", "i_up_low_1", "i_down_low_1"])
+    assert figures["vt_hold"] == pytest.approx(hold_v)
+    assert figures["vt_low"] == pytest.approx(threshold_v, abs=2e-4)
+    print(f"vt_low {figures['vt_low']:.5f} V, up {figures['i_up_low_1']:.4g} A, down {figures['i_down_low_1']:.4g} A")
+    print("the 100 kohm load at vtune takes its share from up and adds it to down")
+    assert figures["i_up_low_1"] == pytest.approx(150e-6 - threshold_v / 100e3, rel=1e-4)
+    assert figures["i_down_low_1"] == pytest.approx(148e-6 + threshold_v / 100e3, rel=1e-4)
+
+
+def test_low_end_outside_its_bracket_prints_nothing(tmp_path):
+    print("stand-in comparator 0.15 V below vt_hold - VDD/6, outside the bracket")
+    printed, _ = run_deck(tmp_path, "outside", low_end_stand_in(0.3422, 0.7922))
+    assert "vt_low =" not in printed and "i_up_low_1 =" not in printed
+    with pytest.raises(MeasureError, match="vt_low"):
+        pump_fit.read_figures(printed, ["vt_hold", "vt_low"])

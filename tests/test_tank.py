@@ -157,14 +157,150 @@ def test_garbled_peak_margin_fails(peaks, vt_high):
         tank.peak_margin(peaks, vt_high)
 
 
-def test_peak_points_step_from_vt_hold_to_short_of_1v4():
-    print("vt_hold 0.793 V: 1.013, 1.113, 1.213 and 1.313 V")
-    assert tank.peak_points(0.793) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42), ("hold", 0.52)]
-    print("a point within the clearance of 1.4 V is left out")
-    assert tank.peak_points(0.875) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42)]
-    assert tank.peak_points(0.86)[-1] == ("hold", 0.52)
+def test_peak_points_step_from_vt_hold_up_to_1v6():
+    print("vt_hold 0.793 V: 1.013 to 1.513 V")
+    assert tank.peak_points(0.793) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42), ("hold", 0.52),
+                                       ("hold", 0.62), ("hold", 0.72)]
+    print("a point within the clearance of the 1.4 V point is left out")
+    assert tank.peak_points(0.875) == [("hold", 0.22), ("hold", 0.32), ("hold", 0.42), ("hold", 0.62),
+                                       ("hold", 0.72)]
+    print("a point on 1.6 V is kept")
+    assert tank.peak_points(0.88)[-1] == ("hold", 0.72)
     with pytest.raises(MeasureError):
         tank.peak_points(float("nan"))
+
+
+def test_far_peak_points_start_at_the_hold_span_and_keep_1v4():
+    print("vt_hold 0.88 V: 1.0 to 1.6 V, 1.4 V among them")
+    offsets = [round(0.88 + where[1], 3) for where in tank.peak_points(0.88, first=0, clear=None)]
+    assert offsets == [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6]
+
+
+def test_far_places_start_no_lower_than_needed():
+    print("vt_hold 0.88 V, vt_high 1.435 V: 1.3 to 1.6 V")
+    offsets = [round(0.88 + where[1], 3) for where in tank.far_places(0.88, 1.435)]
+    assert offsets == [1.3, 1.4, 1.5, 1.6]
+    print("a low vt_high keeps every point from vt_hold + 0.12 V")
+    assert len(tank.far_places(0.88, 1.0)) == 7
+    for vt_high in (1.75, float("nan")):
+        with pytest.raises(MeasureError):
+            tank.far_places(0.88, vt_high)
+
+
+def test_the_tank_drives_vtrack_through_10_kohm_from_vt_hold():
+    lines = tank.loaded_tank(1.8)
+    assert "xbank s1 s2 band0 band1 band2 band3 vtune_pin vtrack vdd 0 bank" in lines
+    assert "etrack track_src track_step vt_hold 0 1" in lines
+    assert "vtrack_offset track_step 0 0.00000" in lines and "rtrack track_src vtrack 10k" in lines
+    print("an offset moves vtrack from vt_hold")
+    assert "vtrack_offset track_step 0 -0.30000" in tank.loaded_tank(1.8, -0.3)
+
+
+SPAN_TEXT = "* Capacitor bank\n.subckt bank s1 s2\n* tracking span: vt_hold_ref +- 0.40 V\n.ends\n"
+
+
+def test_tracking_span_reads_its_line(tmp_path):
+    path = tmp_path / "bank.sp"
+    path.write_text(SPAN_TEXT)
+    assert tank.tracking_span(path) == pytest.approx(0.40)
+    path.write_text(SPAN_TEXT.replace("0.40", "0.35") + "\r\n")
+    assert tank.tracking_span(path) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("text", [
+    "* Capacitor bank\n.ends\n",
+    SPAN_TEXT.replace("+- 0.40 V", "+- 0.40"),
+    SPAN_TEXT.replace("+- 0.40 V", "+- 400 mV"),
+    SPAN_TEXT.replace("+- 0.40 V", "+- -0.40 V"),
+    SPAN_TEXT.replace("+- 0.40 V", "+- 0 V"),
+    SPAN_TEXT.replace("vt_hold_ref", "vt_hold"),
+    SPAN_TEXT.replace("+- 0.40 V", "+- 0.40 V or so"),
+    SPAN_TEXT.replace("+- 0.40 V", "+- 4.0 V"),
+    SPAN_TEXT + "* tracking span: vt_hold_ref +- 0.30 V\n",
+])
+def test_a_missing_or_garbled_tracking_span_fails(tmp_path, text):
+    path = tmp_path / "bank.sp"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        tank.tracking_span(path)
+
+
+def test_a_missing_bank_netlist_has_no_span(tmp_path):
+    with pytest.raises(MeasureError):
+        tank.tracking_span(tmp_path / "bank.sp")
+
+
+def test_track_offsets_spread_evenly_through_zero():
+    assert tank.track_offsets(0.4) == pytest.approx([-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4])
+    assert 0.0 in tank.track_offsets(0.35)
+    for span, count in ((0.0, 9), (float("nan"), 9), (0.4, 8), (0.4, 1)):
+        with pytest.raises(MeasureError):
+            tank.track_offsets(span, count)
+
+
+def test_track_figures_of_a_known_curve():
+    print("600 MHz/V below vt_hold_ref and 900 MHz/V above it over +-0.4 V: 240 and 360 MHz")
+    curve = [(offset, CENTRE + (600e6 if offset < 0 else 900e6) * offset) for offset in tank.track_offsets(0.4)]
+    found = tank.track_figures(curve, 0.4)
+    assert found["low_hz"] == pytest.approx(240e6)
+    assert found["high_hz"] == pytest.approx(360e6)
+    assert found["range_hz"] == pytest.approx(240e6)
+    print("the same curve mirrored: the smaller side is now above")
+    mirrored = [(offset, CENTRE + (900e6 if offset < 0 else 600e6) * offset) for offset in tank.track_offsets(0.4)]
+    assert tank.track_figures(mirrored, 0.4)["range_hz"] == pytest.approx(240e6)
+    assert tank.track_figures(mirrored, 0.4)["high_hz"] == pytest.approx(240e6)
+
+
+def test_a_falling_tracking_curve_gives_a_negative_range():
+    curve = [(offset, CENTRE - 600e6 * offset) for offset in tank.track_offsets(0.4)]
+    found = tank.track_figures(curve, 0.4)
+    assert found["low_hz"] == pytest.approx(-240e6) and found["range_hz"] == pytest.approx(-240e6)
+
+
+@pytest.mark.parametrize("curve, span", [
+    ([(-0.4, 4.8e9), (0.4, 5.2e9)], 0.4),
+    ([(-0.4, 4.8e9), (0.0, 5.0e9), (0.4, 5.2e9)], 0.3),
+    ([(-0.4, 4.8e9), (0.0, 5.0e9), (0.0, 5.0e9), (0.4, 5.2e9)], 0.4),
+    ([(-0.4, 4.8e9), (0.0, float("nan")), (0.4, 5.2e9)], 0.4),
+    ([(-0.4, 0.0), (0.0, 5.0e9), (0.4, 5.2e9)], 0.4),
+    ([(-0.4, 4.8e9), (0.0, 5.0e9), (0.4, 5.2e9)], float("nan")),
+])
+def test_garbled_tracking_curves_fail(curve, span):
+    with pytest.raises(MeasureError):
+        tank.track_figures(curve, span)
+
+
+def test_lower_margin_in_either_order():
+    for margins in ({"the trimmed code": 0.18, "the far end": 0.06}, {"the far end": 0.06, "the trimmed code": 0.18}):
+        assert tank.lower_margin(margins) == (pytest.approx(0.06), "the far end")
+    assert tank.lower_margin({"the trimmed code": -0.2, "the far end": 0.1}) == (pytest.approx(-0.2),
+                                                                                   "the trimmed code")
+
+
+@pytest.mark.parametrize("margins", [{}, {"the far end": float("nan")}, {"a": 0.1, "b": float("inf")}])
+def test_garbled_margins_fail(margins):
+    with pytest.raises(MeasureError):
+        tank.lower_margin(margins)
+
+
+@pytest.mark.parametrize("vdd, temp, far_vdd, far_temp", [
+    (1.8, 27.0, 1.89, 67.0), (1.71, 125.0, 1.89, 85.0), (1.89, -40.0, 1.71, 0.0)])
+def test_far_end_takes_the_other_supply_and_40_degrees_toward_mid_range(vdd, temp, far_vdd, far_temp):
+    corner = {"corner": "c", "vdd": vdd, "temp": temp, "folder": "/run", "operating": {"vt_hold": 0.8}}
+    far = tank.far_end(corner)
+    assert far["vdd"] == far_vdd and far["temp"] == far_temp
+    assert far["operating"] is None and str(far["folder"]) == "/run/far_end"
+    assert corner["vdd"] == vdd and corner["operating"]
+
+
+def test_far_vt_high_moves_with_vt_hold_and_the_supply_step():
+    # 1.17 V at vt_hold 0.87 V and 1.71 V carries its 0.015 V offset to vt_hold 0.80 V at 1.89 V
+    assert tank.far_vt_high(1.17, 0.87, 1.71, 0.80, 1.89) == pytest.approx(1.17 - 0.07 + 0.03)
+    assert tank.far_vt_high(1.10, 0.80, 1.89, 0.87, 1.71) == pytest.approx(1.10 + 0.07 - 0.03)
+    with pytest.raises(MeasureError):
+        tank.far_vt_high(float("nan"), 0.8, 1.8, 0.8, 1.89)
+    with pytest.raises(MeasureError):
+        tank.far_vt_high(1.1, 0.8, 1.8, -0.1, 1.89)
 
 
 def test_bank_dnl_is_the_worst_share_of_the_neighbours_mean():
@@ -196,6 +332,23 @@ def test_window_figures_print_the_peak_margin_and_fine_range(capsys):
     assert figures["fine_above_mhz"] == pytest.approx(0.5 * GAIN / 1e6)
     assert figures["fine_range_mhz"] == pytest.approx(0.35 * GAIN / 1e6)
     assert "at or above 1.400 V" in capsys.readouterr().out
+
+
+def test_window_figures_take_the_smaller_of_the_trimmed_and_far_margins(capsys):
+    tuning = {"curves": {0: line(60e6), 1: line(0.0)}, "vt_hold_v": 0.8,
+              "peaks": {0: {"vtune": 1.5, "hertz": 5.2e9, "at_end": False},
+                        15: {"vtune": 1.6, "hertz": 4.6e9, "at_end": True}}}
+    print("trimmed margin 0.2 V; the far end at 1.89 V from 1.71 V, vt_hold 0.80 to 0.85 V, lifts vt_high 1.3 to 1.38 V")
+    far = {"band": 0, "vdd": 1.89, "vt_high": tank.far_vt_high(1.3, 0.8, 1.71, 0.85, 1.89),
+           "peak": {"vtune": 1.5, "hertz": 5.1e9, "at_end": False}}
+    figures = tank.window_figures(tuning, 0.45, 1.3, far)
+    assert figures["tuning_peak_margin_trim_v"] == pytest.approx(0.2)
+    assert figures["tuning_peak_margin_far_v"] == pytest.approx(1.5 - 1.38)
+    assert figures["tuning_peak_margin_v"] == pytest.approx(1.5 - 1.38)
+    assert "at the far end" in capsys.readouterr().out
+    print("a far end that peaks higher leaves the trimmed margin")
+    far["peak"]["vtune"] = 1.7
+    assert tank.window_figures(tuning, 0.45, 1.3, far)["tuning_peak_margin_v"] == pytest.approx(0.2)
 
 
 def test_gain_window_picks_both_ends_in_either_order():

@@ -131,6 +131,26 @@ Found by `make crossings` (doc/crossings.md) and not mended yet.
 - The peak points of bands 0 and 15 stop 10 mV short of the 1.4 V point, because the secant across a 5 mV gap would carry about 80 MHz/V of gain error from 0.2 MHz of point noise into the loop model.
 - With the plan's nominal filter (16 kohm, 15 pF, 0.25 pF) at every corner, no single pump code kept the bandwidth inside 2 to 5 MHz over 174 to 264 MHz/V: code 1 reached 5.91 MHz at ff_cold and code 0 fell to 1.75 MHz at ss_hot. With each corner's measured filter (ff_cold's is 13.35 kohm and 13.3 pF) code 1 gives 2.72 to 4.91 MHz, and the controller sets it in every band.
 
+## Bank redraw
+
+The bank is being drawn again with the tracking varactor (design review, The bank drawn again). These failures were met on the way, all on the schematic with static points of 10 ns at the kit's ngspice settings unless named otherwise.
+
+- A tracking pair of 12 um square coupling and a pfet of w=24 l=0.5 gave only -92 and +172 MHz over vt_hold +- 0.4 V at tt band 8. The pfet_01v8 C-V step sat 0.05 to 0.10 V above vt_hold for every geometry tried (l from 0.15 to 4 um, fingers from 0.42 to 7 um), so the span below vt_hold saturated near -100 MHz.
+- The largest tracking pair tried (20 um square coupling, w=56 l=1 nf=8) gave -216 and +439 MHz at 3.97 GHz and grew the tank 1.70 times. Its largest slope, about 1,700 MHz/V at 5.0 GHz, was over the 1,120 MHz/V that a 3.5 MHz step of an 8-bit DAC allows over +-0.4 V.
+- With every varactor body at VDD the frequency peak moved from 1.21 to between 1.27 and 1.37 V at tt, still not 0.1 V above vt_high (1.367 V). The capacitance minimum sits about 0.55 V above vt_hold whatever the size, so the window was made vt_hold +- VDD/6, with both comparator references a resistor ratio of VDD from vt_hold.
+- Feed resistors of 4 and 10 kohm settled the varactor nodes in about 4 ns but shunted the tank through the large coupling capacitors, and the amplitude at tt's trimmed code fell from 0.69 to about 0.2 V differential. 40 kohm feeds on 800 fF of coupling took about 36 ns to settle, and the settling-tail fit of a 10 ns point refused several points.
+- Raising the replica's W/L from 10 to 40 lifted vt_hold by 0.04 to 0.05 V onto the varactors' C-V midpoint at tt. No replica density tracks the midpoint at every corner: the residual is about +0.03 V at ss_hot and -0.03 V at ff_cold.
+- One tracking pair centred on vt_hold gave -300 and +235 MHz at ss_hot, and a largest step of 4.71 MHz a code at ff_cold, where its C-V step is sharper. A single pair cannot meet both.
+- Doubling only the core's mirror, or the mirror and the follower, left ss_hot without oscillation at the top code on the grown tank, because VB rose to 1.42 V and both pairs sat in triode. The whole core 1.5 times wider with the DAC unchanged trims at codes 11, 19 and 3.
+- With the coupling at about three times the varactor's own capacitance, the fine varactor's gate sees 2.12 V at the top bias code at ff_cold with vtune at 0.4 V (bench osc), against 1.89 V.
+- Turning both pairs round (well, source and drain on the control node, the gate fed from vt_hold) kept the gate under 1.35 V, but the capacitance step then sits 0.08 to 0.33 V below vt_hold depending on the corner, because its position is referred to VDD as the replica is, and at ss_hot the peak fell onto vt_high with 17.7 MHz of fine range left above vt_hold. Its loss was two to three and a half times that of the inversion pairs.
+- Cutting only the bias DAC's top current could not clear the gate stress, because at equal current ff_cold swings about 2.4 times wider than ss_hot. Coupling of 0.55 and 0.48 of the swing left 1.91 and 1.87 V with ss_hot short of amp_ok at codes 26 and 29; 0.43 with grown varactors gave 1.845 V with the DAC unchanged. Staggering the tracking pair into l=2 and l=0.5 or l=8 segments moved its step the wrong way or made it steeper.
+- Feeds of 2 and 1 kohm settled the varactor nodes fast but cut tt's amplitude at code 14 from 0.79 to 0.51 V, because a feed loads the tank through its coupling capacitor where the varactor's capacitance is low. 5 kohm costs about 9%, and the tracking node then settles to 10% in about 8 ns, so its points lean on the settling-tail fit.
+- Coils at 0.817 of the landed values put band 8 at 5.26 GHz at tt, but then band 15 at ff_cold read 5.09 GHz at vtune 0.48 V and tuning_low would miss. At 0.921 band 8 sits at 5.01 GHz at tt on the schematic, with tuning_low 4.64, 4.45 and 4.83 GHz and tuning_high 5.53, 5.37 and 5.66 GHz at tt, ss_hot and ff_cold.
+- A replica of W/L 30 moved vt_hold the wrong way once the coupling fell to 0.43 (0.02 to 0.07 V under the C-V midpoint). No single density fits every corner; W/L 60 leaves +0.011, -0.011 and +0.041 V at tt, ss_hot and ff_cold, and the tracking pair then gives -268/+232 MHz at ss_hot and -225/+272 MHz at ff_cold at 5.0 GHz (estimates scaled from band 8).
+- Re-weighting square MIM plates by area evened the extracted steps at tt (spread 0.006) but left 0.23 at ss_hot and 0.33 at ff_cold. The capacitor's edge term swings far more over the corners than its area term, and 3 to 4 fF of drawn wiring sits on every bottom-plate node. Narrow, tall plates for the larger bits give 3 to 7% at every corner (bench bank, extracted).
+- The pump's first step unit for vt_low ran 2.6% short at tt and 5.7% at the slow, cold crossing, because its drain sits at vt_low while its reference diode sits near 0.75 V. The vt_high comparator's first inverter tripped 21 mV under its reference, because its input pair's drains were unbalanced; a second stage with a copy of the load removed the offset. With en low vhi floated with vt_hold and the comparator drew 16.8 uA, so vhi is clamped in power-down.
+
 ## CI time and landings
 
 - Three submissions in a row were refused by CI and did not land. The log of the last refusal keeps only its end: it ran 109 minutes (6,528 s) of the landing's 120 and stopped with exit 2, because the spec check failed and so did the fault check. The fault filter_resistor_half was aimed at an own row, the phase margin at the lock point of the band in use, which failed without the fault at a corner whose lock point sat on a fold of the tuning curve, so the fault could catch nothing. The end of that log does not name the failed spec rows. The two refusals before it left no log in this checkout. Their work is kept apart, unlanded, and lands later in steps.
