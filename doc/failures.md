@@ -148,6 +148,8 @@ The bank is being drawn again with the tracking varactor (design review, The ban
 - Feeds of 2 and 1 kohm settled the varactor nodes fast but cut tt's amplitude at code 14 from 0.79 to 0.51 V, because a feed loads the tank through its coupling capacitor where the varactor's capacitance is low. 5 kohm costs about 9%, and the tracking node then settles to 10% in about 8 ns, so its points lean on the settling-tail fit.
 - Coils at 0.817 of the landed values put band 8 at 5.26 GHz at tt, but then band 15 at ff_cold read 5.09 GHz at vtune 0.48 V and tuning_low would miss. At 0.921 band 8 sits at 5.01 GHz at tt on the schematic, with tuning_low 4.64, 4.45 and 4.83 GHz and tuning_high 5.53, 5.37 and 5.66 GHz at tt, ss_hot and ff_cold.
 - A replica of W/L 30 moved vt_hold the wrong way once the coupling fell to 0.43 (0.02 to 0.07 V under the C-V midpoint). No single density fits every corner; W/L 60 leaves +0.011, -0.011 and +0.041 V at tt, ss_hot and ff_cold, and the tracking pair then gives -268/+232 MHz at ss_hot and -225/+272 MHz at ff_cold at 5.0 GHz (estimates scaled from band 8).
+- With the window and the 0.43 coupling in place, the tracking pair reads -249 and +271 MHz at tt, -261 and +241 MHz at ss_hot and -210 and +292 MHz at ff_cold at 5.0 GHz, read on the measured vtrack. Growing the pair 1.12 times, a wider span of 0.45 V, and gates of l=1 and l=4 all left ff_cold short below or its largest step over 3.5 MHz, because reach and slope grow together and vt_hold sits 0.04 to 0.06 V under the pair's C-V midpoint there. vt_hold has to follow that midpoint over the corners.
+- The first bench blocks run on the redrawn bank (one `signoff sim` at tt) refused band 0's points, because the tracking node behind 5 kohm and vtrack behind 10 kohm creep for longer than a 10 ns point's settling-tail fit allows (the tail ended 18 MHz from the mean).
 - Re-weighting square MIM plates by area evened the extracted steps at tt (spread 0.006) but left 0.23 at ss_hot and 0.33 at ff_cold. The capacitor's edge term swings far more over the corners than its area term, and 3 to 4 fF of drawn wiring sits on every bottom-plate node. Narrow, tall plates for the larger bits give 3 to 7% at every corner (bench bank, extracted).
 - The pump's first step unit for vt_low ran 2.6% short at tt and 5.7% at the slow, cold crossing, because its drain sits at vt_low while its reference diode sits near 0.75 V. The vt_high comparator's first inverter tripped 21 mV under its reference, because its input pair's drains were unbalanced; a second stage with a copy of the load removed the offset. With en low vhi floated with vt_hold and the comparator drew 16.8 uA, so vhi is clamped in power-down.
 
