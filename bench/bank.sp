@@ -17,12 +17,13 @@ rb3 bs3 band3 1k
 * hold vtune through a loop filter stand-in
 vvt vtsrc 0 0.9
 rvt vtsrc vtune 1k
-xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF, the filter's ripple capacitor
+xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 85 fF, the filter's ripple capacitor
 
 * hold vtrack at mid-span through 10 kohm
-* The bench has no bias block, so mid-span is a fixed 0.84 V, where vt_hold_ref sits at tt.
-vtrk trksrc 0 0.84
+* The bench has no bias block, so mid-span is a fixed 0.86 V, where vt_hold_ref sits at tt.
+vtrk trksrc 0 0.86
 rtrk trksrc vtrack 10k
+ctrk vtrack 0 100p $ the DAC's output capacitor, 1 us
 
 * bias the secondary at the centre tap
 * The 1 mH feeds add under 0.01 fF of negative capacitance at 5 GHz, which is left in.

@@ -217,6 +217,8 @@ def load_deck(corner, band, vtune, common, amplitude, hertz, vt_hold):
         f"vtrack track_src 0 {vt_hold:.4f}",
         "rtrack_below track_src vtrack_below 10k",
         "rtrack_above track_src vtrack_above 10k",
+        "ctrack_below vtrack_below 0 100p",
+        "ctrack_above vtrack_above 0 100p",
         "",
         "xbelow s1 s2 band0 band1 band2 band3 vtune_below vtrack_below vdd 0 bank",
         "xabove s1 s2 band0 band1 band2 band3 vtune_above vtrack_above vdd 0 bank",

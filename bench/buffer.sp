@@ -56,7 +56,7 @@ xrd3 bd3 band3 0 sky130_fd_pr__res_high_po w=0.35 l=10
 * hold vtune at 0.9 V through a filter stand-in
 vvt vtsrc 0 0.9
 xrvt vtsrc vtune 0 sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm
-xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
+xcvt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, the filter's C2
 
 * oscillator with its tank loads
 xcore da db s1 s2 sct b0 b1 b2 b3 b4 en ib_osc vdd_osc 0 osc_core
@@ -64,6 +64,7 @@ xtank da db s1 s2 sct 0 xfmr
 xbank s1 s2 band0 band1 band2 band3 vtune vtrack vdd_rest 0 bank
 etrack track_src 0 vt_hold 0 1 $ tracking DAC stand-in at mid-code
 rtrack track_src vtrack 10k
+ctrack vtrack 0 100p $ the DAC's output capacitor, 1 us
 xdiv s1 s2 d2 en ib_div vdd_rest 0 cml_div2
 xcd2 d2 0 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72 $ 7 fF, div16 clock input
 xdet s1 s2 clk amp_ok en ib_amp vdd_rest 0 ampdet

@@ -170,6 +170,7 @@ def oscillator_lines(corner, state, core_enable=True):
         "xbank s1 s2 band0 band1 band2 band3 vtune vtrack vdd 0 bank",
         "etrack track_src 0 vt_hold 0 1",
         "rtrack track_src vtrack 10k",
+        "ctrack vtrack 0 100p",
         "xamp s1 s2 clk_logic amp_ok en ib_amp vdd 0 ampdet",
         "xdiv2 s1 s2 d2 en ib_div vdd 0 cml_div2",
         "xdiv16 d2 fb vdd 0 div16",
@@ -185,6 +186,11 @@ def oscillator_lines(corner, state, core_enable=True):
         "cw_fb fb 0 10f",
         "cw_vtune vtune 0 5f",
     ]
+
+
+def kick_span():
+    """Time from the first kick of a run to its last, at the target frequency."""
+    return (KICKS // RUNS) * SPACING_PERIODS / TARGET_HZ
 
 
 def kick_times(run, period):
@@ -204,7 +210,7 @@ def kick_source(times):
 def isf_deck(corner, state, run, nodes, period):
     """One kicked transient of the oscillator with every real load of the tank; run None is the unkicked start."""
     if run is None:
-        times, stop, saves, name = [], SETTLE, ["v(da)", "v(db)"], "start"
+        times, stop, saves, name = [], SETTLE + kick_span(), ["v(da)", "v(db)"], "start"
     else:
         times = kick_times(run, period)
         stop = times[-1] + SPACING_PERIODS * period
@@ -641,15 +647,16 @@ def noise_inputs(corner, state):
     print(f"noise inputs at {corner['corner']}: band {state['band']}, bias code {state['bias_code']}, "
           f"vtune {state['vtune']:.3f} V, {len(devices)} core devices", flush=True)
 
-    # Time the kicks from the period of an unkicked start, because 20 periods of spacing
-    # turn a 0.4% frequency offset into a phase error of a tenth of a cycle a kick.
+    # Time the kicks from the mean period of an unkicked start over the span the kicks cover, because 20
+    # periods of spacing turn a 0.4% frequency offset into a phase error of a tenth of a cycle a kick, and the
+    # varactor nodes behind their feeds still move the frequency by a few MHz after SETTLE.
     text, _ = isf_deck(corner, state, None, nodes, None)
     with ThreadPoolExecutor(2) as pool:
         tank_job = pool.submit(simulate, corner, "tank", tank_deck(corner, state))
         simulate(corner, "start", text)
         tank_job.result()
     start = read_table(folder / "start.txt")
-    period = 1 / fundamental(start["scale"], start["v(da)"] - start["v(db)"], SETTLE - 3e-9, SETTLE - GUARD)[0]
+    period = 1 / fundamental(start["scale"], start["v(da)"] - start["v(db)"], SETTLE, SETTLE + kick_span() - GUARD)[0]
 
     # kick the oscillator in two transients, half the phases each
     decks = [isf_deck(corner, state, run, nodes, period) for run in range(RUNS)]

@@ -44,7 +44,8 @@ PAIR_SPREAD = 10e-12
 LOCK_SPREAD = 2e-12
 KVCO_SPAN_V = 0.1
 UNIT_MIM_F_PER_UM2 = 2e-15
-TYPICAL_VARACTOR_F = 193e-15
+# band 8's varactor load at vt_hold at tt (bench blocks, extracted bank)
+TYPICAL_VARACTOR_F = 340e-15
 
 
 def spur_dbc(kvco_hz_per_v, ripple_peak_v, reference_hz=REFERENCE_HZ):

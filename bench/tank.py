@@ -28,9 +28,11 @@ TRIM_STOP = CLOCK_DELAY + LOGIC_PERIOD + 2e-9
 STATIC_STOP = 16e-9
 STATIC_READ = 12e-9
 HOLD_SPAN = 0.12
-# a tuning point fits the settling tail of its frequency, so a 10 ns run reads the settled value from 6 ns of periods
-TUNING_STOP = 10e-9
-TUNING_READ = 4e-9
+# a tuning point fits the settling tail of its frequency, so a 12 ns run reads the settled value from 7 ns of periods
+TUNING_STOP = 12e-9
+TUNING_READ = 5e-9
+# a point refused as unsettled runs once more, this many times longer, read over its second half
+RETRY_FACTOR = 2
 CONFIRM_STOP = 3 * TUNING_STOP
 CONFIRM_READ = 2 * TUNING_STOP
 PEAK_BANDS = (0, 15)
@@ -41,8 +43,8 @@ PEAK_CLEARANCE = 0.01
 TAIL_LIMIT = 5e6
 # the band search counts halved feedback over 192 halved reference cycles, so one count is 26.04 MHz
 COUNT_HZ = 32 * 156.25e6 / 192
-# lowest code with amp_ok on the loaded tank at band 8, from the fresh-clone CI run of 474ea3b
-EXPECTED_LOWEST = {"tt": 10, "ss_hot": 21, "ff_cold": 0}
+# lowest code with amp_ok on the loaded tank at band 8, one bench blocks run a corner on the re-centred tank
+EXPECTED_LOWEST = {"tt": 11, "ss_hot": 29, "ff_cold": 0}
 TRACK_POINTS = 9
 # the far end of the drift: the other supply end, and 40 degrees toward the middle of the temperature range
 SUPPLY_ENDS = (1.71, 1.89)
@@ -55,19 +57,26 @@ SPAN_LINE = re.compile(r"^\* tracking span: vt_hold_ref \+- (\d+(?:\.\d+)?) V$")
 SET_ELSEWHERE = re.compile(r"^(band\d|b\d)(_src)?$|^(vt_src|vtune|vtune_pin|vtrack|track_src|track_step|da|db)$")
 
 
+class Unsettled(MeasureError):
+    """A frequency whose settling tail moves it further than TAIL_LIMIT."""
+
+
 # deck parts
 
 def tracking_drive(offset=0.0):
     """vtrack at vt_hold plus an offset through 10 kohm, the tracking DAC's output at and around mid-code.
 
     The DAC's mid-code follows vt_hold, so a copy of the bias block's vt_hold stands in for it at every supply
-    and temperature, and the copy draws nothing from vt_hold.
+    and temperature, and the copy draws nothing from vt_hold. The DAC's output capacitor holds vtrack at its
+    DC value: without it the tracking gates float on 10 kohm, the swing's onset kicks vtrack by about 22 mV,
+    and the frequency creeps for tens of nanoseconds.
     """
     return [
         f"* tracking DAC stand-in, vtrack at vt_hold {offset:+.4f} V through 10 kohm",
         "etrack track_src track_step vt_hold 0 1",
         f"vtrack_offset track_step 0 {offset:.5f}",
         "rtrack track_src vtrack 10k",
+        "ctrack vtrack 0 100p",
     ]
 
 
@@ -517,16 +526,17 @@ def seed_for(corner, bias_code):
 
 
 def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, stop=STATIC_STOP, read_from=STATIC_READ,
-                 tail=False, track=0.0):
+                 tail=False, track=0.0, retry=RETRY_FACTOR):
     """Frequency and swing of the loaded tank with vtune and the codes at DC, read once the amplitude has settled.
 
     Give vtune in volts, or above_hold to set it that far from vt_hold at the operating point; track sets vtrack
     that far from vt_hold. The operating point settles the varactor bodies and vt_hold before the first cycle,
     so the point has no sweep direction. With tail, the frequency is the end value of its settling tail rather
-    than the mean after read_from.
+    than the mean after read_from, and a point whose tail is refused runs once more, retry times longer.
     """
     if (vtune is None) == (above_hold is None):
         raise ValueError("give exactly one of vtune and above_hold")
+    place = {"vtune": vtune, "above_hold": above_hold}
     seed = seed_for(corner, bias_code)
     before = []
     if above_hold is not None and seed:
@@ -541,7 +551,14 @@ def static_point(corner, band, bias_code, name, vtune=None, above_hold=None, sto
     wave = simulate(corner, name, text, ["s1", "s2", "vtune", "vt_hold", "vtrack"])
     found = static_figures(wave, read_from)
     if tail:
-        found["hertz"] = settled_frequency(wave["time"], wave["s1"] - wave["s2"], read_from)
+        try:
+            found["hertz"] = settled_frequency(wave["time"], wave["s1"] - wave["s2"], read_from)
+        except Unsettled as refusal:
+            if retry <= 1:
+                raise
+            print(f"  {name}: {refusal}; run again over {stop * retry * 1e9:.0f} ns", flush=True)
+            return static_point(corner, band, bias_code, f"{name}_long", **place, stop=stop * retry, read_from=stop,
+                                tail=tail, track=track, retry=1)
     print(f"  {name}: band {band}, vtune {found['vtune']:.3f} V, {found['hertz'] / 1e9:.4f} GHz, "
           f"{found['amplitude']:.3f} V", flush=True)
     return found
@@ -588,7 +605,7 @@ def settled_frequency(time, differential, read_from):
     settled = settled_end(middles, hertz, np.geomspace(0.3e-9, 8e-9, 120))
     last = float((rises.size - 1) / (rises[-1] - rises[0]))
     if not np.isfinite(settled) or abs(settled - last) > TAIL_LIMIT:
-        raise MeasureError(f"the frequency is not settling: the tail ends at {settled / 1e6:.1f} MHz "
+        raise Unsettled(f"the frequency is not settling: the tail ends at {settled / 1e6:.1f} MHz "
                            f"against a mean of {last / 1e6:.1f} MHz")
     return settled
 

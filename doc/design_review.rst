@@ -534,8 +534,8 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
      - The tank must rise over the whole window in every band at every corner, with its peak at least
        0.1 V above vt_high. Bench blocks measures points every 0.1 V from vt_hold + 0.12 V to 1.4 V in the
        first and last bands and prints the peak. The peak itself moves with the bank's redraw.
-     - Own row tuning_peak_margin (bench blocks, every corner). Mended in the bank's redraw, listed until
-       then.
+     - Own row tuning_peak_margin (bench blocks, every corner). Met since the bank's redraw: +0.216,
+       +0.177 and +0.216 V at tt, ss_hot and ff_cold (one ``signoff sim`` of bench blocks a corner).
    * - G2
      - serious
      - The loop model judged points that were never measured. With points at vt_hold + 0.12 V and 1.4 V
@@ -554,6 +554,7 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
      - Cells re-weighted so that every code step at vt_hold lies within 20% of the mean of its two
        neighbours at every corner, in the bank's redraw.
      - Own row bank_dnl (bench blocks' steps at vt_hold), with bench bank's capacitance steps beside it.
+       Met since the redraw: 0.018, 0.038 and 0.085 at tt, ss_hot and ff_cold.
        Listed until the redraw.
    * - G4
      - minor
@@ -593,14 +594,17 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
        the same factor, and a core sized first loses its margin to the new tank's lower Rp.
      - The tracking varactor is sized first, the bank's cells and the fine varactor scale with the tank,
        and the core is sized last on the finished tank.
-     - Own rows track_range_mhz, fine_range_all_bands and band_overlap after the redraw. Not built yet.
+     - Own rows track_range_mhz, fine_range_all_bands and band_overlap (bench blocks, every corner). Since
+       the redraw band_overlap is met, while track_range_mhz and fine_range_all_bands stand in
+       ``signoff/pending`` with their figures. The core is sized on the specified coil next.
    * - G9
      - serious
      - A fine varactor grown for 65 MHz loads vtune with 250 to 630 fF at ff_cold before C2's 250 fF,
        against the 0.5 pF that the filter allows.
      - C2 takes what the worst band's measured load leaves of 0.5 pF, and the filter is sized again where
        nothing remains.
-     - Own row vtune_capacitance (worst band's load plus C2, bench blocks). Mended in the redraw.
+     - Own row vtune_capacitance (worst band's load plus C2, bench blocks). Met since the redraw: 466.5,
+       468.8 and 471.0 fF at tt, ss_hot and ff_cold with C2 at 85 fF (one ``signoff sim`` a corner).
    * - G10
      - serious
      - An LSB current from the beta multiplier and a res_high_po resistor spread the tracking DAC's step
@@ -612,7 +616,7 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
      - serious
      - The CPU lines came to 162 against 160, a static point cost 10.4 to 14.9 CPU-seconds rather than 10,
        and the added peak and tracking points would push bench blocks near 81 CPU-minutes for three corners.
-     - Tuning points run 10 ns, and the confirmation at the two smallest swings, three times longer, must
+     - Tuning points run 10 ns (12 ns since the redraw, with one retry of 24 ns), and the confirmation at the two smallest swings, three times longer, must
        agree within 0.5 MHz. One operating point a corner seeds every static point's own, and the pump's
        limit thresholds come from a coarse sweep and two fine brackets. Every bar on CI time is the plan's
        CPU budget.
@@ -624,7 +628,7 @@ there. Until then their rows measure today's tank and stand in ``signoff/pending
        band 7 rises only 52 MHz above vt_hold against 65, so lowering vt_high cannot mend G1.
      - The peak itself moves above the window. Its margin is read at the trimmed code and at the far end of
        the drift with the codes frozen.
-     - Own row tuning_peak_margin. Mended in the bank's redraw, listed until then.
+     - Own row tuning_peak_margin. Met since the bank's redraw, at the trimmed code and at the far end.
 
 The bank drawn again
 --------------------
@@ -646,11 +650,116 @@ The bank is drawn once more with the tracking varactor, even code steps and a mo
 - With every body at VDD the capacitance minimum, and with it the frequency peak, sits about 0.55 V above
   vt_hold at every corner, under the old vt_high of 0.759 VDD. The high comparator therefore trips at
   vt_hold + VDD/6 too, so the window is vt_hold ± VDD/6 and the peak lies about 0.2 V above its top. Both
-  steps are a reference current of VDD/3 over 30 kΩ through a copy of that resistor, and the two branches'
+  steps are a reference current of VDD/6 over 30 kΩ through a copy of that resistor, and the two branches'
   currents into vt_hold cancel to under 0.1 µA.
 - The replica that sets vt_hold runs at a quarter of its former current density, so vt_hold lands on the
   varactors' C-V midpoint rather than 0.05 V below it.
 - Each varactor's coupling capacitor carries about 0.43 of the tank swing onto its node. At 0.8 of the swing
   the gates saw 2.12 V at the top bias code at ff_cold with vtune at 0.4 V.
+- The benches hold ``vtrack`` with the DAC's output capacitor, 100 pF behind the 10 kΩ, because on 10 kΩ
+  alone the tracking gates float, the swing's onset kicks ``vtrack`` by about 22 mV and the frequency creeps
+  for tens of nanoseconds. The top keeps the 10 kΩ kit resistor alone until the DAC is built.
+- The drawn bank extracts about 5% lower in frequency than its schematic (band 8 at vt_hold at tt, 4.733
+  against 4.986 GHz), so the coils are re-centred on the extracted bank at 0.915 of their former values with
+  Q kept, and the fine pair is 1.18 times larger to hold 65 MHz in band 15. The lower coil left ss_hot
+  short of amplitude at every code, because the core's supply follower left only 0.52 V of headroom there,
+  so the follower is 1.5 times wider. The DAC and its range are unchanged.
+- C2 falls to 85 fF, so that the fine pair's load on vtune (about 340 fF), the pump's 34 fF and C2 stay
+  under 0.5 pF with the kit's high capacitor corner.
+- A tuning point runs 12 ns and reads its settling tail from 5 ns. A point whose tail is refused runs once
+  more for 24 ns and is read from 12 ns, because the varactor nodes behind their 5 kΩ feeds settle with
+  about 7 ns once ``vtrack`` is held.
 
 The results of the redraw and the rows that cover each finding are given with the findings above.
+
+Review of the redrawn bank
+--------------------------
+
+The change above was reviewed once by a reviewer who saw only the specification, the plan and the text of
+this section. The step current was misstated there as VDD/3 and is VDD/6 in the pump, which bench pump
+measures as 0.294 V below and 0.291 V above vt_hold at tt (R1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - The text gave the window's step as VDD/3 over 30 kΩ through a copy of it, which is VDD/3.
+     - The text was wrong and is mended. The pump drops 10 µA, VDD/6 over 30 kΩ, through each copy.
+     - Bench pump's vt_low and bench blocks' pump fit (vt_low and vt_high at every corner).
+   * - R2
+     - serious
+     - Channels of 1 and 2 µm give a varactor Q near 1 at 5 GHz by the distributed-channel estimate, and the
+       kit's quasi-static model puts no channel resistance in series with the gate, so no bench sees it.
+     - None yet. The kit model is what every bench uses, and the amplitude rows hold with it. A check of one
+       finger with the kit's non-quasi-static options is not built.
+     - Listed in ``signoff/pending`` (varactor_channel_q).
+   * - R3
+     - moderate
+     - Coupling at 0.43 of the swing costs about 3.5 times the fixed capacitance for each MHz of tuning, so
+       the tank grows and the coil must shrink.
+     - Accepted for the gate rating. The coils were re-centred on the extracted bank and the core's current
+       raised, and the tuning rows hold.
+     - tuning_low, tuning_high, band_overlap and amplitude_margin (bench blocks and bench osc).
+   * - R4
+     - moderate
+     - A 10 kΩ output resistance and 100 pF give 1 µs with the DAC's switch closed too, so acquisition
+       steps lag.
+     - The 10 kΩ and 100 pF are the benches' stand-in for the DAC at mid-code. The DAC sizes its own
+       network and switch.
+     - The tracking DAC, not built yet (``signoff/pending``).
+   * - R5
+     - moderate
+     - The top drives vtrack through 10 kΩ alone while the benches add 100 pF, so the top sees the onset kick.
+     - None until the DAC is built, since 100 pF of MIM is not drawn for a stand-in.
+     - The tracking DAC, not built yet.
+   * - R6
+     - moderate
+     - With the reference stopped the pump can rail vtune near 0 V, and the fine gates then see about 2.2 V
+       at ff_cold.
+     - None yet. A floor on DN below vt_low is not built.
+     - Listed in ``signoff/pending`` (vtune_floor_stress).
+   * - R7
+     - moderate
+     - At the slow, cold crossing vt_low falls near 0.31 V, under the 0.4 V where the pump and tuning are
+       measured.
+     - None yet. The crossings are run outside CI and were not run on the redrawn bank.
+     - Listed in ``signoff/pending`` (corner_crossings).
+   * - R8
+     - moderate
+     - The hold switch pulls vtune to vt_hold through the replica, which sinks only its bias current.
+     - None yet. A recalibration from a railed vtune is not simulated on transistors.
+     - Listed in ``signoff/pending`` (hold_recovery).
+   * - R9
+     - moderate
+     - A drift bench with vtrack from a fixed source misstates the drift.
+     - Already so. Every bench drives vtrack from a copy of the bias block's vt_hold, which follows supply
+       and temperature.
+     - Bench blocks' drift and far-end points.
+   * - R10
+     - minor
+     - The two step currents into vt_hold cancel only as well as their mirrors match.
+     - None yet. The shift of vt_hold under mismatch is not run.
+     - Listed in ``signoff/pending`` (hold_step_mismatch).
+   * - R11
+     - minor
+     - C2 rested on an estimate made before the redraw.
+     - C2 is set from the measured load of the extracted bank (bench blocks at tt) and judged at every
+       corner.
+     - vtune_capacitance (bench blocks, every corner).
+   * - R12
+     - minor
+     - The DAC's bottom code must sink about 38 µA at 0.22 V at the slow, cold crossing.
+     - Belongs to the DAC, not built yet.
+     - The tracking DAC, not built yet.
+   * - R13
+     - minor
+     - The feed resistors and vtrack's source add about 0.4 ps of jitter that the budget does not count.
+     - None yet.
+     - Listed in ``signoff/pending`` (noise_tracking_sources).

@@ -67,7 +67,7 @@ set bits {
 
 # size the varactor pairs: gate, instance names, finger width and length, fingers, coupling capacitor side, feed length
 set varactors {
-    fine vtune {cv var rv} 15.0 1.0 2 9.5 5.9
+    fine vtune {cv var rv} 17.7 1.0 2 10.32 5.9
     tracking vtrack {ct trk rtk} 35.0 2.0 1 14.1 5.9
 }
 

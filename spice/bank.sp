@@ -48,11 +48,11 @@ xup3 line3 band3 vmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145
 * fine varactor, body at VDD
 * The coupling is smaller than the varactor's oxide capacitance, so only about 0.43 of the tank's swing
 * reaches the gate oxide, which keeps it under its rating at the top bias code at ff_cold.
-xcv1 s1 vf1 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 ; about 185 fF
-xvar1 vf1 vtune vf1 vf1 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; at least 67 MHz each side of vt_hold in bands 0, 8 and 15
+xcv1 s1 vf1 sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 ; about 220 fF
+xvar1 vf1 vtune vf1 vf1 sky130_fd_pr__pfet_01v8 w=35.4 l=1 nf=2 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; at least 70 MHz each side of vt_hold in band 15
 xrv1 vf1 vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.9 ; 5 kohm, 2 ns time constant on the node
-xcv2 s2 vf2 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 ; matches xcv1
-xvar2 vf2 vtune vf2 vf2 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; matches xvar1
+xcv2 s2 vf2 sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 ; matches xcv1
+xvar2 vf2 vtune vf2 vf2 sky130_fd_pr__pfet_01v8 w=35.4 l=1 nf=2 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; matches xvar1
 xrv2 vf2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.9 ; matches xrv1
 
 * tracking varactor, body at VDD

@@ -7,7 +7,7 @@ XRzero vtune zero vss sky130_fd_pr__res_high_po w=1.41 l=68.2  $ 16 kohm, zero a
 XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=10 mult=10  $ 15 pF, 1.5 pF a unit
 
 * smooth the ripple
-XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ 0.25 pF, pole near 40 MHz
+XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3  $ 85 fF, what the varactors leave of 0.5 pF
 
 * hold vtune at vt_hold during calibration
 XMcalinvn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic

@@ -18,11 +18,12 @@ xcpb db vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 ; matches xcpa
 * core supply from a follower
 * The upper pair's drains sit near 0.77 VDD minus an lvt threshold, because from the
 * full supply the cold fast corner swings the secondary far past the gate rating.
+* The follower is wide for its current, because at ss_hot its overdrive sets the headroom that limits the swing.
 xrft vdd vg vss sky130_fd_pr__res_high_po w=0.35 l=29 ; upper leg
 xrfb vg vgsw vss sky130_fd_pr__res_high_po w=0.35 l=97 ; lower leg, vg at 0.77 VDD
 xmfsw vgsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider off with en
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, supply filter
-xmf vdd vg vd vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98 ; lvt, 3 mA at low drop
+xmf vdd vg vd vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=90 ad=26.1 as=26.68 pd=206.1 ps=210.68 ; lvt, 3 mA at low drop
 xcvd vd vss sky130_fd_pr__cap_mim_m3_1 w=36.74 l=36.74 ; 2.7 pF, carries the 2f ripple
 
 * enable inverter

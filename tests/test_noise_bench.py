@@ -223,3 +223,11 @@ def test_find_state_without_the_target_fails(monkeypatch):
     fake_tuning(monkeypatch, [(0.4, 4.70e9), (0.79, 4.80e9), (1.4, 4.90e9)])
     with pytest.raises(bench.BenchError):
         bench.find_state({"corner": "test"})
+
+
+def test_the_start_run_covers_the_kicks():
+    print("noise bench: ten kicks a run, 20 periods apart at 5 GHz, span 40 ns")
+    assert bench.kick_span() == pytest.approx(40e-9, rel=1e-9)
+    for run in range(bench.RUNS):
+        times = bench.kick_times(run, PERIOD)
+        assert bench.SETTLE <= times[0] and times[-1] <= bench.SETTLE + bench.kick_span()

@@ -192,6 +192,8 @@ def test_the_tank_drives_vtrack_through_10_kohm_from_vt_hold():
     assert "xbank s1 s2 band0 band1 band2 band3 vtune_pin vtrack vdd 0 bank" in lines
     assert "etrack track_src track_step vt_hold 0 1" in lines
     assert "vtrack_offset track_step 0 0.00000" in lines and "rtrack track_src vtrack 10k" in lines
+    print("the DAC's output capacitor holds vtrack")
+    assert "ctrack vtrack 0 100p" in lines
     print("an offset moves vtrack from vt_hold")
     assert "vtrack_offset track_step 0 -0.30000" in tank.loaded_tank(1.8, -0.3)
 
@@ -413,9 +415,11 @@ def test_a_failed_bracket_falls_back_to_the_search(monkeypatch, threshold, expec
 
 def test_the_corner_names_its_expected_code(monkeypatch):
     tried = []
-    monkeypatch.setattr(tank, "trim_run", lambda corner, code: tried.append(code) or (0.03 * code, code >= 21, 0.8))
-    assert tank.trim({"corner": "ss_hot"})["code"] == 22
-    assert sorted(tried) == [20, 21]
+    expected = tank.EXPECTED_LOWEST["ss_hot"]
+    monkeypatch.setattr(tank, "trim_run",
+                        lambda corner, code: tried.append(code) or (0.03 * code, code >= expected, 0.8))
+    assert tank.trim({"corner": "ss_hot"})["code"] == expected + 1
+    assert sorted(tried) == [expected - 1, expected]
 
 
 def static_wave(hertz=5.0e9, swing=0.8, span=16e-9, step=2e-12):
@@ -491,6 +495,49 @@ def test_an_unsettled_or_short_oscillation_fails():
     print("no oscillation")
     with pytest.raises(MeasureError):
         tank.settled_frequency(time, np.zeros_like(time), 4e-9)
+
+
+def creeping_point(stop, creep):
+    """A static point's waveform whose frequency creeps by creep Hz with a 3 ns constant."""
+    time, value = settling_wave(final=5.0e9, creep=creep, constant=3e-9, span=stop)
+    return {"time": time, "s1": 1.0 + value / 2, "s2": 1.0 - value / 2, "vtune": np.full(time.size, 0.86),
+            "vt_hold": np.full(time.size, 0.86), "vtrack": np.full(time.size, 0.86)}
+
+
+@pytest.mark.parametrize("place", [{"above_hold": 0.12}, {"vtune": 0.4}])
+def test_an_unsettled_point_runs_once_more_twice_as_long(monkeypatch, place):
+    runs = []
+
+    def fake(corner, name, text, names):
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        runs.append((name, stop))
+        return creeping_point(stop, 400e6 if len(runs) == 1 else 20e6)
+
+    monkeypatch.setattr(tank, "simulate", fake)
+    seed = {"vt_hold": 0.86, "nodeset": "/run/nodeset.spice", "vdd": 1.8, "temp": 27.0, "bias_code": 11}
+    corner = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "temp": 27.0, "operating": seed}
+    print("a 400 MHz creep is refused after 12 ns, and the second run of 24 ns reads from 12 ns")
+    found = tank.static_point(corner, 0, 11, "probe", tail=True, stop=tank.TUNING_STOP, read_from=tank.TUNING_READ,
+                              **place)
+    assert runs == [("probe", pytest.approx(12e-9)), ("probe_long", pytest.approx(24e-9))]
+    assert found["hertz"] == pytest.approx(5.0e9, abs=0.5e6)
+
+
+def test_a_point_unsettled_twice_fails(monkeypatch):
+    runs = []
+
+    def fake(corner, name, text, names):
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        runs.append(name)
+        return creeping_point(stop, 20e9 if len(runs) == 1 else 2e9)
+
+    monkeypatch.setattr(tank, "simulate", fake)
+    seed = {"vt_hold": 0.86, "nodeset": "/run/nodeset.spice", "vdd": 1.8, "temp": 27.0, "bias_code": 11}
+    corner = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "temp": 27.0, "operating": seed}
+    with pytest.raises(tank.Unsettled):
+        tank.static_point(corner, 0, 11, "probe", tail=True, stop=tank.TUNING_STOP, read_from=tank.TUNING_READ,
+                          vtune=0.4)
+    assert runs == ["probe", "probe_long"]
 
 
 def test_tuning_points_hold_both_ends_and_vt_hold():

@@ -152,6 +152,11 @@ The bank is being drawn again with the tracking varactor (design review, The ban
 - The first bench blocks run on the redrawn bank (one `signoff sim` at tt) refused band 0's points, because the tracking node behind 5 kohm and vtrack behind 10 kohm creep for longer than a 10 ns point's settling-tail fit allows (the tail ended 18 MHz from the mean).
 - Re-weighting square MIM plates by area evened the extracted steps at tt (spread 0.006) but left 0.23 at ss_hot and 0.33 at ff_cold. The capacitor's edge term swings far more over the corners than its area term, and 3 to 4 fF of drawn wiring sits on every bottom-plate node. Narrow, tall plates for the larger bits give 3 to 7% at every corner (bench bank, extracted).
 - The pump's first step unit for vt_low ran 2.6% short at tt and 5.7% at the slow, cold crossing, because its drain sits at vt_low while its reference diode sits near 0.75 V. The vt_high comparator's first inverter tripped 21 mV under its reference, because its input pair's drains were unbalanced; a second stage with a copy of the load removed the offset. With en low vhi floated with vt_hold and the comparator drew 16.8 uA, so vhi is clamped in power-down.
+- With vtrack behind 10 kohm alone, the tracking gates floated: the swing's onset kicked vtrack up by 22 mV at tt band 0, and the frequency was still falling 1.8 MHz every 5 ns at 30 ns. Closing a switch across the 10 kohm until 4 ns did not help, because vtrack jumped by the same 22 mV when it opened. The DAC's output capacitor, 100 pF behind the 10 kohm, holds vtrack at its DC value in every bench.
+- With vtrack held, the varactor nodes behind 5 kohm settle with about 7 ns, and 10 ns points still ended 6 to 8 MHz from their mean, over the 5 MHz that the tail fit accepts (the fit itself read 5015.7 MHz against 5018.0 MHz after 30 ns). Points now run 12 ns read from 5 ns, and a refused point runs once more for 24 ns.
+- Bench blocks' noise inputs refused the kicks at tt ("106 degrees of the cycle unsampled"), because the kick spacing came from the period at 7 to 10 ns, about 4 MHz off the mean over the 40 ns of kicks. The unkicked start now runs over the whole kick span and gives its mean period.
+- The extracted bank read 4.733 GHz at tt band 8 and vt_hold against 4.986 GHz for its schematic (the same deck), so the tank stood about 5% low: tuning_high would have read about 4.95 GHz at ss_hot, and the fine range fell to 53.6 MHz in band 15 at tt. Coils at 0.88 with the fine pair 1.12 and the tracking pair 1.10 times larger centred the bands but cut ss_hot's amplitude at band 8 from 0.713 to 0.678 V at code 28, under the detector's 0.72 V. A 7% and then a 12% larger DAC mirror did not recover it with the tracking pair grown, because the core follower leaves only 0.52 V at ss_hot and the amplitude stops rising above code 28. Coils at 0.915, the fine pair 1.18 times larger, the tracking pair as drawn and the 12% mirror give 4.757 GHz at ff_cold for tuning_low, 5.163 GHz at ss_hot for tuning_high and at least 70 MHz of fine range in band 15 (trial static points on the extracted bank), but bench osc at ss_hot then found no passing code: the amplitude peaked at 0.717 V at codes 27 to 29 and fell above them. A follower 1.5 times wider with the DAC mirror back at 4 gives 0.727, 0.753 and 0.768 V at codes 23, 27 and 31 at ss_hot, and at ff_cold's top code an s1 peak about 15 mV under that of the 12% mirror (trial static points).
+- With the tracking pair as drawn, the re-centred tank gives -209 and +243 MHz at tt band 5, -221 and +211 MHz at ss_hot band 1 and -177 and +267 MHz at ff_cold band 9 at about 5.0 GHz (trial static points, extracted bank). Growing the pair 1.15 times gave -226/+267 at tt but cost the amplitude above, so track_range_mhz stays listed.
 
 ## CI time and landings
 
@@ -166,7 +171,7 @@ The bank is being drawn again with the tracking varactor (design review, The ban
 
 ## Attempts on rows not met
 
-Each attempt below names its change, its run and its figure. All figures are from the schematic.
+Each attempt below names its change, its run and its figure. Figures are from the schematic unless an attempt names the extracted bank.
 
 Static phase error, worst of 10 fixed-seed samples at tt against 50 ps (bench pump):
 
@@ -182,3 +187,18 @@ Closed-loop bandwidth and phase margin over every band (bench blocks, model), ag
 4. The drawn bank extracted, with the coils scaled by 0.922 to re-centre the tank: bandwidth_high is met (at most 4.84 MHz, ff_cold). Every band at mid-range vtune gives 2.04 to 4.37 MHz and at least 56.0 degrees, but the varactors' swing fell by a fifth, and the search's +52 MHz residual reaches the flat top of the C-V curve: 0.53 MHz and 26.3 degrees at tt.
 5. Settled tuning curves (five static points a band), the search residual from the measured steps and one count (+-59 MHz at tt), each band's own varactor load and the comparators' window, with the model failing a point of negative gain: 0.44 MHz and 22.5 degrees at tt, 1.26 MHz and 56.6 degrees at ss_hot, and 0 at ff_cold, where the residual's top end reaches a fold. The same runs give 6.46 MHz at ff_cold (bandwidth_high) and 1.69 MHz and 48.4 degrees at mid-range vtune there, where the mid-range point at 0.922 V lies between the static points at 0.89 and 1.4 V.
 6. The loop model judged only on measured secants, with mid-range at vt_hold, the points every 0.1 V above vt_hold + 0.12 V in bands 0 and 15, the mended varactor loads (185 to 193 fF) and one pump code, 01, in every band: bandwidth_low 1.32 MHz and phase_margin 49.96 degrees at tt, both at band 7's residual top end railed at vt_high (1.367 V) on the secant from 0.913 to 1.4 V (62.6 MHz/V); 1.57 MHz and 60.8 degrees at ss_hot, band 3's residual top end on the secant from 0.985 to 1.4 V (92.3 MHz/V); 0 at ff_cold, where vt_high (1.432 V) lies beyond the measured 1.4 V and the residual's top end of bands 9 to 11 is railed there. bandwidth_high reads 5.34 MHz at ff_cold, band 0 at vt_hold (288 MHz/V), a band that does not reach 5.0 GHz at that corner; 4.85 at tt and 4.16 at ss_hot. Code 0 would bring ff_cold's band 0 under 5 MHz but gives about 1.9 MHz in band 15 at vt_hold at ss_hot. Every band at vt_hold now meets both mid-range rows at every corner (3.49, 2.80 and 4.07 MHz; 65.4, 67.0 and 63.1 degrees at tt, ss_hot and ff_cold). One `signoff sim` of bench blocks a corner, extracted bank.
+7. The bank redrawn with the tracking pair, the coils at 0.915, the fine pair 1.18 times larger and C2 at 85 fF, one pump code 01: bandwidth_low and phase_margin are met at every corner (2.91, 2.81 and 2.43 MHz; 64.3, 66.4 and 55.9 degrees at tt, ss_hot and ff_cold), because the residual's ends now lie inside the fine range. bandwidth_high misses at every corner, at vt_hold: 7.43 MHz at tt (band 1), 5.96 at ss_hot and 8.99 at ff_cold (band 0), because the larger fine pair gives 270 to 460 MHz/V there. Code 00 would bring tt's lock points to about 1.8 to 3.9 MHz and miss bandwidth_low. One `signoff sim` of bench blocks a corner, extracted bank.
+
+Fine range on each side of vt_hold over every band, against 65 MHz (bench blocks, extracted bank):
+
+1. The fine pair as first redrawn (w=30 l=1, 9.5 um coupling) on the tank as drawn: 53.6 MHz at tt in band 15 below vt_hold, with the tank about 5% low.
+2. Coils at 0.88 and the fine pair 1.12 times larger: 65.7 MHz at ff_cold and 67.0 at ss_hot in band 15 from trial static points at the window ends, cutting the margin to under 2 MHz.
+3. Coils at 0.915 and the fine pair 1.18 times larger: trial static points at the window ends read 75 and 89 MHz at tt, 71 and 70 at ss_hot, 70 and 104 at ff_cold in band 15, but bench blocks, which reads the window ends on secants between its measured points, gives 64.3, 56.5 and 62.9 MHz. A larger pair would take vtune's load over 0.5 pF at ss_hot with C2 at 85 fF.
+
+Settled tuning points, 12 ns against 36 ns at the two smallest swings, against 0.5 MHz (bench blocks' confirmation, extracted bank):
+
+1. 10 ns points read from 4 ns, with vtrack behind 10 kohm alone: bench blocks refused band 0's points at tt as unsettled.
+2. 12 ns points read from 5 ns with the DAC's capacitor on vtrack and one 24 ns retry: 0.44 MHz at tt, 1.13 at ss_hot and 1.18 at ff_cold, all in band 15, whose frequency rises until about 10 ns and then falls about 1 MHz by 24 ns.
+3. Tail fits of the ss_hot points over 3, 4 and 5 ns to 12 ns with time constants up to 8, 16 and 30 ns: all end 0.8 to 1.2 MHz above the 36 ns runs, because a fit of one exponential sees only the rise (offline, on the waveforms of attempt 2).
+
+Tracking range over vt_hold_ref +- 0.40 V, against 250 MHz each side (bench blocks, extracted bank): the attempts are listed under Bank redraw above; the last, on the re-centred tank, reads -207.7/+239.5 MHz at tt, -218.8/+207.7 at ss_hot and -176.8/+265.5 at ff_cold.
