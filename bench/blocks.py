@@ -367,6 +367,19 @@ def vtune_at(wave, moments):
     return np.interp(moments, wave["time"], wave["vtune"])
 
 
+def vtune_before(wave, moment, period=PERIOD):
+    """Mean vtune over the reference cycle that ends at moment.
+
+    The pump's pulses and the varactors' gate charge swing vtune by about 30 mV within a cycle, so a
+    single sample at an edge cannot give the sign of a correction of a few mV.
+    """
+    time = np.asarray(wave["time"], float)
+    inside = (time >= moment - period) & (time < moment)
+    if inside.sum() < 10:
+        raise measure.MeasureError(f"under ten vtune samples in the cycle before {moment * 1e9:.2f} ns")
+    return float(np.mean(np.asarray(wave["vtune"], float)[inside]))
+
+
 def held_high(amp_ok, vdd):
     """amp_ok rose and never fell again; the detector starts low until its first clocked decision."""
     high = np.asarray(amp_ok) > vdd / 2
@@ -447,7 +460,7 @@ def run_two(corner):
         raise measure.MeasureError(f"the transistor run paired {errors.size} edges, {TRANSISTOR_CYCLES} needed")
     feedback = reference[:TRANSISTOR_CYCLES] + errors[:TRANSISTOR_CYCLES]
     counts = measure.cycles_between(wave["time"], wave["s1"] - wave["s2"], feedback)
-    rise = vtune_at(wave, reference[TRANSISTOR_CYCLES - 1]) - vtune_at(wave, reference[0])
+    rise = vtune_before(wave, reference[TRANSISTOR_CYCLES - 1]) - vtune_before(wave, reference[0])
     analog = measure.mean_power(wave["time"], wave["idd"], corner["vdd"], reference[0])
     amp_ok = held_high(wave["amp_ok"], corner["vdd"])
 

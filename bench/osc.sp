@@ -177,9 +177,9 @@ let start_level = 0
 * expected lowest code from the supply: tt, ss_hot, ff_cold
 * Key the codes on the supply, because a deck cannot see the corner's name. Any other supply
 * (the crossed corners) goes straight to the search.
-* tt, 10 in bench blocks on the extracted bank
+* tt, 11 in one run of this bench on the extracted bank and the wider core follower
 if abs(vsup - 1.8) lt 1e-3
-  let expected = 10
+  let expected = 11
 end
 * ss_hot, 25 in one run of this bench on the extracted bank and the wider core follower
 if abs(vsup - 1.71) lt 1e-3

@@ -658,7 +658,9 @@ The bank is drawn once more with the tracking varactor, even code steps and a mo
   the gates saw 2.12 V at the top bias code at ff_cold with vtune at 0.4 V.
 - The benches hold ``vtrack`` with the DAC's output capacitor, 100 pF behind the 10 kΩ, because on 10 kΩ
   alone the tracking gates float, the swing's onset kicks ``vtrack`` by about 22 mV and the frequency creeps
-  for tens of nanoseconds. The top keeps the 10 kΩ kit resistor alone until the DAC is built.
+  for tens of nanoseconds. The top carries the same 100 pF of MIM behind its 10 kΩ kit resistor, since
+  on the resistor alone bench loop's whole top ran 11 MHz above its static lock point at ss_hot and the
+  loop's first cycles corrected the wrong way.
 - The drawn bank extracts about 5% lower in frequency than its schematic (band 8 at vt_hold at tt, 4.733
   against 4.986 GHz), so the coils are re-centred on the extracted bank at 0.915 of their former values with
   Q kept, and the fine pair is 1.18 times larger to hold 65 MHz in band 15. The lower coil left ss_hot
@@ -717,8 +719,9 @@ measures as 0.294 V below and 0.291 V above vt_hold at tt (R1).
    * - R5
      - moderate
      - The top drives vtrack through 10 kΩ alone while the benches add 100 pF, so the top sees the onset kick.
-     - None until the DAC is built, since 100 pF of MIM is not drawn for a stand-in.
-     - The tracking DAC, not built yet.
+     - The top carries the benches' 100 pF of MIM on vtrack until the DAC is built, after bench loop at
+       ss_hot found the top 11 MHz above its static lock point on the resistor alone.
+     - Bench loop (transistor run, every corner).
    * - R6
      - moderate
      - With the reference stopped the pump can rail vtune near 0 V, and the fine gates then see about 2.2 V

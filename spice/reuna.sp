@@ -23,8 +23,10 @@ xlpf vtune vt_hold cal vdd vss lpf
 
 * tracking DAC stand-in
 * The DAC at mid-code gives vt_hold_ref through its output resistor, so vt_hold feeds vtrack through
-* 10 kohm of the kit's resistor until the DAC is built.
+* 10 kohm of the kit's resistor until the DAC is built. Without the DAC's output capacitor the
+* tracking gates float and the tank runs about 11 MHz faster than the benches' static points.
 xrtrack vt_hold vtrack vss sky130_fd_pr__res_high_po w=0.35 l=11.8
+xctrack vtrack vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55 ; 100 pF, 1 us with xrtrack
 
 * output buffer
 xbuf s1 s2 clk_p clk_n en ib_buf vdd vss cml_buf

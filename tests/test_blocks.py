@@ -205,3 +205,22 @@ def test_drift_probes_reuse_the_nominal_point_at_the_corners_own_supply(monkeypa
     assert sorted(ran) == runs
     assert drift["supply_drift_hz_per_v"] == pytest.approx(-150e6)
     assert drift["temp_drift_hz_per_c"] == pytest.approx(-0.6e6)
+
+
+def test_vtune_before_is_the_mean_of_the_cycle_before():
+    print("a vtune ramp of 1 V/us with 30 mV of ripple at 2.5 GHz, read over the cycle before 100 ns")
+    time = np.arange(0, 120e-9, 10e-12)
+    vtune = 0.8 + 1e6 * time + 0.03 * np.sin(2 * np.pi * 2.5e9 * time)
+    wave = {"time": time, "vtune": vtune}
+    expected = 0.8 + 1e6 * (100e-9 - blocks.PERIOD / 2)
+    assert blocks.vtune_before(wave, 100e-9) == pytest.approx(expected, abs=1e-3)
+    print("a rise of 20 mV under ripple that reverses the sign of single samples")
+    rippled = {"time": time, "vtune": 0.8 + np.where(time > 60e-9, 0.02, 0.0) + 0.03 * np.sign(np.sin(2 * np.pi * time / 4e-9 + 0.3))}
+    rise = blocks.vtune_before(rippled, 110e-9) - blocks.vtune_before(rippled, 50e-9)
+    assert rise == pytest.approx(0.02, abs=0.006)
+
+
+def test_vtune_before_without_samples_fails():
+    wave = {"time": np.array([0.0, 1e-9]), "vtune": np.array([0.8, 0.8])}
+    with pytest.raises(MeasureError):
+        blocks.vtune_before(wave, 50e-9)

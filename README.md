@@ -19,7 +19,7 @@ Reuna is a 5.0 GHz integer-N charge-pump PLL for the transmitter of a 10 Gb/s ha
 
 Every figure below names the bench that made it and its source. The bank is drawn, and every bench that holds it (osc, buffer, blocks, pump, loop, filter) simulates Magic's extraction of it, while every other block is its schematic. "Model" marks a figure that the loop model or the real-number models compute from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The bank was drawn again with a tracking varactor pair, and the coils, the core, C2 and the pump's window changed with it. The benches that hold the tank were run again on the sources of this commit, one `signoff sim` a bench and corner outside CI (2026-12-23), which is not a sign-off: bench blocks at every corner (tuning_low to cold_start and the own rows from tuning_peak_margin to track_range_mhz), bench osc, the buffer and bench filter at ss_hot and ff_cold, and bench pump and bench loop at tt. bank_overlap comes from the bank's sign-off of the same day. A figure marked "earlier tank" was not run again. It comes from one `signoff sim` a corner on the tank before the redraw (2026-12-22) for filter_phase_margin and the loop rows, and from `.ci/run` in a fresh clone of commit cdc9efd (2026-12-22, 20.6 minutes on 8 cores) for the rest. The logic and flow rows do not hold the tank and come from one `signoff sim` of 2026-12-22. The column "schematic bank" gives the figure of the same row before the bank was first drawn (fresh-clone CI run of a259a59), where it moved.
+The bank was drawn again with a tracking varactor pair, and the coils, the core, C2 and the pump's window changed with it. The benches that hold the tank were run again on the sources of this commit, one `signoff sim` a bench and corner outside CI (2026-12-23), which is not a sign-off: bench blocks at every corner (tuning_low to cold_start and the own rows from tuning_peak_margin to track_range_mhz), bench osc, bench pump and bench loop at every corner (the pump's ten samples at tt), and the buffer and bench filter at ss_hot and ff_cold. The top gained the DAC's 100 pF on vtrack after bench osc and bench blocks ran; neither holds the top. bank_overlap comes from the bank's sign-off of the same day. A figure marked "earlier tank" was not run again. It comes from one `signoff sim` a corner on the tank before the redraw (2026-12-22) for filter_phase_margin and the loop rows, and from `.ci/run` in a fresh clone of commit cdc9efd (2026-12-22, 20.6 minutes on 8 cores) for the rest. The logic and flow rows do not hold the tank and come from one `signoff sim` of 2026-12-22. The column "schematic bank" gives the figure of the same row before the bank was first drawn (fresh-clone CI run of a259a59), where it moved.
 
 | Row | Limit | tt | ss_hot | ff_cold | Schematic bank, worst | Bench, source |
 |---|---|---|---|---|---|---|
@@ -40,19 +40,19 @@ The bank was drawn again with a tracking varactor pair, and the coils, the core,
 | track_range_mhz, each side of vt_hold_ref over the DAC's span (own row) | at least 250 MHz | **207.7** | **207.7** | **176.8** | | blocks, extracted bank |
 | filter_phase_margin, band 8 at vt_hold (own row) | at least 55 degrees | 66.0 (earlier tank) | 67.2 | 63.1 | | filter, model |
 | cold_start, reset to lock flag | at most 20 us | 14.21 | 14.28 | 14.66 | 14.66 | blocks, model with the RTL |
-| reference_spur (stretch -45) | at most -42 dBc | -67.7 | -79.4 (earlier tank) | -67.0 (earlier tank) | -65.4 | pump, extracted bank |
+| reference_spur (stretch -45) | at most -42 dBc | -67.7 | -78.0 | -64.8 | -65.4 | pump, extracted bank |
 | static_phase_error, 10 samples at tt | at most 50 ps | **5.7 to 72.2** | | | 60.1 | pump, extracted bank |
 | duty_cycle | 47 to 53% | 50.00 (earlier tank) | 50.01 | 50.01 | 50.00 | buffer, extracted bank |
 | duty_cycle_mismatch, 10 samples at tt | 47 to 53% | 49.89 to 50.72 (earlier tank) | | | 49.47 | buffer, extracted bank |
-| power in lock, buffer and logic included (stretch 20) | at most 36 mW | 12.82 | 11.33 (earlier tank) | 11.98 (earlier tank) | 11.47 | loop, transistor run plus the logic's estimate |
-| lock_typical, lock_every_corner | at most 50 ps | 25.6 | 27.5 (earlier tank) | 23.4 (earlier tank) | 28.2 | loop, settling run, the same runs |
-| model_agreement, first ten cycles | at most 20% of the step | 5.8 | 3.8 (earlier tank) | 10.1 (earlier tank) | 10.2 | loop, model against transistors, the same runs |
+| power in lock, buffer and logic included (stretch 20) | at most 36 mW | 12.83 | 13.44 | 13.09 | 11.47 | loop, transistor run plus the logic's estimate |
+| lock_typical, lock_every_corner | at most 50 ps | 25.6 | 28.2 | 25.5 | 28.2 | loop, settling run, the same runs |
+| model_agreement, first ten cycles | at most 20% of the step | 13.8 | 11.5 | 19.6 | 10.2 | loop, model against transistors, the same runs |
 | logic_bench, failed checks | 0 | 0 (6 listed misses) | | | | logic, model with the RTL |
 | logic_reset, unknown outputs | 0 | 0 | | | | logic, Icarus |
 | logic_route, route violations | 0 | 0 | | | | flow, routed controller |
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.337, 0.134 | | | | flow, routed controller with a 5% derate |
-| oscillator_stress, top bias code | at most 1.89 V | 1.80 (earlier tank) | 1.71 | 1.89 | 1.89 | osc, extracted bank |
-| amplitude_margin (own row) | at least 2 codes | 22 (earlier tank) | 6 | 31 | 16 | osc, extracted bank |
+| oscillator_stress, top bias code | at most 1.89 V | 1.80 | 1.71 | 1.89 | 1.89 | osc, extracted bank |
+| amplitude_margin (own row) | at least 2 codes | 20 | 6 | 31 | 16 | osc, extracted bank |
 | bank_overlap, code step over the varactors' swing | at most 1 | 0.151 | 0.175 | 0.136 | 0.285 (bench bank on the schematic) | bank, extracted bank |
 
 Figures in bold miss their limit and stand in `signoff/pending`, with the records of their attempts in `doc/failures.md`. The extracted bank read about 5% lower in frequency than its schematic (4.733 against 4.986 GHz at tt, band 8 at vt_hold), so the coils and their resistors were scaled to 0.915 of their former values with Q kept (primary 0.829 nH, secondary 3.31 nH whole).
@@ -67,11 +67,11 @@ The loop rows come from bench loop, which runs two simulations at each corner, b
 
 | Corner | Bias code | Band, pump code | vtune at 5.0 GHz | Kvco beside the lock point | Varactor load | Transistor run, first to tenth error | Drift, last 32 cycles | Bench time, CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 | 5, 01 | 0.880 V | 403 MHz/V | 333 fF | 276 to -3.9 ps | 0.3 ps | 8.5 min, 11.4 CPU-min |
-| ss_hot, earlier tank | 22 | 3, 01 | 0.936 V | 225 MHz/V | 174 fF | 274 to 105 ps | 1.7 ps | 7.0 min, 12.5 CPU-min |
-| ff_cold, earlier tank | 1 | 10, 01 | 0.652 V | 244 MHz/V | 222 fF | 275 to 109 ps | 0.0 ps | 7.7 min, 13.8 CPU-min |
+| tt | 12 | 5, 01 | 0.880 V | 403 MHz/V | 333 fF | 274 to 51 ps | 0.3 ps | 7.0 min, 11.4 CPU-min |
+| ss_hot | 30 | 1, 01 | 0.910 V | 355 MHz/V | 341 fF | 274 to 85 ps | 1.0 ps | 7.5 min, 11.8 CPU-min |
+| ff_cold | 1 | 8, 01 | 0.764 V | 379 MHz/V | 405 fF | 275 to 89 ps | 0.3 ps | 7.6 min, 12.3 CPU-min |
 
-The tt row comes from one `signoff sim` of bench loop on the sources of this commit (2026-12-23), and the ss_hot and ff_cold rows from one a corner on the earlier tank (2026-12-22). At tt the redraw raised the gain beside the lock point from 224 to 403 MHz/V, and the transistor run's tenth error moved from 90 to -3.9 ps. The analog power at tt is 11.52 mW, and the logic adds 1.30 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
+The rows come from one `signoff sim` of bench loop a corner on the sources of this commit (2026-12-23; ss_hot and ff_cold were run before the transistor check read vtune on cycle means, which does not change their figures). The redraw raised the gain beside the lock point from about 230 to 355 to 403 MHz/V. The top now carries the DAC's 100 pF on vtrack as the benches do, and its whole-top frequency agrees with the static lock point within 0.3 MHz at ss_hot and ff_cold. The transistor check compares vtune's mean over the reference cycle before the first and before the tenth edge, because the pump's pulses and the fine pair's gate charge swing vtune by about 30 mV within a cycle. The analog power at tt is 11.53 mW, and the logic adds 1.30 mW, estimated from bench loop's own Yosys run of reuna_ctrl on the tt Liberty (1,243 cells, a 0.1 data activity, no clock tree). The routed controller's power report gives 3.08 mW at the typical corner with OpenSTA's default activity and its clock tree (bench flow).
 
 The whole loop on transistors at tt is bench loop_full (`make loop-full`), outside CI. It was run once on the extracted bank before the redraw, on a tree whose secondary coil had Q 12 (not landed, because the oscillator then fails to start at ss_hot, pending coil_q), at bias code 18, band 6 and vtune 0.765 V: its worst error over the last 32 cycles was 5.35 ps, with 0.41 ps of drift. The loop deck took 35.6 minutes and the bench 42.5 CPU-minutes. The settling run of bench loop on the same tree gave 24.0 ps, because its behavioural feedback edge is faster than the divider's and passes the detector's input buffer about 18 ps sooner (pending settling_fidelity). Before the bank was drawn, loop_full gave 2.3 ps against that tree's settling run of 17.6 ps. It was not run on the redrawn bank.
 
@@ -88,18 +88,18 @@ Four faults are planted as patches in `tests/faults/`. `signoff run` applies eac
 | band_search_reversed | reuna | the band search's comparison reversed | logic_bench |
 | bank_switch_half | bank | bit 3's switch drawn with four fingers instead of eight | LVS of the drawn bank |
 
-When the filter fault was planted, the specification's rows bandwidth_low and phase_margin failed without any fault, so it is aimed at the project's own row filter_phase_margin of bench filter, which takes about a CPU-minute a corner. The bench trims the bias, reads the oscillator's gain from two static points of the loaded tank at band 8, 50 mV either side of vt_hold, takes the varactors' load from the bank alone driven at that swing, measures R, C1 and C2 from the filter's impedance and the pump's currents at code 01, and runs the loop model. On the redrawn bank it gave 67.2 and 63.1 degrees at ss_hot and ff_cold. Its 66.0 degrees at tt, and 49.2 degrees with the fault, come from the earlier tank. The own rows bandwidth_mid_low and phase_margin_mid (every band at vt_hold, bench blocks) hold the mid-range part of each specification row, and are met at every corner.
+When the filter fault was planted, the specification's rows bandwidth_low and phase_margin failed without any fault, so it is aimed at the project's own row filter_phase_margin of bench filter, which takes about a CPU-minute a corner. The bench trims the bias, reads the oscillator's gain from two static points of the loaded tank at band 8, 50 mV either side of vt_hold, takes the varactors' load from the bank alone driven at that swing, measures R, C1 and C2 from the filter's impedance and the pump's currents at code 01, and runs the loop model. On the redrawn bank it gave 67.2 and 63.1 degrees at ss_hot and ff_cold, and its 66.0 degrees at tt come from the earlier tank. With the fault planted, one run of the sign-off's fault check on the redrawn bank gave 56.7, 58.3 and 53.1 degrees at tt, ss_hot and ff_cold, so the row fails at ff_cold alone. The own rows bandwidth_mid_low and phase_margin_mid (every band at vt_hold, bench blocks) hold the mid-range part of each specification row, and are met at every corner.
 
 Bench osc trims as a two-run bracket around the lowest code that it expects at the corner (amp_ok at that code, none one code lower), with the full search only where the bracket fails, and reads each code one logic clock after a step down from the code above, as its earlier staircase of all 32 codes did. Its figures on the extracted bank at ss_hot and ff_cold come from one `signoff sim` a corner on the sources of this commit (2026-12-23). tt was not run again.
 
-| Figure | tt, earlier tank | ss_hot | ff_cold |
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest bias code with amp_ok, band 8 | 9 | 25 | 0 |
-| codes above it (row amplitude_margin, at least 2) | 22 | 6 | 31 |
+| lowest bias code with amp_ok, band 8 | 11 | 25 | 0 |
+| codes above it (row amplitude_margin, at least 2) | 20 | 6 | 31 |
 | stress, largest terminal or gate-to-bulk voltage at the top code (row oscillator_stress, at most 1.89 V) | 1.80 V | 1.71 V | 1.89 V |
-| core power at the run code, one above the lowest | 1.42 mW | 4.05 mW | 2.26 mW |
-| frequency drift from 1.71 to 1.89 V, codes and vtune frozen | -31.1 MHz | -42.7 MHz | -70.8 MHz |
-| ngspice time of the bench, one thread | 1.55 min | 2.35 min | 1.16 min |
+| core power at the run code, one above the lowest | 2.74 mW | 4.05 mW | 2.26 mW |
+| frequency drift from 1.71 to 1.89 V, codes and vtune frozen | -65.0 MHz | -42.7 MHz | -70.8 MHz |
+| ngspice time of the bench, one thread | not read | 2.35 min | 1.16 min |
 
 At ss_hot and ff_cold the stress row reads the supply itself, and the largest swing-driven pair is s1 to ground at 1.870 V at ff_cold. At ss_hot the search found 25 after the bracket at 27 failed, while bench blocks' trim, which settles at each code as the controller does, finds 29 (pending osc_trim_reading).
 

@@ -188,6 +188,32 @@ At fast_hot_low and slow_passives_low the misses sit where they sit at the sign-
 
 At slow_cold every tuning curve turns over inside the window. The frequency peaks at vtune 1.0 V for the bands with bit 1 set (2, 3, 6, 7, 10, 11, 14, 15) and at 1.1 to 1.2 V for the others, then falls by 14 to 28 MHz up to 1.4 V. At vtune 0.9 V the bands with bit 1 set have only 17 to 60 MHz/V, which sets the 0.565 MHz and 32.9 degrees. Above the peak the gain of the oscillator changes sign, so a loop that carries vtune past it would run away toward the vt_high flag (1.31 V at this crossing). No closed-loop run was made at the crossings. The model parameters of ff_cold and tt in `model/rnm/params/` (bench blocks, extracted bank) show the same fold on the bands with bit 1 set, but only 1 to 4 MHz deep and at 1.2 to 1.3 V, and those of ss_hot show none. The cold start at slow_cold still locks, on band 4 at vtune 0.747 V, about 0.35 V below that band's peak.
 
+### Redrawn bank at slow_cold
+
+The table above was run before the bank was redrawn with the tracking varactor. On the redrawn and re-centred tank, bench blocks was run once more at slow_cold alone (one `signoff sim` of `bench/crossings.toml` on the extracted bank, 2026-12-23). The other crossings and the other benches were not run again.
+
+| Figure | Limit | slow_cold |
+|---|---|---|
+| bias code after the trim | | 29 |
+| vt_hold, and the window vt_low to vt_high | | 0.659 V, 0.388 to 0.927 V |
+| tuning_low, tuning_high | at most 4.9, at least 5.1 GHz | 4.434, 5.210 GHz |
+| band_overlap, smallest | at least 0 | 131.8 MHz |
+| fine range below vt_hold, worst band | at least 65 MHz (own row) | 78.0 MHz (band 15) |
+| fine range above vt_hold, worst band | at least 65 MHz (own row) | **59.3 MHz** (band 14) |
+| tuning peak above vt_high, trimmed code and far end | at least 0.1 V (own row) | +0.151 V, +0.121 V |
+| bank_dnl | at most 0.2 (own row) | 0.042 |
+| vtune_capacitance | at most 500 fF (own row) | 478.5 fF |
+| tuning_settled | at most 0.5 MHz (own row) | 0.38 MHz |
+| tracking range, below and above vt_hold_ref | at least 250 MHz (own row) | **239.3**, 284.8 MHz |
+| bandwidth_low, bandwidth_high | 2 to 5 MHz | **1.29**, **8.44 MHz** |
+| phase_margin, every band | at least 55 deg | 55.2 deg |
+| bandwidth_mid_low, phase_margin_mid | at least 2 MHz, 55 deg | 6.49 MHz, 63.6 deg |
+| random_jitter, estimate | at most 1.5 ps | 0.403 ps |
+| cold_start | at most 20 us | 14.19 us |
+| bench time | | 13.6 min, 23.4 CPU-min |
+
+The curves no longer fold over inside the window: the peak sits at 1.08 V in band 15 and 1.18 V in band 0, 0.15 and 0.25 V above vt_high. The fine range above vt_hold is read on the secant from vt_hold + 0.12 V to 1.4 V, across the peak, so it reads low as at the sign-off corners.
+
 ## Summary of misses
 
 | Crossing | Row or figure | Value | Limit | Bench |

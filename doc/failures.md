@@ -157,6 +157,7 @@ The bank is being drawn again with the tracking varactor (design review, The ban
 - Bench blocks' noise inputs refused the kicks at tt ("106 degrees of the cycle unsampled"), because the kick spacing came from the period at 7 to 10 ns, about 4 MHz off the mean over the 40 ns of kicks. The unkicked start now runs over the whole kick span and gives its mean period.
 - The extracted bank read 4.733 GHz at tt band 8 and vt_hold against 4.986 GHz for its schematic (the same deck), so the tank stood about 5% low: tuning_high would have read about 4.95 GHz at ss_hot, and the fine range fell to 53.6 MHz in band 15 at tt. Coils at 0.88 with the fine pair 1.12 and the tracking pair 1.10 times larger centred the bands but cut ss_hot's amplitude at band 8 from 0.713 to 0.678 V at code 28, under the detector's 0.72 V. A 7% and then a 12% larger DAC mirror did not recover it with the tracking pair grown, because the core follower leaves only 0.52 V at ss_hot and the amplitude stops rising above code 28. Coils at 0.915, the fine pair 1.18 times larger, the tracking pair as drawn and the 12% mirror give 4.757 GHz at ff_cold for tuning_low, 5.163 GHz at ss_hot for tuning_high and at least 70 MHz of fine range in band 15 (trial static points on the extracted bank), but bench osc at ss_hot then found no passing code: the amplitude peaked at 0.717 V at codes 27 to 29 and fell above them. A follower 1.5 times wider with the DAC mirror back at 4 gives 0.727, 0.753 and 0.768 V at codes 23, 27 and 31 at ss_hot, and at ff_cold's top code an s1 peak about 15 mV under that of the 12% mirror (trial static points).
 - With the tracking pair as drawn, the re-centred tank gives -209 and +243 MHz at tt band 5, -221 and +211 MHz at ss_hot band 1 and -177 and +267 MHz at ff_cold band 9 at about 5.0 GHz (trial static points, extracted bank). Growing the pair 1.15 times gave -226/+267 at tt but cost the amplitude above, so track_range_mhz stays listed.
+- Bench loop at ss_hot refused its transistor run ("did not correct the step", vtune -3.0 mV), because the top's vtrack floated on its 10 kohm and the whole top ran 11 MHz above its static lock point. With the DAC's 100 pF on vtrack in the top as in the benches, the top and the static point agree within 0.3 MHz at ss_hot and ff_cold, but tt then read vtune -12.4 mV over the ten cycles. The pump's pulses and the fine pair's gate charge swing vtune by about 30 mV within a cycle now that C2 is 85 fF, so vtune sampled at two reference edges gave either sign. The check now compares vtune's mean over the cycle before the first and before the tenth edge, which rose by 9 to 39 mV in all four runs.
 
 ## CI time and landings
 
