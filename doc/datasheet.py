@@ -217,7 +217,7 @@ def build(run, name):
                "The bank is drawn and every bench that holds it simulates its extraction. The other blocks are simulated "
                "from their schematics.")
     out += ["", "## Results", ""]
-    out.append("Each row holds at every corner: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, passives high) and ff_cold "
+    out.append("Each row is judged at every corner: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, passives high) and ff_cold "
                "(1.89 V, -40 C, passives low). A range in a cell spans the mismatch samples or temperatures of that corner. "
                "A row listed in `signoff/pending` is open, with its reason there.")
     out.append("")

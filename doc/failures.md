@@ -170,6 +170,12 @@ The bank is being drawn again with the tracking varactor (design review, The ban
 - Bench osc's `reset` undid its earlier `alter` of the vtune sources, so its stress runs ran with vtune at vt_hold, not at 0.4 and 1.4 V, and its supply runs let vtune follow vt_hold with the supply. The bench now sets every altered source again after each reset. stress_bank_v at tt rose from 1.467 to 1.671 V while stress_max_v stayed at the supply, and the supply drift with vtune frozen reads -31 MHz over 1.71 to 1.89 V at tt, not +12.7 MHz.
 - Bench pump read Kvco 2 to 5 ns after a 0.1 V vtune step, while the frequency still rose 0.6 MHz a ns, and took the vtune load from the step's charge over 2 ns, so both read 23% low at tt (199 against 245 MHz/V, 157 against 193 fF). Two static points and the bank-only load deck give the settled figures, and a settled 20 ns step of the loaded tank gives 186 fF. Its zero-charge offsets were extrapolated from runs up to 73 ps out that had not settled, across the point where the up and down currents swap. Every lock run is now placed near zero charge and the offset interpolated between two runs either side of it: at tt the offsets read 1.4, 6.4 and -5.9 ps at vtune 0.4, 0.9 and 1.4 V (0.5, 5.7 and -8.6 before), and the worst of the ten samples 51.6 ps (60.1 before). The spur at tt moved from -70.9 to -70.1 dBc.
 
+## User documents
+
+- The integration notes' transformer table gave a 1.525 nH primary and a 6.09 nH secondary at Q 12, values from before the coils were scaled to 0.915 and the tank re-centred. A coil built to it has about 1.84 times the model's inductance and puts the oscillator near 3.7 GHz. Every bench simulates `spice/xfmr.sp` and none reads the table, so nothing caught it. The table now gives the model's values, with the secondary's true Q of 15.9, and says that the specified Q fails at ss_hot (coil_q).
+- The datasheet still came from the sign-off run of an earlier tank (cdc9efd) and gave bandwidth_high as met, and its line "Each row holds at every corner" was contradicted by its own table. It is generated again from a sign-off run of the shipped tank, and the line now says each row is judged at every corner.
+- The integration notes gave 11.5 mW in lock as including the controller's estimate; that is the analog part alone. They now give the total of 12.8 mW with its parts.
+
 ## Attempts on rows not met
 
 Each attempt below names its change, its run and its figure. Figures are from the schematic unless an attempt names the extracted bank.

@@ -88,16 +88,18 @@ The model's response to a 300 ps phase step agrees with the transistor loop with
 
 ## Supplies, decoupling and keep-outs
 
-Reuna runs from one 1.8 V supply (1.71 to 1.89 V) and draws about 11.5 mW in lock at tt, the buffer and the controller's estimate included. The oscillator core runs from an internal node `vd`, supplied by a follower with 1.8 pF of its own decoupling, so supply noise reaches the tank through the follower's gate reference and the bank's bias dividers. Every bench feeds `vdd` from an ideal source, so the decoupling you need on `vdd` and the supply noise the loop tolerates are not simulated. Place on-chip decoupling next to the oscillator and the buffer, and keep the controller's supply apart from the analog `vdd` up to the pad.
+Reuna runs from one 1.8 V supply (1.71 to 1.89 V) and draws 12.8 mW in lock at tt, 11.5 mW of it analog with the buffer, counting the controller at its estimate of 1.3 mW without a clock tree (the routed controller's report gives 3.08 mW). The oscillator core runs from an internal node `vd`, supplied by a follower with 1.8 pF of its own decoupling, so supply noise reaches the tank through the follower's gate reference and the bank's bias dividers. Every bench feeds `vdd` from an ideal source, so the decoupling you need on `vdd` and the supply noise the loop tolerates are not simulated. Place on-chip decoupling next to the oscillator and the buffer, and keep the controller's supply apart from the analog `vdd` up to the pad.
 
 The transformer must meet the model in `spice/xfmr.sp`:
 
 | Figure | Value |
 |---|---|
-| primary inductance | 1.525 nH, Q 10 at 5 GHz |
-| secondary inductance, centre-tapped | 6.09 nH (two halves of 1.904 nH, coupled at 0.6), Q 12 at 5 GHz |
+| primary inductance | 0.829 nH, Q 10 at 5 GHz |
+| secondary inductance, centre-tapped | 3.31 nH (two halves of 1.035 nH, coupled at 0.6), Q 15.9 at 5 GHz |
 | coupling, primary to secondary | k = 0.75 overall |
 | oxide capacitance at each end | 20 fF (primary), 30 fF (secondary) |
+
+The specification allows a coil Q of 10 to 12. With the secondary at Q 12 or Q 10, no bias code gives amp_ok at ss_hot, so calibration fails there with reason 1 (open item coil_q).
 
 Keep other metal, fill and active devices out of the coil's footprint, and route no clock or switching line across it, because the model assumes that only the substrate under the coil couples to it. Keep the s1 and s2 lines between the coil, the bank and the core as short and as symmetric as the bank's own drawn lines. The top's estimate for them is 5 fF a side outside the bank. The clearance and shielding that hold the coil's Q are not simulated here.
 
