@@ -88,7 +88,7 @@ The model's response to a 300 ps phase step agrees with the transistor loop with
 
 ## Supplies, decoupling and keep-outs
 
-Reuna runs from one 1.8 V supply (1.71 to 1.89 V) and draws 12.8 mW in lock at tt, 11.5 mW of it analog with the buffer, counting the controller at its estimate of 1.3 mW without a clock tree (the routed controller's report gives 3.08 mW). The oscillator core runs from an internal node `vd`, supplied by a follower with 1.8 pF of its own decoupling, so supply noise reaches the tank through the follower's gate reference and the bank's bias dividers. Every bench feeds `vdd` from an ideal source, so the decoupling you need on `vdd` and the supply noise the loop tolerates are not simulated. Place on-chip decoupling next to the oscillator and the buffer, and keep the controller's supply apart from the analog `vdd` up to the pad.
+Reuna runs from one 1.8 V supply (1.71 to 1.89 V) and draws 12.8 mW in lock at tt, 11.5 mW of it analog with the buffer, counting the controller at its estimate of 1.3 mW without a clock tree (the routed controller's report gives 3.05 mW in the sign-off run of the datasheet). The oscillator core runs from an internal node `vd`, supplied by a follower with 1.8 pF of its own decoupling, so supply noise reaches the tank through the follower's gate reference and the bank's bias dividers. Every bench feeds `vdd` from an ideal source, so the decoupling you need on `vdd` and the supply noise the loop tolerates are not simulated. Place on-chip decoupling next to the oscillator and the buffer, and keep the controller's supply apart from the analog `vdd` up to the pad.
 
 The transformer must meet the model in `spice/xfmr.sp`:
 
